@@ -41,7 +41,7 @@ and the layout come later (see "Not built yet").
 Files: xschem/ (leaves: preamp, fbarray, replica, bias, opamp, outbuf), spice/ (levels:
 csa_core, shaper, channel), benches/ (the sign-off benches and block benches), sizing/ (gm/ID sweep
 and level stack decks), signoff/ (the configuration, the locked limits, the pending list), tests/
-(tests of the loop bench and of the in-deck measurements, and the planted fault's patch), docs/
+(tests of the loop bench and of the in-deck measurements, and the planted fault's patch), doc/
 (design notes and the design-review table).
 
 ## Results
@@ -79,7 +79,7 @@ figure nearest its limit and where it came from; "range" is the least and greate
 
 The planted fault (the compensation FETs' far end taken from VREF instead of SVG) is caught: the
 pileup row fails under it (signoff's faults check). The verdict of CI's run is SIGNOFF OPEN: what
-fails is exactly signoff/pending (range_ratio at 50 pF, and model_agreement, not built). Design notes: docs/design-notes.md; the design-review table: docs/review.md.
+fails is exactly signoff/pending (range_ratio at 50 pF, and model_agreement, not built). Design notes: doc/design-notes.md; the design-review table: doc/review.md.
 
 The loop bench is the one bench that is a command (benches/loop.py, tested in tests/test_loop.py):
 each loop is broken in place, inside the leaf that holds it, by Middlebrook's double injection,
