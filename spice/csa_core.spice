@@ -1,6 +1,7 @@
 * groupstrip csa_core: the preamplifier, its feedback/compensation array and the replica.
 * Hand-written level over the xschem leaves preamp, fbarray and replica (netlisted into build/).
-* This is the core that is to be drawn; until it is, the long nets carry estimated wire loads.
+* This is the core that is drawn (layout/csa_core.py); it carries no estimated wire loads: the
+* extraction gives the wiring inside it, and the off-core part of IN's wire is in channel.spice.
 *
 * Ports: VDD VSS; IN (strip); PA (preamp output, for probing); SVG (shaper virtual ground, the
 * pole-zero cells' far end); VREF (copy of IN's DC level, to the shaper); RANGE (0: high range,
@@ -13,9 +14,4 @@
 Xpre VDD VSS IN PA ISNK_PA ISRC_PA vbnc preamp
 Xfb VDD VSS IN PA SVG VG RANGE fbarray
 Xrep VDD VSS VREF VG ISNK_PA ISRC_PA vbnc ISNK_REP replica
-* Estimated wire loads (not devices): IN runs from the pad past the input device and the
-* array, about 1 mm of metal 2 with its bond pad's share; PA and SVG about 0.3 mm each.
-Cw_in IN VSS 0.5p
-Cw_pa PA VSS 0.1p
-Cw_svg SVG VSS 0.1p
 .ends csa_core
