@@ -25,121 +25,74 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from netlist import CORE, ERROR, NetlistError, blocks, cards, channel_deck, devices, instance_path  # noqa: E402
+
 SWEEP = "dec 20 10 10g"
-# name, RANGE (0 high, 1 low), subcircuit, element in it, its terminal (1 = first node), the net there
+POINTS = 181
+# name, RANGE (0 high, 1 low), subcircuit, the element there (a name, for blocks that stay schematic;
+# in the core a MOS by its drain, gate and source nets, which survive extraction), its terminal (1 =
+# first node), the net there. The core is flat here (netlist.flat_core): xpre_x is preamp's X.
 LOOPS = [
-    ("high", 0, "preamp", "XM1", 2, "IN"),       # preamp through Cf and the FB FETs, high range
-    ("low", 1, "preamp", "XM1", 2, "IN"),        # the same, low range (four units of Cf)
-    ("stage1", 0, "shaper", "X1", 4, "SVG"),     # shaper stage 1: op-amp (-) input at SVG
-    ("biquad", 0, "shaper", "X2", 4, "nb"),      # MFB biquad: op-amp (-) input at nb
-    ("vref", 0, "replica", "XM1R", 2, "VREF"),   # replica input device, gate on VREF
-    ("vg", 0, "replica", "XMN1", 2, "B"),        # VG servo: error amplifier input on B
+    ("high", 0, CORE, ("xpre_x", "in", "vss"), 2, "in"),        # preamp via Cf and the FB FETs, high range
+    ("low", 1, CORE, ("xpre_x", "in", "vss"), 2, "in"),         # the same, low range (four units of Cf)
+    ("stage1", 0, "shaper", "X1", 4, "SVG"),                    # shaper stage 1: op-amp (-) input at SVG
+    ("biquad", 0, "shaper", "X2", 4, "nb"),                     # MFB biquad: op-amp (-) input at nb
+    ("vref", 0, CORE, ("xrep_xr", "vref", "vss"), 2, "vref"),   # replica input device, gate on VREF
+    ("vg", 0, CORE, ("xrep_d1", "xrep_b", "xrep_t"), 2, "xrep_b"),  # VG servo: error amplifier input on B
 ]
 # Positive loops whose gain must stay below 1 at every frequency (no crossover, no phase margin):
 # the bias core (constant-gm: MN1 diode, MN2 with R1, mirror MP1/MP2), broken at MN2's gate.
 POSITIVE = [("bias", 0, "bias", "XMN2", 2, "n1")]
-LEVELS = ["spice/csa_core.spice", "spice/shaper.spice", "spice/channel.spice"]
-HARNESS = "benches/channel_tb.inc"
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|Timestep too small|Unable to open|"
-                   r"no such command|is not a valid .* line|^Undefined parameter|^Too (few|many) parameters", re.M)
+# The preamp's own gain where it matters (R9): the high-range loop's gain at 100 Hz, where the
+# feedback factor is 1 (Rf against the strip's 55 pF at 100 Hz: 0.03 of it), with PA held by a DC
+# current into IN at the bottom of a full-scale pulse: 50 mV (100 fC on 2 pF) plus a tenth.
+FULL_SCALE_DROP = 0.055
+LOOPS_AT_BOTTOM = [("pa_fs", 0, CORE, ("xpre_x", "in", "vss"), 2, "in")]
+FREQ_DC = 100.0
 
 
-class LoopError(Exception):
-    pass
+# One error for the whole bench: a netlist that can't be read, a probe that can't be placed, a run
+# that fails or a loop that is not what it should be.
+LoopError = NetlistError
 
 
-def cards(text):
-    """The netlist's lines, continuation lines (+) joined to their card."""
-    out, last = [], None
-    for line in text.split("\n"):
-        if line.startswith("+") and last is not None:
-            out[last] += " " + line[1:]
-            continue
-        if line.strip() and not line.lstrip().startswith("*"):
-            last = len(out)
-        out.append(line)
-    return out
-
-
-def blocks(lines):
-    """{subckt name: (first line, .ends line)}, checking that every .subckt is closed and defined once."""
-    found, start = {}, None
-    for number, line in enumerate(lines):
-        words = line.lower().split()
-        if words[:1] == [".subckt"]:
-            if start is not None or len(words) < 2:
-                raise LoopError(f"garbled netlist: .subckt without .ends before line {number + 1}: {line.strip()}")
-            start = (words[1], number)
-        elif words[:1] == [".ends"]:
-            if start is None:
-                raise LoopError(f"garbled netlist: .ends without .subckt at line {number + 1}")
-            if start[0] in found:
-                raise LoopError(f"subcircuit {start[0]} is defined twice")
-            found[start[0]], start = (start[1], number), None
-    if start is not None:
-        raise LoopError(f"garbled netlist: .subckt {start[0]} has no .ends")
-    return found
-
-
-def instance_path(lines, subckt):
-    """The one hierarchical path (x1.x2) from the top level to the one instance of subckt."""
-    spans = blocks(lines)
-    inside = {number: name for name, (a, b) in spans.items() for number in range(a, b + 1)}
-
-    def children(name):
-        for number, line in enumerate(lines):
-            words = line.lower().split()
-            if inside.get(number) == name and words and words[0][0] == "x":
-                words = [word for word in words if "=" not in word]
-                if words[-1] in spans:
-                    yield words[0], words[-1]
-
-    def paths(name, seen):
-        for instance, child in children(name):
-            if child == subckt:
-                yield instance
-            elif child not in seen:
-                yield from (f"{instance}.{rest}" for rest in paths(child, seen | {child}))
-
-    found = list(paths(None, frozenset()))
-    if len(found) != 1:
-        raise LoopError(f"subcircuit {subckt} is instantiated {len(found)} times from the top level; a probe needs exactly one")
-    return found[0]
-
-
-def split(text, subckt, element, terminal, net):
-    """The netlist text with the probe in place of the wire between net and terminal of element in subckt."""
+def split(text, subckt, match, terminal, net):
+    """The netlist text with the probe in place of the wire between net and terminal of the elements
+    that match finds in subckt (one, by name; every one, by nets: parallel pieces of a device)."""
     lines = cards(text)
+    hits = devices(text, subckt, match)
     spans = blocks(lines)
-    if subckt.lower() not in spans:
-        raise LoopError(f"no subcircuit {subckt} in the netlist")
     first, last = spans[subckt.lower()]
+    what = match if isinstance(match, str) else "MOS with drain, gate, source on " + ", ".join(match)
+    if not hits or (isinstance(match, str) and len(hits) != 1):
+        raise LoopError(f"{len(hits)} elements named {what} in subcircuit {subckt} (need {'one' if isinstance(match, str) else 'one or more'})")
     body = range(first + 1, last)
-    hits = [number for number in body if lines[number].split()[:1] and lines[number].split()[0].lower() == element.lower()]
-    if len(hits) != 1:
-        raise LoopError(f"{len(hits)} elements named {element} in subcircuit {subckt} (need one)")
-    words = lines[hits[0]].split()
-    if terminal < 1 or terminal >= len(words) or words[terminal].lower() != net.lower():
-        raise LoopError(f"terminal {terminal} of {element} in {subckt} is not on net {net}: {lines[hits[0]].strip()}")
     taken = {word.lower() for number in body for word in lines[number].split()}
     if taken & {"probe_r", "vprobe", "iprobe"}:
         raise LoopError(f"subcircuit {subckt} already uses a probe name")
-    words[terminal] = "probe_r"
-    lines[hits[0]] = " ".join(words)
-    lines[hits[0] + 1:hits[0] + 1] = [f"vprobe {net} probe_r dc 0 ac 1", "iprobe 0 probe_r dc 0 ac 0"]
+    for number in hits:
+        words = lines[number].split()
+        if terminal < 1 or terminal >= len(words) or words[terminal].lower() != net.lower():
+            raise LoopError(f"terminal {terminal} of {words[0]} in {subckt} is not on net {net}: {lines[number].strip()}")
+        words[terminal] = "probe_r"
+        lines[number] = " ".join(words)
+    lines[hits[-1] + 1:hits[-1] + 1] = [f"vprobe {net} probe_r dc 0 ac 1", "iprobe 0 probe_r dc 0 ac 0"]
     return "\n".join(lines)
 
 
-def probe_run(deck, subckt, element, terminal, net, folder, name):
-    """Run the two injections on deck (title-less, no .end) broken at the given place; return f, vR, ib."""
+def probe_run(deck, subckt, element, terminal, net, folder, name, setup=()):
+    """Run the two injections on deck (title-less, no .end) broken at the given place; return f, vR, ib.
+    setup: control lines run first (they may move the operating point, as pa_fs does)."""
     text = split(deck, subckt, element, terminal, net)
     where = instance_path(cards(text), subckt)
     folder = Path(folder)
-    data = folder / f"loop_{name}.txt"
-    data.unlink(missing_ok=True)
-    control = [".control", f"ac {SWEEP}", f"alter @v.{where}.vprobe[acmag]=0", f"alter @i.{where}.iprobe[acmag]=1",
-               f"ac {SWEEP}", "set wr_singlescale", f"wrdata {data} ac1.v({where}.probe_r) ac2.v.{where}.vprobe#branch",
-               ".endc", ".end"]
+    data = [folder / f"loop_{name}_{run}.txt" for run in (1, 2)]
+    for path in data:
+        path.unlink(missing_ok=True)
+    control = [".control", *setup, "set wr_singlescale", f"ac {SWEEP}", f"wrdata {data[0]} v({where}.probe_r)",
+               f"alter @v.{where}.vprobe[acmag]=0", f"alter @i.{where}.iprobe[acmag]=1", f"ac {SWEEP}",
+               f"wrdata {data[1]} v.{where}.vprobe#branch", ".endc", ".end"]
     spice = folder / f"loop_{name}.sp"
     spice.write_text(f"* loop bench: {name}, broken at {subckt}/{element} terminal {terminal} ({net})\n" + text + "\n"
                      + "\n".join(control) + "\n")
@@ -147,13 +100,14 @@ def probe_run(deck, subckt, element, terminal, net, folder, name):
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     log = done.stdout + done.stderr
     (folder / f"loop_{name}.log").write_text(log)
-    if done.returncode or ERROR.search(log) or not data.exists():
+    if done.returncode or ERROR.search(log) or not all(path.exists() for path in data):
         bad = ERROR.search(log)
         raise LoopError(f"ngspice failed on {spice} ({bad[0] if bad else f'exit {done.returncode}'}); see its .log")
-    table = np.loadtxt(data, ndmin=2)
-    if table.shape != (181, 5) or not np.all(np.isfinite(table)):
-        raise LoopError(f"{data}: {table.shape} values, not 181 finite frequencies")
-    return table[:, 0], table[:, 1] + 1j * table[:, 2], table[:, 3] + 1j * table[:, 4]
+    one, two = (np.loadtxt(path, ndmin=2) for path in data)
+    if one.shape != (POINTS, 3) or two.shape != (POINTS, 3) or not np.all(np.isfinite(one)) or not np.all(np.isfinite(two)) \
+            or not np.array_equal(one[:, 0], two[:, 0]):
+        raise LoopError(f"{data[0]}, {data[1]}: {one.shape} and {two.shape} values, not {POINTS} finite frequencies of one sweep")
+    return one[:, 0], one[:, 1] + 1j * one[:, 2], two[:, 1] + 1j * two[:, 2]
 
 
 def loop_gain(vr, ib):
@@ -192,28 +146,32 @@ def margins(f, t):
     return pm, ugf, gm
 
 
-def strip_includes(text, path):
-    """A level's or the harness's text without its includes of build/*.spice and of the levels."""
-    def one(match):
-        target = os.path.normpath(Path(path).parent / match[1].strip("'\""))
-        if re.fullmatch(r"build/\w+\.spice", target) or target in LEVELS:
-            return ""
-        raise LoopError(f"{path}: unexpected include {match[1]}")
-    return re.sub(r"(?im)^\.inc\w*\s+(\S+)[ \t]*$", one, text)
+def low_frequency_gain_db(t):
+    """|T| in dB at the sweep's first point (10 Hz): the loop's low-frequency gain, which the rows
+    hold to a least value for each loop (a loop with |T| = 1.3 has a phase margin, and no gain)."""
+    return float(20 * np.log10(np.abs(t[0])))
 
 
-def channel_deck(rng):
-    """The channel in its harness, RANGE at rng (0 or 1), as a deck body."""
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    parts = [header]
-    if not re.search(r"(?im)^\.param\b.*\bcdet\s*=", header):
-        parts.append(f".param cdet={os.environ['SIGNOFF_CDET']}")
-    parts.append(netlist)
-    parts += [strip_includes(Path(name).read_text(), name) for name in LEVELS + [HARNESS]]
-    parts += ["vdd vdd 0 {vdd}", f"vrng rsrc 0 {'{vdd}' if rng else 0}"]
-    text = "\n".join(parts)
-    return re.sub(r"(?im)^\.end[ \t]*$", "", text)
+def gain_at(f, t, freq):
+    """|T| in dB at freq (log-interpolated between the sweep's points)."""
+    if not f[0] <= freq <= f[-1]:
+        raise LoopError(f"{freq:g} Hz is outside the sweep")
+    return float(np.interp(np.log10(freq), np.log10(f), 20 * np.log10(np.abs(t))))
+
+
+def bottom_setup(drop):
+    """Control lines that hold PA `drop` volts under its rest by a DC current into IN (source ifs,
+    which the deck adds): a secant search on the operating point, four steps, then a check printed
+    as pa_fs_drop_mv. Values pass between operating points (each its own plot) as variables."""
+    lines = ["op", "let v_ = v(xdut.pa)", "set pa_rest = $&v_", "set i_a = 0", "set pa_a = $&v_", "set i_b = 50e-9",
+             f"let v_ = v_ - {drop}", "set pa_want = $&v_"]
+    for _ in range(4):
+        lines += ["alter ifs dc = $i_b", "op", "let pa_b = v(xdut.pa)",
+                  "let i_c = $i_b + ($pa_want - pa_b) * ($i_b - $i_a) / (pa_b - $pa_a)",
+                  "set i_a = $i_b", "set pa_a = $&pa_b", "set i_b = $&i_c"]
+    lines += ["alter ifs dc = $i_b", "op", "let pa_drop_mv = 1000 * ($pa_rest - v(xdut.pa))", "let ifs_na = 1e9 * $i_b",
+              'echo "pa_fs_drop_mv = $&pa_drop_mv"', 'echo "pa_fs_current_na = $&ifs_na"']
+    return lines
 
 
 def main():
@@ -223,21 +181,36 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
     failed = []
-    for (name, rng, *where), positive in [(one, False) for one in LOOPS] + [(one, True) for one in POSITIVE]:
+    runs = [(one, "neg") for one in LOOPS] + [(one, "pos") for one in POSITIVE] + [(one, "fs") for one in LOOPS_AT_BOTTOM]
+    for (name, rng, *where), kind in runs:
         try:
-            f, vr, ib = probe_run(channel_deck(rng), *where, folder, name)
+            extra, setup = (), ()
+            if kind == "fs":
+                extra, setup = ("ifs 0 in dc 0",), bottom_setup(FULL_SCALE_DROP)
+            deck = channel_deck(rng, extra=extra)
+            f, vr, ib = probe_run(deck, *where, folder, name, setup)
             t = loop_gain(vr, ib)
-            if positive:
+            if kind == "pos":
                 peak = 20 * np.log10(np.max(np.abs(t)))
                 print(f"tmax_{name}_db = {peak:.3f}")
                 if peak >= 0:
                     raise LoopError(f"the positive loop's gain reaches {peak:.2f} dB")
                 continue
+            if kind == "fs":
+                log = (folder / f"loop_{name}.log").read_text()
+                drop = [float(v) for v in re.findall(r"^pa_fs_drop_mv = (\S+)", log, re.M)]
+                if len(drop) != 1 or abs(drop[0] - 1000 * FULL_SCALE_DROP) > 1:
+                    raise LoopError(f"PA was not held {1000 * FULL_SCALE_DROP:g} mV under its rest (drop {drop})")
+                print(f"pa_fs_drop_mv = {drop[0]:.2f}\npa_gain_fs_db = {gain_at(f, t, FREQ_DC):.3f}")
+                continue
+            print(f"lf_{name}_db = {low_frequency_gain_db(t):.3f}")
             pm, ugf, gm = margins(f, t)
             if name in ("high", "low"):
                 if gm is None:
                     raise LoopError("the phase never reaches -180 deg up to 10 GHz, so there is no gain margin")
                 print(f"pm_{name}_deg = {pm:.3f}\nugf_{name}_mhz = {ugf / 1e6:.4f}\ngm_{name}_db = {gm:.3f}")
+                if name == "high":
+                    print(f"pa_gain_rest_db = {gain_at(f, t, FREQ_DC):.3f}")
             else:
                 print(f"pm_aux_deg = {pm:.3f}\npm_{name}_deg = {pm:.3f}\nugf_{name}_mhz = {ugf / 1e6:.4f}")
         except (LoopError, OSError) as error:

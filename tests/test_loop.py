@@ -1,6 +1,8 @@
-"""Tests of benches/loop.py: the split, and Tian's double injection on loops whose answer is known."""
+"""Tests of benches/loop.py and benches/netlist.py: the flat core, the split, and Tian's double
+injection on loops whose answer is known."""
 
 import os
+import tomllib
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +14,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/loop"
 sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
+import netlist  # noqa: E402
+
+ROWS = {row["figure"]: row for row in tomllib.loads((ROOT / "signoff/groupstrip.toml").read_text())["spec"]}
 
 SMALL = """* small netlist
 .subckt amp vdd vss inp out
@@ -187,7 +192,7 @@ def test_gain_margin_of_three_poles():
 @pytest.mark.parametrize("netlist, why", [
     ("missing.spice", "No such file"),
     ("leaves_garbled.spice", "garbled netlist"),
-    ("leaves_no_xm1.spice", "0 elements named XM1 in subcircuit preamp"),
+    ("leaves_no_input_device.spice", "0 elements named MOS with drain, gate, source on xpre_x, in, vss in subcircuit csa_core"),
 ])
 def test_script_stops_on_a_bad_netlist(tmp_path, netlist, why):
     header = tmp_path / "header.spice"
@@ -198,3 +203,101 @@ def test_script_stops_on_a_bad_netlist(tmp_path, netlist, why):
     assert done.returncode != 0
     assert why in done.stderr
     assert "pm_high_deg" not in done.stdout
+
+
+# --- the flat core: devices found by their nets, as after extraction ---------------------------------
+
+NESTED = """* a core of two leaves, one of them nested
+.subckt leaf a b vss
+XM1 a b vss vss sg13_lv_nmos w=2u l=1u ng=1
+R1 a inner 1k
+C1 inner vss 1p
+.ends leaf
+.subckt pair p q vss
+x1 p q vss leaf
+x2 q p vss leaf
+.ends pair
+.subckt csa_core IN PA VSS
+Xpre IN PA VSS pair
+XMW PA IN VSS VSS sg13_lv_nmos w=1u
++ l=1u ng=1
+.ends csa_core
+xcore in pa 0 csa_core
+"""
+
+
+def test_flatten_names_nets_and_elements_as_the_extraction_does():
+    flat = netlist.flatten(NESTED, "csa_core")
+    core = flat[flat.index(".subckt csa_core"):flat.index(".ends csa_core")].split("\n")
+    body = [line for line in core[1:] if line.strip()]
+    assert body == [
+        "XM1_xpre_x1 IN PA VSS VSS sg13_lv_nmos w=2u l=1u ng=1",
+        "R1_xpre_x1 IN xpre_x1_inner 1k",
+        "C1_xpre_x1 xpre_x1_inner VSS 1p",
+        "XM1_xpre_x2 PA IN VSS VSS sg13_lv_nmos w=2u l=1u ng=1",
+        "R1_xpre_x2 PA xpre_x2_inner 1k",
+        "C1_xpre_x2 xpre_x2_inner VSS 1p",
+        "XMW PA IN VSS VSS sg13_lv_nmos w=1u l=1u ng=1",
+    ]
+    assert ".subckt leaf a b vss" in flat       # the leaves stay, unused
+    assert netlist.flatten(flat, "csa_core").count("XM1_xpre_x1") == 1   # flat stays flat
+
+
+def test_devices_by_nets_find_every_parallel_piece_and_only_those():
+    flat = netlist.flatten(NESTED, "csa_core")
+    lines = netlist.cards(flat)
+    found = [lines[n].split()[0] for n in netlist.devices(flat, "csa_core", ("PA", "IN", "VSS"))]
+    assert found == ["XM1_xpre_x2", "XMW"]
+    found = [lines[n].split()[0] for n in netlist.devices(flat, "csa_core", ("in", "pa", "vss"))]
+    assert found == ["XM1_xpre_x1"]
+    assert netlist.devices(flat, "csa_core", ("IN", "IN", "VSS")) == []
+    text = loop.split(flat, "csa_core", ("PA", "IN", "VSS"), 2, "IN")
+    assert "XM1_xpre_x2 PA probe_r VSS VSS" in text and "XMW PA probe_r VSS VSS" in text
+    assert "XM1_xpre_x1 IN PA VSS" in text and text.count("vprobe IN probe_r") == 1
+    with pytest.raises(loop.LoopError, match="0 elements named MOS"):
+        loop.split(flat, "csa_core", ("IN", "IN", "VSS"), 2, "IN")
+    with pytest.raises(loop.LoopError, match="not on net PA"):
+        loop.split(flat, "csa_core", ("PA", "IN", "VSS"), 2, "PA")
+
+
+def test_flatten_refuses_a_wrong_instance():
+    with pytest.raises(netlist.NetlistError, match="2 nodes for the 3 ports"):
+        netlist.flatten(NESTED.replace("x2 q p vss leaf", "x2 q p leaf"), "csa_core")
+    with pytest.raises(netlist.NetlistError, match="no subcircuit csa_core"):
+        netlist.flatten(NESTED.replace("csa_core", "core"), "csa_core")
+
+
+def test_channel_deck_takes_a_drawn_core_from_the_netlist_alone(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_CDET", "50p")
+    monkeypatch.chdir(ROOT)
+    drawn = ".subckt csa_core VDD VSS IN PA SVG VREF RANGE ISNK_PA ISRC_PA ISNK_REP\nXM0 x IN VSS VSS sg13_lv_nmos w=1u l=1u\n.ends\n"
+    deck = netlist.channel_deck(0, netlist_text=drawn)
+    assert deck.lower().count(".subckt csa_core") == 1 and "Xpre" not in deck
+    leaves = (CASES / "leaves_standin.spice").read_text()
+    deck = netlist.channel_deck(1, netlist_text=leaves)
+    assert deck.lower().count(".subckt csa_core") == 1 and "XM1_xpre IN" not in deck
+    assert "XM1_xpre xpre_x IN VSS VSS" in deck and "vrng rsrc 0 {vdd}" in deck
+
+
+# --- the least loop gain (finding R11): a loop of gain 1.3 has a phase margin, and must fail ----------
+
+def test_a_loop_of_gain_1_3_passes_its_margin_and_fails_its_least_gain(tmp_path):
+    f, vr, ib = run(tmp_path, "onepole", "onepole", "E1", 4, "out", a0=1.3)
+    t = loop.loop_gain(vr, ib)
+    pm, ugf, _ = loop.margins(f, t)          # T = 1.3 / (1 + j f/1 kHz): crosses 1 at 831 Hz
+    assert abs(ugf / 830.7 - 1) < 0.03 and abs(pm - 140.3) < 1
+    gain = loop.low_frequency_gain_db(t)
+    assert abs(gain - 20 * np.log10(1.3)) < 0.05
+    for name in ("loop.lf_vg_db", "loop.lf_vref_db", "loop.lf_stage1_db", "loop.lf_biquad_db"):
+        assert gain < ROWS[name]["min"], name
+
+
+def test_least_gain_is_read_at_the_lowest_frequency_not_the_highest():
+    f = np.logspace(1, 10, 181)
+    assert abs(loop.low_frequency_gain_db(1e3 / (1 + 1j * f / 1e3)) - 60) < 0.01
+    assert abs(loop.gain_at(f, 1e3 / (1 + 1j * f / 1e3), 1e3) - (60 - 3.01)) < 0.05
+    with pytest.raises(loop.LoopError, match="outside the sweep"):
+        loop.gain_at(f, 1e3 / (1 + 1j * f / 1e3), 1.0)

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2
 * groupstrip preamp: NMOS-input folded cascode with a regulated PMOS cascode and a
 * cascoded low-Vdsat NMOS sink under PA. IN is the strip (DC-coupled), PA the output.
 * VBP: the bias block sinks 10 uA from this diode line; VBN: it sources 10 uA into it.
-* VBNC is the sink cascode's gate, shared with the replica. Every device is labelled by
+* VBNC is the sink cascode's gate, regulated by MBN (a gain-boosted cascode), shared with the replica. Every device is labelled by
 * net name at its pins; sizes and reasons are beside each device.
 }
 G {}
@@ -10,7 +10,7 @@ K {}
 V {}
 S {}
 E {}
-T {groupstrip preamp (first cut): 3.45 mA in the input device, 0.3 mA in the cascode branch} 0 -200 0 0 0.4 0.4 {}
+T {groupstrip preamp: 3.45 mA in the input device, 0.3 mA in the cascode branch, both cascodes regulated} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -120 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -90 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -60 0 0 {name=p3 lab=IN}
@@ -75,35 +75,37 @@ T {MA regulates MC's gate (gain about 30): M1's short channel leaves X at only 0
 a plain cascode gave 60 dB. Its VSG sets X = VDD - 0.4 V, room for MP. 160u/1u at 40 uA: MA's noise
 reaches IN divided only by gm1 x 0.46 kOhm (about 17), so at 5 uA it was 13 % of the output noise.} 160 1260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=MAS l=2u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=MAS l=2u w=320u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1570 0 1 {name=lasD lab=vbc}
 C {lab_pin.sym} 80 1600 0 0 {name=lasG lab=vbnf}
 C {lab_pin.sym} 120 1630 0 1 {name=lasS lab=VSS}
 C {lab_pin.sym} 120 1600 0 1 {name=lasB lab=VSS}
-T {MAS, MA's load: 160u/2u, 4 x MSD's 40u, so 40 uA; its gate on the filtered line, as the bias
+T {MAS, MA's load: 320u/2u, 4 x MSD's 80u, so 40 uA; its gate on the filtered line, as the bias
 line's noise reaches vbc through it.} 160 1560 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MCN l=0.5u w=400u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MCN l=0.5u w=1200u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 1 {name=lcnD lab=PA}
 C {lab_pin.sym} 880 700 0 0 {name=lcnG lab=VBNC}
 C {lab_pin.sym} 920 730 0 1 {name=lcnS lab=S}
 C {lab_pin.sym} 920 700 0 1 {name=lcnB lab=VSS}
-T {MCN sink cascode: 400u/0.5u, weak inversion, Vdsat about 0.1 V; with MS the sink floor is
-about 0.25 V against PA at 0.43 V. A single long sink gave only 8 kOhm here.} 960 660 0 0 0.2 0.2 {}
+T {MCN sink cascode: 1200u/0.5u, deep weak inversion: the model's Vdsat is 0.13 V at fast_hot (0.145 V
+at 400u), and PA's full-scale bottom there is 0.295 V over S at 0.15 V. Its gate is driven by MBN, so
+its low gm/gds (13 at L = 0.5 um) is multiplied by MBN's gain. A single long sink gave only 8 kOhm.} 960 660 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MS l=2u w=1200u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MS l=2u w=2400u ng=240 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=lsD lab=S}
 C {lab_pin.sym} 880 1000 0 0 {name=lsG lab=vbnf}
 C {lab_pin.sym} 920 1030 0 1 {name=lsS lab=VSS}
 C {lab_pin.sym} 920 1000 0 1 {name=lsB lab=VSS}
-T {MS sink: 1200u/2u, 30 x MSD, 0.3 mA in weak inversion, so its drain S can sit at 0.14 V.} 960 960 0 0 0.2 0.2 {}
+T {MS sink: 2400u/2u, 30 x MSD, 0.3 mA in deep weak inversion (Vdsat 0.14 V at fast_hot, 0.15 V at
+1200u), so S can sit at 0.15 V there with PA's full-scale bottom still over MCN's Vdsat.} 960 960 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MSD l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MSD l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1270 0 1 {name=lsdD lab=VBN}
 C {lab_pin.sym} 880 1300 0 0 {name=lsdG lab=VBN}
 C {lab_pin.sym} 920 1330 0 1 {name=lsdS lab=VSS}
 C {lab_pin.sym} 920 1300 0 1 {name=lsdB lab=VSS}
-T {MSD diode of the 10 uA line into VBN: 40u/2u.} 960 1260 0 0 0.2 0.2 {}
+T {MSD diode of the 10 uA line into VBN: 80u/2u, MS's unit (MS is 30 of it).} 960 1260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 900 1600 0 0 {name=RFN w=0.5e-6 l=961e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 1570 0 1 {name=lrfnP lab=VBN}
@@ -115,24 +117,25 @@ C {lab_pin.sym} 900 1870 0 1 {name=lcfn0 lab=vbnf}
 C {lab_pin.sym} 900 1930 0 1 {name=lcfn1 lab=VSS}
 T {CFN 40 pF, the filtered line to VSS.} 960 1860 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MPB l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 100 0 0 {name=MPB l=1u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 70 0 1 {name=lpbS lab=VDD}
 C {lab_pin.sym} 1680 100 0 0 {name=lpbG lab=VBP}
 C {lab_pin.sym} 1720 130 0 1 {name=lpbD lab=VBNC}
 C {lab_pin.sym} 1720 100 0 1 {name=lpbB lab=VDD}
-T {MPB: half an MPD unit, 5 uA into the cascode-gate branch.} 1760 60 0 0 0.2 0.2 {}
+T {MPB: four MPD units (4 x 3u/1u), 40 uA: MBN's load. MBN's gm at 40 uA, 1.0 mS (op, tt), against
+about 1 pF on VBNC keeps the boosting loop well above the preamp loop's 30 MHz crossing.} 1760 60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=MB1 l=0.5u w=6.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 370 0 1 {name=lb1D lab=VBNC}
-C {lab_pin.sym} 1680 400 0 0 {name=lb1G lab=VBNC}
-C {lab_pin.sym} 1720 430 0 1 {name=lb1S lab=m}
-C {lab_pin.sym} 1720 400 0 1 {name=lb1B lab=VSS}
-T {MB1: MCN's current density (6.25u/0.5u at 5 uA), so VBNC = VGS(MCN) + V(m).} 1760 360 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/rppd.sym} 1700 700 0 0 {name=RB w=1e-6 l=92e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 670 0 1 {name=lrbP lab=m}
-C {lab_pin.sym} 1700 730 0 1 {name=lrbM lab=VSS}
-T {RB 24 kOhm: 5 uA x 24 kOhm = 0.12 V is where MS's drain S sits.} 1760 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 400 0 0 {name=MBN l=1u w=140u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 370 0 1 {name=lbnD lab=VBNC}
+C {lab_pin.sym} 1680 400 0 0 {name=lbnG lab=S}
+C {lab_pin.sym} 1720 430 0 1 {name=lbnS lab=VSS}
+C {lab_pin.sym} 1720 400 0 1 {name=lbnB lab=VSS}
+T {MBN regulates the sink cascode (gain 30 at tt, 23 at fast_hot, op runs): it holds S at its own VGS, 140u/1u at 40 uA, deep
+weak inversion: S = 0.15 V at fast_hot (MS 9 mV over its Vdsat), 0.27 V at slow_cold, where PA sits
+0.5 V high. S tracks the NMOS threshold as IN's level (M1's VGS) does, so PA - S holds 0.2 V over the
+corners (op runs at tt, slow_cold, fast_hot, ff_low_hot). Replaces a diode plus 24 kOhm, whose
+current x resistance spread put S at 0.185 V at fast_hot and MCN 19 mV from triode, and the preamp
+at 66 dB; regulated, 73 dB there with PA at its full-scale bottom (loop bench).} 1760 360 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1700 1000 0 0 {name=CVBC model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 970 0 1 {name=lcvbc0 lab=VDD}

@@ -54,26 +54,26 @@ C {lab_pin.sym} 120 1030 0 1 {name=lard lab=vbcr}
 C {lab_pin.sym} 120 1000 0 1 {name=larb lab=VDD}
 T {MAR: MA / 25 (6.4u/1u), so Xr sits at X's level (M1R's drain voltage is M1's).} 160 960 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MASR l=2u w=6.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1300 0 0 {name=MASR l=2u w=12.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1270 0 1 {name=lasd lab=vbcr}
 C {lab_pin.sym} 80 1300 0 0 {name=lasg lab=VBN}
 C {lab_pin.sym} 120 1330 0 1 {name=lass lab=VSS}
 C {lab_pin.sym} 120 1300 0 1 {name=lasb lab=VSS}
-T {MASR: MAS / 25 (6.4u/2u, 1.6 uA).} 160 1260 0 0 0.2 0.2 {}
+T {MASR: MAS / 25 (12.8u/2u, 1.6 uA).} 160 1260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=MCNR l=0.5u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1600 0 0 {name=MCNR l=0.5u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1570 0 1 {name=lcnd lab=VREF}
 C {lab_pin.sym} 80 1600 0 0 {name=lcng lab=VBNC}
 C {lab_pin.sym} 120 1630 0 1 {name=lcns lab=Sr}
 C {lab_pin.sym} 120 1600 0 1 {name=lcnb lab=VSS}
-T {MCNR: MCN / 25.} 160 1560 0 0 0.2 0.2 {}
+T {MCNR: MCN / 25 (48u/0.5u); its gate is the preamp's VBNC, so Sr sits at S's level.} 160 1560 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MSR l=2u w=48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1900 0 0 {name=MSR l=2u w=96u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1870 0 1 {name=lsrd lab=Sr}
 C {lab_pin.sym} 80 1900 0 0 {name=lsrg lab=VBN}
 C {lab_pin.sym} 120 1930 0 1 {name=lsrs lab=VSS}
 C {lab_pin.sym} 120 1900 0 1 {name=lsrb lab=VSS}
-T {MSR: MS / 25.} 160 1860 0 0 0.2 0.2 {}
+T {MSR: MS / 25 (96u/2u).} 160 1860 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 100 2200 0 0 {name=CR model=cap_cmim w=73e-6 l=73e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 2170 0 1 {name=lcr0 lab=VREF}

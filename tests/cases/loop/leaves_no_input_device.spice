@@ -1,7 +1,8 @@
-* Stand-in leaves with no XM1 in preamp: the script must stop.
+* Stand-in leaves whose preamp has no device with drain X, gate IN and source VSS (the input
+* device, which the loop bench finds by its nets): the script must stop.
 .subckt preamp VDD VSS IN PA VBP VBN VBNC
-XM9 X IN VSS VSS sg13_lv_nmos w=500u l=0.13u ng=50
-R1 X PA 1k
+XM1 Y IN VSS VSS sg13_lv_nmos w=500u l=0.13u ng=50
+R1 Y PA 1k
 .ends
 .subckt fbarray VDD VSS IN PA SVG VG RANGE
 R1 IN PA 1meg
