@@ -140,8 +140,8 @@ def devices(text, sub, match):
     return found
 
 
-def instance_path(lines, subckt):
-    """The one hierarchical path (x1.x2) from the top level to the one instance of subckt."""
+def instance_paths(lines, subckt):
+    """Every hierarchical path (x1.x2) from the top level to an instance of subckt."""
     spans = blocks(lines)
     inside = {number: name for name, (a, b) in spans.items() for number in range(a, b + 1)}
 
@@ -160,7 +160,12 @@ def instance_path(lines, subckt):
             elif child not in seen:
                 yield from (f"{instance}.{rest}" for rest in paths(child, seen | {child}))
 
-    found = list(paths(None, frozenset()))
+    return list(paths(None, frozenset()))
+
+
+def instance_path(lines, subckt):
+    """The one hierarchical path (x1.x2) from the top level to the one instance of subckt."""
+    found = instance_paths(lines, subckt)
     if len(found) != 1:
         raise NetlistError(f"subcircuit {subckt} is instantiated {len(found)} times from the top level; a probe needs exactly one")
     return found[0]
