@@ -86,7 +86,7 @@ def probe_run(deck, subckt, element, terminal, net, folder, name, setup=()):
     setup: control lines run first (they may move the operating point, as pa_fs does)."""
     text = split(deck, subckt, element, terminal, net)
     where = instance_path(cards(text), subckt)
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     data = [folder / f"loop_{name}_{run}.txt" for run in (1, 2)]
     for path in data:
         path.unlink(missing_ok=True)
@@ -178,7 +178,7 @@ def main():
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CDET") if name not in os.environ]
     if missing:
         sys.exit(f"loop.py: {' '.join(missing)} not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     failed = []
     runs = [(one, "neg") for one in LOOPS] + [(one, "pos") for one in POSITIVE] + [(one, "fs") for one in LOOPS_AT_BOTTOM]

@@ -129,7 +129,7 @@ def main():
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CDET") if name not in os.environ]
     if missing:
         sys.exit(f"margin.py: {' '.join(missing)} not set")
-    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     rows, worst = [], None
     try:
