@@ -3,6 +3,7 @@
 #   make test       what CI runs: the tests of the project's measuring code, then signoff run
 #   make netlist    xschem leaves -> build/NAME.spice
 #   make sizing     gm/ID sweep of the LV MOS at tt, slow_cold and fast_hot
+#   make crossings  each block's and the channel's short benches at the corners and the crossings
 
 SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -10,7 +11,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/groupstrip.toml
 
-.PHONY: all netlist test sizing clean
+.PHONY: all netlist test sizing crossings clean
 all: netlist
 	signoff sim $(CONFIG) func --corner tt
 
@@ -60,3 +61,9 @@ sizing:
 	@echo "sizing: tables in build/sizing.md"
 
 .NOTPARALLEL:
+
+# The corners and the crossings (ss_hot, ff_low_hot, ff_cold, ss_fastpass, ff_slowpass), outside CI:
+# each block's shortest bench and the channel's short benches, one thread a run, four at a time;
+# the table is build/crossings/crossings.md, failed runs listed in it (and the target fails).
+crossings: netlist
+	python3 tools/crossings.py --jobs 4 --out build/crossings
