@@ -1,0 +1,463 @@
+# layout/csa_core.py: the drawn core csa_core (preamp, fbarray, replica) on IHP SG13G2, drawn with
+# KLayout's Python API and the kit's PCells (library SG13_dev). From the project's root (make gds):
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/csa_core.py
+# Options: -rd netlist=build/csa_core_sch.spice -rd top=csa_core -rd gds=build/gds/csa_core.gds
+#
+# Devices, sizes and connectivity come from the schematic netlist, flattened (net n of instance
+# Xrep is Xrep_n, as the extraction names it), so a schematic change needs no change here. The
+# placement is by hand-chosen groups (the tables below); a device that no group names goes into a
+# general row, one row a device kind and body net.
+#
+# Wiring, one fixed scheme for this core and no router:
+#  - Metal1 and Metal2 are local to a device: finger straps, gate bars, taps;
+#  - every terminal is brought up to a Metal4 pin; from each pin a Metal4 drop runs straight down
+#    into the routing channel under its row;
+#  - in a channel each net has one horizontal Metal3 track, which the drops land on;
+#  - a net that reaches more than one channel, and every port, has one vertical Metal4 column left
+#    of the rows, which its tracks reach;
+#  - Metal5 and TopMetal1 are the MIM plates only. Port labels are Metal4 texts on the columns.
+import math
+import re
+
+import pya
+
+NETLIST = globals().get("netlist", "build/csa_core_sch.spice")
+TOP = globals().get("top", "csa_core")
+GDS = globals().get("gds", "build/gds/csa_core.gds")
+
+# The eight 2 pF units of fbarray, common-centroid in a 2 x 4 block (both F and P centred at the
+# middle), inside a ring of dummy units with both plates on VSS, so that every unit sees the same
+# neighbours. F0 (always in the loop) and F3 sit inside, next to the P units they are matched to.
+CAP_ARRAY = [["Xfb_XCP0", "Xfb_XCF0", "Xfb_XCF1", "Xfb_XCP1"],
+             ["Xfb_XCP2", "Xfb_XCF3", "Xfb_XCF2", "Xfb_XCP3"]]
+# The long triode FET units (five 2u/10u in series, drawn as one strip of shared diffusion).
+# Columns 0 and 2 interleave the feedback (F) and compensation (P) units, common-centroid row by
+# row; the replica's units (U) run down the middle column, so VG's reference sees the same
+# gradient as the units it sets.
+FET_UNITS = [["Xfb_XMF0", "Xrep_XU0", "Xfb_XMP0"],
+             ["Xfb_XMP1", "Xrep_XU1", "Xfb_XMF1"],
+             ["Xfb_XMF2", "Xrep_XU2", "Xfb_XMP2"],
+             ["Xfb_XMP3", "Xrep_XU3", "Xfb_XMF3"],
+             [None, "Xrep_XU4", None]]
+# The input device in its fingers, with the replica's input device (same finger, same L) beside
+# it, so that VREF tracks IN's DC level; dummy fingers at both ends and a substrate ring round them.
+INPUT_ROW = ["Xpre_XM1", "Xrep_XM1R"]
+
+ROW_WIDTH = 340.0   # general rows wrap here (um), so the core stays near square
+PF = 2.2            # pin field left of each MOS: source, gate and drain pins 0.7 um apart
+PITCH = 0.7         # Metal3 tracks and Metal4 columns: 0.3 wide, 0.4 apart
+MARGIN = 1.5        # row to channel: keeps wells of different nets 1.8 um apart (NW.b1)
+
+ly = pya.Layout()
+ly.dbu = 0.001
+ly.technology_name = "sg13g2"
+top = ly.create_cell(TOP)
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+          "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+          "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+          "NWell": (31, 0), "label": (50, 25)}
+L = {name: ly.layer(*ld) for name, ld in LAYERS.items()}
+CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+
+
+def snap(x):
+    return round(x / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(L[layer]).insert(pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def square(layer, x, y, half):
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def stack(x, y, lo):
+    """Vias from metal lo up to a Metal4 pin at (x, y); 0.4 um pads (minimum area) on the metals between."""
+    if lo == "Metal1":
+        box("Metal1", x - 0.125, y - 0.145, x + 0.125, y + 0.145)   # a 0.16 um finger strip takes no via alone
+    for metal in METALS[METALS.index(lo):3]:
+        square(CUT[metal], x, y, 0.095)
+        if metal != lo:
+            square(metal, x, y, 0.2)
+    box("Metal4", x - 0.15, y - 0.2, x + 0.15, y + 0.2)
+
+
+def pcell(name, **params):
+    """One kit PCell; parameters as strings, as the kit's own examples give them."""
+    cell = ly.create_cell(name, "SG13_dev", {k: (v if isinstance(v, int) else str(v)) for k, v in params.items()})
+    if cell is None:
+        raise SystemExit(f"layout: the kit gave no {name} PCell for {params}")
+    return cell
+
+
+def shapes_of(cell, layer):
+    """The distinct boxes of a PCell on one layer, left to right (the pmos PCell draws some twice)."""
+    found = {(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
+             for b in (s.dbox for s in cell.each_shape(ly.layer(*LAYERS[layer])) if s.is_box())}
+    return sorted(found)
+
+
+def um(text):
+    """A SPICE number (2u, 0.5e-6, 36.46e-6) in um."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[munpf]?)[a-z]*", text.strip().lower())
+    if m is None:
+        raise SystemExit(f"layout: cannot read the number {text}")
+    return float(m[1]) * {"": 1, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[m[2]] * 1e6
+
+
+# ---- the schematic, flattened ----
+class Dev:
+    def __init__(self, name, model, nets, params):
+        self.name, self.model, self.nets = name, model, nets
+        self.w, self.l = um(params.get("w", "0")), um(params.get("l", "0"))
+        self.ng = int(params.get("ng", "1"))
+        if params.get("m", "1") != "1":
+            raise SystemExit(f"layout: {name} has m={params['m']}; repeat the instance instead")
+        self.kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd"}.get(model)
+        if self.kind is None:
+            raise SystemExit(f"layout: no drawing for {name}'s model {model}")
+
+
+def read_netlist(path):
+    subckts, current, lines = {}, None, []
+    for raw in open(path):
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.strip())
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            current = subckts[words[1]] = ([w for w in words[2:] if "=" not in w], [])
+        elif key == ".ends":
+            current = None
+        elif current is not None and key.startswith("x"):
+            plain = [w for w in words[1:] if "=" not in w]
+            current[1].append((words[0], plain[:-1], plain[-1], dict(w.split("=", 1) for w in words[1:] if "=" in w)))
+        elif current is not None and not key.startswith("."):
+            raise SystemExit(f"layout: cannot draw the element {words[0]} in {path}")
+    return subckts
+
+
+def flatten(subckts, name):
+    devices = []
+
+    def walk(sub, prefix, nets):
+        ports, items = subckts[sub]
+        for inst, nodes, model, params in items:
+            nodes = [nets.get(n, prefix + n) for n in nodes]
+            if model in subckts:
+                walk(model, prefix + inst + "_", dict(zip(subckts[model][0], nodes)))
+            else:
+                devices.append(Dev(prefix + inst, model, nodes, params))
+
+    if name not in subckts:
+        raise SystemExit(f"layout: no .subckt {name} in {NETLIST}")
+    walk(name, "", {p: p for p in subckts[name][0]})
+    return subckts[name][0], devices
+
+
+# ---- elements: each draws itself at (x0, y0) and returns its Metal4 pins [(x, y, net)] ----
+class Element:
+    x1 = y1 = x2 = y2 = 0.0  # extent about its own origin
+
+    def width(self):
+        return self.x2 - self.x1
+
+
+def gate_bar(x0, y0, gates, xpin):
+    """Poly bar under the fingers (0.1 um clear of the active), one contact a finger, Metal1 bar to the pin."""
+    box("GatPoly", x0 + gates[0][0] - 0.1, y0 - 0.65, x0 + gates[-1][2] + 0.1, y0 - 0.1)
+    for g in gates:
+        square("Cont", x0 + (g[0] + g[2]) / 2, y0 - 0.42, 0.08)
+    box("Metal1", xpin - 0.15, y0 - 0.57, x0 + gates[-1][2] + 0.1, y0 - 0.27)
+
+
+class Mos(Element):
+    """One MOS PCell with its ng fingers: sources strapped by a Metal2 bar at a quarter of the finger,
+    drains at three quarters, gates by a poly bar under the device; pins in a field on its left."""
+
+    def __init__(self, d, nets=None):
+        self.d, self.nets = d, nets or d.nets
+        self.cell = pcell(d.kind, w=f"{d.w:.4g}u", l=f"{d.l:.4g}u", ng=d.ng)
+        self.strips = shapes_of(self.cell, "Metal1")
+        self.gates = shapes_of(self.cell, "GatPoly")
+        self.wf = self.strips[0][3]
+        b = self.cell.dbbox()
+        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right, max(b.top, self.wf + 0.31)
+
+    def draw(self, x0, y0):
+        dn, gn, sn = self.nets[:3]
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + PF, y0))))
+        ys, yd = y0 + 0.25 * self.wf, y0 + 0.75 * self.wf
+        for i, s in enumerate(self.strips):
+            x, y = x0 + PF + (s[0] + s[2]) / 2, ys if i % 2 == 0 else yd
+            box("Metal1", x - 0.125, y - 0.145, x + 0.125, y + 0.145)
+            square("Via1", x, y, 0.095)
+        centres = [x0 + PF + (s[0] + s[2]) / 2 for s in self.strips]
+        last_s, last_d = centres[0::2][-1], centres[1::2][-1]
+        box("Metal2", x0 + 0.15, ys - 0.13, last_s + 0.145, ys + 0.13)
+        box("Metal2", x0 + 1.55, yd - 0.13, last_d + 0.145, yd + 0.13)
+        gate_bar(x0 + PF, y0, self.gates, x0 + 1.0)
+        stack(x0 + 0.3, ys, "Metal2")
+        stack(x0 + 1.0, y0 - 0.42, "Metal1")
+        stack(x0 + 1.7, yd, "Metal2")
+        return [(x0 + 0.3, ys, sn), (x0 + 1.0, y0 - 0.42, gn), (x0 + 1.7, yd, dn)]
+
+
+class Chain(Element):
+    """A series string of equal single-finger MOS as one strip of shared diffusion: each PCell's
+    drain contact lies on the next one's source contact; the inner nodes need no wire."""
+
+    def __init__(self, devs, ends, gate):
+        self.devs, self.ends, self.gate = devs, ends, gate
+        d = devs[0]
+        self.cell = pcell(d.kind, w=f"{d.w:.4g}u", l=f"{d.l:.4g}u", ng=1)
+        self.strips = shapes_of(self.cell, "Metal1")
+        self.gates = shapes_of(self.cell, "GatPoly")
+        self.step = self.strips[-1][0] - self.strips[0][0]
+        self.wf = self.strips[0][3]
+        b = self.cell.dbbox()
+        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right + self.step * (len(devs) - 1), b.top
+
+    def draw(self, x0, y0):
+        gates = []
+        for i in range(len(self.devs)):
+            x = x0 + PF + i * self.step
+            top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x, y0))))
+            gates += [(g[0] + x - x0 - PF, g[1], g[2] + x - x0 - PF, g[3]) for g in self.gates]
+        gate_bar(x0 + PF, y0, gates, x0 + 1.0)
+        sx = (self.strips[0][0] + self.strips[0][2]) / 2
+        xa, xb, y = x0 + PF + sx, x0 + PF + sx + self.step * len(self.devs), y0 + self.wf / 2
+        stack(xa, y, "Metal1")
+        stack(x0 + 1.0, y0 - 0.42, "Metal1")
+        stack(xb, y, "Metal1")
+        return [(xa, y, self.ends[0]), (x0 + 1.0, y0 - 0.42, self.gate), (xb, y, self.ends[1])]
+
+
+class Cap(Element):
+    """A cmim: the top plate (TopMetal1) leaves by a tab down to TopVia1 on a Metal5 island, the
+    bottom plate (Metal5) by a Metal5 tab; both pins sit under the plate, clear of the MIM."""
+
+    def __init__(self, side, top_net, bottom_net):
+        self.side, self.nets = side, (top_net, bottom_net)
+        self.cell = pcell("cmim", w=f"{side:.4f}u", l=f"{side:.4f}u")
+        self.x1, self.y1, self.x2, self.y2 = 0.0, 0.0, side + 1.2, 3.5 + side + 0.6
+
+    def draw(self, x0, y0):
+        mx, my = x0 + 0.6, y0 + 3.5            # the MIM's lower left corner
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(mx, my))))
+        yp = my - 2.5
+        xt, xb = snap(mx + 0.3 * self.side), snap(mx + 0.7 * self.side)
+        box("TopMetal1", xt - 0.82, yp - 0.82, xt + 0.82, my + 0.5)
+        square("TopVia1", xt, yp, 0.21)
+        square("Metal5", xt, yp, 0.31)
+        box("Metal5", xb - 0.31, yp - 0.31, xb + 0.31, my)
+        for x in (xt, xb):
+            square("Via4", x, yp, 0.095)
+            box("Metal4", x - 0.15, yp - 0.2, x + 0.15, yp + 0.2)
+        return [(xt, yp, self.nets[0]), (xb, yp, self.nets[1])]
+
+
+class Res(Element):
+    """An rppd. Up to 100 um it is straight, and its top end's pin is moved 1 um aside on Metal2, off
+    the bottom end's drop. Longer ones are bent into an even number of segments, so that both ends
+    come out at the bottom, with the segment l that the kit's model turns into the schematic's
+    length: leff = (b+1) l + b (2 weff / 1.85 + ps). LVS measures the centre line, (b+1) l +
+    b (2w + ps), 0.45 um a bend longer at w = 0.5 um (0.5 % at most here), within its 1 %."""
+
+    def __init__(self, d):
+        self.d = d
+        segments = 1 if d.l <= 100.0 else math.ceil(d.l / 100.0)
+        segments += segments % 2 if segments > 1 else 0
+        bends, ps = segments - 1, 0.18
+        lseg = (d.l - bends * (2 * (d.w + 0.006) / 1.85 + ps)) / segments
+        self.cell = pcell("rppd", w=f"{d.w:.4g}u", l=f"{snap(lseg):.3f}u", b=bends, ps=f"{ps}u")
+        self.ends = sorted(shapes_of(self.cell, "Metal1"), key=lambda e: (e[1], e[0]))
+        b = self.cell.dbbox()
+        self.ox = -b.left
+        self.x1, self.y1, self.x2, self.y2 = 0.0, b.bottom - 0.3, b.width() + 1.5, b.top
+
+    def draw(self, x0, y0):
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + self.ox, y0))))
+        pins = []
+        for e, net in zip(self.ends, self.d.nets[:2]):
+            x, y = x0 + self.ox + (e[0] + e[2]) / 2, y0 + (e[1] + e[3]) / 2
+            if e[1] > 0:   # the top end of a straight one
+                square("Via1", x, y, 0.095)
+                box("Metal2", x - 0.145, y - 0.13, x + 1.15, y + 0.13)
+                x += 1.0
+                stack(x, y, "Metal2")
+            else:
+                stack(x, y, "Metal1")
+            pins.append((x, y, net))
+        return pins
+
+
+def tap_ring(x1, y1, x2, y2, kind, net):
+    """A ring of ptap1 (substrate, VSS) or ntap1 (the well's net; 1 um wide for NBL.a) strips,
+    the side strips between the top and bottom ones; its pin on the left strip."""
+    t = 0.78 if kind == "ptap1" else 1.0
+    for x, y, w, h in ((x1, y1, x2 - x1, t), (x1, y2 - t, x2 - x1, t),
+                       (x1, y1 + t, t, y2 - y1 - 2 * t), (x2 - t, y1 + t, t, y2 - y1 - 2 * t)):
+        cell = pcell(kind, w=f"{snap(w):.3f}u", l=f"{snap(h):.3f}u")
+        top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(snap(x), snap(y)))))
+    for a, b, c, d in ((x1, y1, x2, y1 + t), (x1, y2 - t, x2, y2), (x1, y1, x1 + t, y2), (x2 - t, y1, x2, y2)):
+        box("Metal1", a + 0.03, b + 0.03, c - 0.03, d - 0.03)   # one Metal1 loop: the strips' own ends leave notches
+    stack(x1 + t / 2, y1 + t + 0.8, "Metal1")
+    return [(x1 + t / 2, y1 + t + 0.8, net)]
+
+
+# ---- rows and channels ----
+channels = []   # (row name, {net: (y, [x of drops])})
+
+
+def place_row(name, elements, y_top, ring=None, well=None, gap=1.5):
+    """Elements side by side under y_top, a tap ring round them (ring = (PCell, net)), an NWell
+    over it all (well), then the channel below: one Metal3 track a net, the drops landing on it."""
+    inset = (1.0 if ring else 0.0) + (0.8 if ring else 0.0)
+    baseline = y_top - inset - max(e.y2 for e in elements)
+    x, pins = inset, []
+    for e in elements:
+        pins += e.draw(x - e.x1, baseline)
+        x += e.width() + gap
+    x2, y1 = x - gap + inset, baseline + min(e.y1 for e in elements) - inset
+    if ring:
+        pins += tap_ring(0.0, y1, x2, y_top, *ring)
+    if well:
+        box("NWell", -0.5, y1 - 0.5, x2 + 0.5, y_top + 0.5)
+    y = y1 - MARGIN - (0.5 if well else 0.0)
+    tracks = {}
+    for net in sorted({p[2] for p in pins}):
+        tracks[net] = (y, sorted(p[0] for p in pins if p[2] == net))
+        y -= PITCH
+    for px, py, net in pins:
+        ty = tracks[net][0]
+        box("Metal4", px - 0.15, ty - 0.2, px + 0.15, py + 0.2)
+        square("Via3", px, ty, 0.095)
+    channels.append((name, tracks))
+    return y + PITCH - 0.15 - MARGIN - 0.5
+
+
+def wrap(elements):
+    rows, row, width = [], [], 0.0
+    for e in elements:
+        if row and width + e.width() > ROW_WIDTH:
+            rows.append(row)
+            row, width = [], 0.0
+        row.append(e)
+        width += e.width() + 3.0
+    return rows + ([row] if row else [])
+
+
+def order_chain(devs):
+    """The devices of one unit in series order, or None if they are not a plain string."""
+    sd = [(d.nets[0], d.nets[2]) for d in devs]
+    count = {}
+    for a, b in sd:
+        count[a] = count.get(a, 0) + 1
+        count[b] = count.get(b, 0) + 1
+    ends = sorted(n for n, c in count.items() if c == 1)
+    same = len({(d.kind, d.w, d.l, d.ng, d.nets[1], d.nets[3]) for d in devs}) == 1
+    if len(ends) != 2 or not same or devs[0].ng != 1:
+        return None
+    chain, net, left = [], ends[0], list(devs)
+    while left:
+        nxt = next((d for d in left if net in (d.nets[0], d.nets[2])), None)
+        if nxt is None:
+            return None
+        left.remove(nxt)
+        chain.append(nxt)
+        net = nxt.nets[2] if nxt.nets[0] == net else nxt.nets[0]
+    return chain, ends
+
+
+def main():
+    ports, devices = flatten(read_netlist(NETLIST), TOP)
+    left = {d.name: d for d in devices}
+    y = 0.0
+
+    # The cap array: dummies round the common-centroid block.
+    units = [[left.pop(n, None) for n in row] for row in CAP_ARRAY]
+    if any(u for row in units for u in row):
+        side = next(u.w for row in units for u in row if u)
+        ncol = len(CAP_ARRAY[0]) + 2
+        grid = [[None] * ncol] + [[None] + r + [None] for r in units] + [[None] * ncol]
+        for i, r in enumerate(grid):
+            y = place_row(f"caps{i}", [Cap(side, *(u.nets[:2] if u else ("VSS", "VSS"))) for u in r], y, gap=3.0)
+
+    # The FET units, each a chain of five.
+    for i, r in enumerate(FET_UNITS):
+        row = []
+        for unit in r:
+            devs = sorted((d for n, d in left.items() if unit and re.fullmatch(re.escape(unit) + "[a-z]", n)), key=lambda d: d.name)
+            found = order_chain(devs) if devs else None
+            if found:
+                for d in devs:
+                    del left[d.name]
+                row.append(Chain(found[0], found[1], devs[0].nets[1]))
+        if row:
+            y = place_row(f"units{i}", row, y, ring=("ptap1", "VSS"), gap=3.0)
+
+    # The input row: dummy, input device, dummy, replica's input device, dummy.
+    inputs = [left.pop(n) for n in INPUT_ROW if n in left]
+    if inputs:
+        d0 = inputs[0]
+        dummy = Dev("dummy", d0.model, ["VSS"] * 4, {"w": f"{d0.w / d0.ng}u", "l": f"{d0.l}u"})
+        row = [Mos(dummy)]
+        for d in inputs:
+            row += [Mos(d), Mos(dummy)]
+        y = place_row("input", row, y, ring=("ptap1", "VSS"))
+
+    # General rows: NMOS on the substrate; PMOS a well per body net; resistors; other capacitors.
+    rest = sorted(left.values(), key=lambda d: d.name)
+    for kind, ring in (("nmos", "ptap1"), ("pmos", "ntap1")):
+        for body in sorted({d.nets[3] for d in rest if d.kind == kind}):
+            if kind == "nmos" and body != "VSS":
+                raise SystemExit(f"layout: NMOS bodies are the substrate (VSS); {body} cannot be drawn")
+            group = [Mos(d) for d in rest if d.kind == kind and d.nets[3] == body]
+            for i, row in enumerate(wrap(group)):
+                y = place_row(f"{kind}_{body}{i}", row, y, ring=(ring, body), well=kind == "pmos")
+    for i, row in enumerate(wrap([Res(d) for d in rest if d.kind == "rppd"])):
+        y = place_row(f"rppd{i}", row, y, gap=3.0)
+    caps = []
+    for d in (d for d in rest if d.kind == "cmim"):
+        area = d.w * d.l
+        n = max(1, math.ceil(area / 5200.0))   # MIM.g: at most 5625 um2 a device; parallel units
+        caps += [Cap(snap(math.sqrt(area / n)), *d.nets[:2]) for _ in range(n)]
+    for i, row in enumerate(wrap(caps)):
+        y = place_row(f"cmim{i}", row, y, gap=3.0)
+
+    # Columns: one Metal4 column a net that several channels share, and one for each port.
+    spans = {}
+    for _, tracks in channels:
+        for net, (ty, _) in tracks.items():
+            spans.setdefault(net, []).append(ty)
+    missing = [p for p in ports if p not in spans]
+    if missing:
+        raise SystemExit(f"layout: the ports {missing} reach no device")
+    colnets = [p for p in ports] + sorted(n for n, ys in spans.items() if len(ys) > 1 and n not in ports)
+    colx = {net: -2.0 - k * PITCH for k, net in enumerate(colnets)}
+    for _, tracks in channels:
+        for net, (ty, xs) in tracks.items():
+            x1, x2 = min(xs + [colx.get(net, xs[0])]), max(xs)
+            box("Metal3", x1 - 0.3, ty - 0.15, x2 + 0.3, ty + 0.15)
+            if net in colx:
+                square("Via3", colx[net], ty, 0.095)
+    for net, x in colx.items():
+        ys = spans[net]
+        box("Metal4", x - 0.15, min(ys) - 0.4, x + 0.15, max(ys) + 0.4)
+    for p in ports:
+        top.shapes(L["label"]).insert(pya.DText(p, pya.DTrans(pya.DVector(colx[p], max(spans[p])))))
+    b = top.dbbox()
+    print(f"layout: {len(devices)} devices, {len(channels)} rows, {len(colnets)} columns; "
+          f"{b.width():.1f} x {b.height():.1f} um ({b.width() * b.height():.0f} um2) -> {GDS}")
+    ly.write(GDS)
+
+
+main()
