@@ -244,8 +244,8 @@ class Cap(Element):
     """A cmim: the top plate (TopMetal1) leaves by a tab down to TopVia1 on a Metal5 island, the
     bottom plate (Metal5) by a Metal5 tab; both pins sit under the plate, clear of the MIM."""
 
-    def __init__(self, side, top_net, bottom_net):
-        self.side, self.nets = side, (top_net, bottom_net)
+    def __init__(self, name, side, top_net, bottom_net):
+        self.name, self.side, self.nets = name, side, (top_net, bottom_net)
         self.cell = pcell("cmim", w=f"{side:.4f}u", l=f"{side:.4f}u")
         self.x1, self.y1, self.x2, self.y2 = 0.0, 0.0, side + 1.2, 3.5 + side + 0.6
 
@@ -254,7 +254,7 @@ class Cap(Element):
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(mx, my))))
         yp = my - 2.5
         xt, xb = snap(mx + 0.3 * self.side), snap(mx + 0.7 * self.side)
-        box("TopMetal1", xt - 0.82, yp - 0.82, xt + 0.82, my + 0.5)
+        box("TopMetal1", xt - 0.82, yp - 0.82, xt + 0.82, my + self.side / 2)   # into the plate, whose inset varies
         square("TopVia1", xt, yp, 0.21)
         square("Metal5", xt, yp, 0.31)
         box("Metal5", xb - 0.31, yp - 0.31, xb + 0.31, my)
@@ -389,7 +389,7 @@ def main():
         ncol = len(CAP_ARRAY[0]) + 2
         grid = [[None] * ncol] + [[None] + r + [None] for r in units] + [[None] * ncol]
         for i, r in enumerate(grid):
-            y = place_row(f"caps{i}", [Cap(side, *(u.nets[:2] if u else ("VSS", "VSS"))) for u in r], y, gap=3.0)
+            y = place_row(f"caps{i}", [Cap(u.name, side, *u.nets[:2]) if u else Cap("dummy", side, "VSS", "VSS") for u in r], y, gap=3.0)
 
     # The FET units, each a chain of five.
     for i, r in enumerate(FET_UNITS):
@@ -429,7 +429,7 @@ def main():
     for d in (d for d in rest if d.kind == "cmim"):
         area = d.w * d.l
         n = max(1, math.ceil(area / 5200.0))   # MIM.g: at most 5625 um2 a device; parallel units
-        caps += [Cap(snap(math.sqrt(area / n)), *d.nets[:2]) for _ in range(n)]
+        caps += [Cap(d.name, snap(math.sqrt(area / n)), *d.nets[:2]) for _ in range(n)]
     for i, row in enumerate(wrap(caps)):
         y = place_row(f"cmim{i}", row, y, gap=3.0)
 
