@@ -43,10 +43,16 @@ FET_UNITS = [["Xfb_XMF0", "Xrep_XU0", "Xfb_XMP0"],
 # it, so that VREF tracks IN's DC level; dummy fingers at both ends and a substrate ring round them.
 INPUT_ROW = ["Xpre_XM1", "Xrep_XM1R"]
 
-ROW_WIDTH = 340.0   # general rows wrap here (um), so the core stays near square
+ROW_WIDTH = 450.0   # general rows wrap here (um), so the core stays near square
 PF = 2.2            # pin field left of each MOS: source, gate and drain pins 0.7 um apart
-PITCH = 0.7         # Metal3 tracks and Metal4 columns: 0.3 wide, 0.4 apart
 MARGIN = 1.5        # row to channel: keeps wells of different nets 1.8 um apart (NW.b1)
+GAP = 0.4           # between tracks, and between columns
+# Track and column widths: the supplies 4 um; a net on the channels of 300 um of MOS width or more
+# (the preamp's main branch) 1.5 um; the rest 0.3 um. Filled in from the netlist by main().
+WIDTH = {}
+# IN and PA never run side by side (finding R16: 20 fF between them moves Cf by 1 %): in every
+# channel that holds both, a VSS track runs between them, and the columns go IN, VSS, PA, VDD.
+COLUMN_ORDER = ["IN", "VSS", "PA", "VDD"]
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -195,19 +201,29 @@ class Mos(Element):
         dn, gn, sn = self.nets[:3]
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + PF, y0))))
         ys, yd = y0 + 0.25 * self.wf, y0 + 0.75 * self.wf
+        h = 0.26 if self.wf < 2 else min(0.3 * self.wf, 2.0)     # bar height: wider fingers carry more
         for i, s in enumerate(self.strips):
             x, y = x0 + PF + (s[0] + s[2]) / 2, ys if i % 2 == 0 else yd
-            box("Metal1", x - 0.125, y - 0.145, x + 0.125, y + 0.145)
-            square("Via1", x, y, 0.095)
+            box("Metal1", x - 0.125, y - max(h, 0.29) / 2, x + 0.125, y + max(h, 0.29) / 2)   # V1.c1: 0.05 endcap
+            n = max(1, int((h - 0.1 + 0.22) / 0.41))              # Via1 0.19 um, 0.22 apart, 0.05 inside
+            for k in range(n):
+                square("Via1", x, y + (k - (n - 1) / 2) * 0.41, 0.095)
         centres = [x0 + PF + (s[0] + s[2]) / 2 for s in self.strips]
         last_s, last_d = centres[0::2][-1], centres[1::2][-1]
-        box("Metal2", x0 + 0.15, ys - 0.13, last_s + 0.145, ys + 0.13)
-        box("Metal2", x0 + 1.55, yd - 0.13, last_d + 0.145, yd + 0.13)
+        box("Metal2", x0 + 0.15, ys - h / 2, last_s + 0.145, ys + h / 2)
+        box("Metal2", x0 + 1.55, yd - h / 2, last_d + 0.145, yd + h / 2)
         gate_bar(x0 + PF, y0, self.gates, x0 + 1.0)
-        stack(x0 + 0.3, ys, "Metal2")
-        stack(x0 + 1.0, y0 - 0.42, "Metal1")
-        stack(x0 + 1.7, yd, "Metal2")
-        return [(x0 + 0.3, ys, sn), (x0 + 1.0, y0 - 0.42, gn), (x0 + 1.7, yd, dn)]
+        pins = [(x0 + 0.3, ys, sn), (x0 + 1.0, y0 - 0.42, gn), (x0 + 1.7, yd, dn)]
+        # A wide device also drops its source and drain every 10 um along its bars, 5 um apart.
+        x = x0 + PF + 10.0
+        while x < last_s - 2.0:
+            pins.append((x, ys, sn))
+            if x + 5.0 < last_d - 2.0:
+                pins.append((x + 5.0, yd, dn))
+            x += 10.0
+        for px, py, net in pins:
+            stack(px, py, "Metal1" if net is gn and py < y0 else "Metal2")
+        return pins
 
 
 class Chain(Element):
@@ -333,15 +349,28 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5):
         box("NWell", -0.5, y1 - 0.5, x2 + 0.5, y_top + 0.5)
     y = y1 - MARGIN - (0.5 if well else 0.0)
     tracks = {}
-    for net in sorted({p[2] for p in pins}):
-        tracks[net] = (y, sorted(p[0] for p in pins if p[2] == net))
-        y -= PITCH
+    nets = {p[2] for p in pins}
+    if {"IN", "PA"} <= nets:
+        nets.add("VSS")
+    first = [n for n in ("IN", "VSS", "PA") if n in nets]
+    for net in first + sorted(nets - set(first)):
+        w = WIDTH.get(net, 0.3)
+        tracks[net] = (y - w / 2, sorted(p[0] for p in pins if p[2] == net), w)
+        y -= w + GAP
     for px, py, net in pins:
         ty = tracks[net][0]
         box("Metal4", px - 0.15, ty - 0.2, px + 0.15, py + 0.2)
         square("Via3", px, ty, 0.095)
     channels.append((name, tracks))
-    return y + PITCH - 0.15 - MARGIN - 0.5
+    return y + GAP - MARGIN - 0.5
+
+
+def vias(layer, x1, y1, x2, y2):
+    """Cuts filling a crossing of two wires: 0.19 um, 0.29 apart (arrays), 0.06 inside it."""
+    nx, ny = (max(1, int((b - a - 0.12 + 0.29) / 0.48)) for a, b in ((x1, x2), (y1, y2)))
+    for i in range(nx):
+        for j in range(ny):
+            square(layer, (x1 + x2) / 2 + (i - (nx - 1) / 2) * 0.48, (y1 + y2) / 2 + (j - (ny - 1) / 2) * 0.48, 0.095)
 
 
 def wrap(elements):
@@ -379,6 +408,13 @@ def order_chain(devs):
 
 def main():
     ports, devices = flatten(read_netlist(NETLIST), TOP)
+    channel_width = {}
+    for d in devices:
+        if d.kind in ("nmos", "pmos"):
+            for net in (d.nets[0], d.nets[2]):
+                channel_width[net] = channel_width.get(net, 0.0) + d.w
+    WIDTH.update({net: 1.5 for net, w in channel_width.items() if w >= 300.0})
+    WIDTH.update({"VDD": 4.0, "VSS": 4.0})
     left = {d.name: d for d in devices}
     y = 0.0
 
@@ -423,35 +459,41 @@ def main():
             group = [Mos(d) for d in rest if d.kind == kind and d.nets[3] == body]
             for i, row in enumerate(wrap(group)):
                 y = place_row(f"{kind}_{body}{i}", row, y, ring=(ring, body), well=kind == "pmos")
-    for i, row in enumerate(wrap([Res(d) for d in rest if d.kind == "rppd"])):
-        y = place_row(f"rppd{i}", row, y, gap=3.0)
+    passives = [Res(d) for d in rest if d.kind == "rppd"]
     caps = []
     for d in (d for d in rest if d.kind == "cmim"):
         area = d.w * d.l
         n = max(1, math.ceil(area / 5200.0))   # MIM.g: at most 5625 um2 a device; parallel units
         caps += [Cap(d.name, snap(math.sqrt(area / n)), *d.nets[:2]) for _ in range(n)]
-    for i, row in enumerate(wrap(caps)):
-        y = place_row(f"cmim{i}", row, y, gap=3.0)
+    passives += sorted(caps, key=lambda c: -c.side)   # the resistors first, then the largest plates
+    for i, row in enumerate(wrap(passives)):
+        y = place_row(f"passive{i}", row, y, gap=3.0)
 
     # Columns: one Metal4 column a net that several channels share, and one for each port.
     spans = {}
     for _, tracks in channels:
-        for net, (ty, _) in tracks.items():
+        for net, (ty, _, _) in tracks.items():
             spans.setdefault(net, []).append(ty)
     missing = [p for p in ports if p not in spans]
     if missing:
         raise SystemExit(f"layout: the ports {missing} reach no device")
-    colnets = [p for p in ports] + sorted(n for n, ys in spans.items() if len(ys) > 1 and n not in ports)
-    colx = {net: -2.0 - k * PITCH for k, net in enumerate(colnets)}
+    colnets = [n for n in COLUMN_ORDER if n in spans] + [p for p in ports if p not in COLUMN_ORDER]
+    colnets += sorted(n for n, ys in spans.items() if len(ys) > 1 and n not in colnets)
+    colx, x = {}, -2.0
+    for net in colnets:
+        w = WIDTH.get(net, 0.3)
+        colx[net] = x - w / 2
+        x -= w + GAP
     for _, tracks in channels:
-        for net, (ty, xs) in tracks.items():
+        for net, (ty, xs, w) in tracks.items():
             x1, x2 = min(xs + [colx.get(net, xs[0])]), max(xs)
-            box("Metal3", x1 - 0.3, ty - 0.15, x2 + 0.3, ty + 0.15)
+            box("Metal3", x1 - max(0.3, w / 2), ty - w / 2, x2 + 0.3, ty + w / 2)
             if net in colx:
-                square("Via3", colx[net], ty, 0.095)
+                cw = WIDTH.get(net, 0.3)
+                vias("Via3", colx[net] - cw / 2, ty - w / 2, colx[net] + cw / 2, ty + w / 2)
     for net, x in colx.items():
-        ys = spans[net]
-        box("Metal4", x - 0.15, min(ys) - 0.4, x + 0.15, max(ys) + 0.4)
+        ys, w = spans[net], WIDTH.get(net, 0.3)
+        box("Metal4", x - w / 2, min(ys) - max(0.4, w / 2), x + w / 2, max(ys) + max(0.4, w / 2))
     for p in ports:
         top.shapes(L["label"]).insert(pya.DText(p, pya.DTrans(pya.DVector(colx[p], max(spans[p])))))
     b = top.dbbox()

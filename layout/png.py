@@ -11,7 +11,7 @@ gds, png = sys.argv[1:3]
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", "false")
 view.load_layout(gds)
 lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 if os.path.exists(lyp):
