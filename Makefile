@@ -76,7 +76,7 @@ build/csa_core_sch.spice: $(CORE_LEAVES) spice/csa_core.spice
 	@grep -q '^\.subckt csa_core ' $@ || { echo "$@: no .subckt csa_core"; exit 1; }
 
 gds: build/csa_core_sch.spice
-	@mkdir -p build/gds
+	@mkdir -p build/gds; rm -f build/gds/csa_core.gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/csa_core.py
 	@test -s build/gds/csa_core.gds || { echo "gds: no build/gds/csa_core.gds"; exit 1; }
 

@@ -21,6 +21,10 @@ import re
 
 import pya
 
+
+class LayoutError(Exception):
+    """A netlist that this script cannot draw: klayout -zz stops with exit code 1, and no GDS is written."""
+
 NETLIST = globals().get("netlist", "build/csa_core_sch.spice")
 TOP = globals().get("top", "csa_core")
 GDS = globals().get("gds", "build/gds/csa_core.gds")
@@ -94,7 +98,7 @@ def pcell(name, **params):
     """One kit PCell; parameters as strings, as the kit's own examples give them."""
     cell = ly.create_cell(name, "SG13_dev", {k: (v if isinstance(v, int) else str(v)) for k, v in params.items()})
     if cell is None:
-        raise SystemExit(f"layout: the kit gave no {name} PCell for {params}")
+        raise LayoutError(f"layout: the kit gave no {name} PCell for {params}")
     return cell
 
 
@@ -109,7 +113,7 @@ def um(text):
     """A SPICE number (2u, 0.5e-6, 36.46e-6) in um."""
     m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[munpf]?)[a-z]*", text.strip().lower())
     if m is None:
-        raise SystemExit(f"layout: cannot read the number {text}")
+        raise LayoutError(f"layout: cannot read the number {text}")
     return float(m[1]) * {"": 1, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[m[2]] * 1e6
 
 
@@ -120,10 +124,10 @@ class Dev:
         self.w, self.l = um(params.get("w", "0")), um(params.get("l", "0"))
         self.ng = int(params.get("ng", "1"))
         if params.get("m", "1") != "1":
-            raise SystemExit(f"layout: {name} has m={params['m']}; repeat the instance instead")
+            raise LayoutError(f"layout: {name} has m={params['m']}; repeat the instance instead")
         self.kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim", "rppd": "rppd"}.get(model)
         if self.kind is None:
-            raise SystemExit(f"layout: no drawing for {name}'s model {model}")
+            raise LayoutError(f"layout: no drawing for {name}'s model {model}")
 
 
 def read_netlist(path):
@@ -146,7 +150,7 @@ def read_netlist(path):
             plain = [w for w in words[1:] if "=" not in w]
             current[1].append((words[0], plain[:-1], plain[-1], dict(w.split("=", 1) for w in words[1:] if "=" in w)))
         elif current is not None and not key.startswith("."):
-            raise SystemExit(f"layout: cannot draw the element {words[0]} in {path}")
+            raise LayoutError(f"layout: cannot draw the element {words[0]} in {path}")
     return subckts
 
 
@@ -163,7 +167,7 @@ def flatten(subckts, name):
                 devices.append(Dev(prefix + inst, model, nodes, params))
 
     if name not in subckts:
-        raise SystemExit(f"layout: no .subckt {name} in {NETLIST}")
+        raise LayoutError(f"layout: no .subckt {name} in {NETLIST}")
     walk(name, "", {p: p for p in subckts[name][0]})
     return subckts[name][0], devices
 
@@ -355,7 +359,8 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5):
     first = [n for n in ("IN", "VSS", "PA") if n in nets]
     for net in first + sorted(nets - set(first)):
         w = WIDTH.get(net, 0.3)
-        tracks[net] = (y - w / 2, sorted(p[0] for p in pins if p[2] == net), w)
+        xs = sorted(p[0] for p in pins if p[2] == net) or sorted(p[0] for p in pins if p[2] in ("IN", "PA"))
+        tracks[net] = (y - w / 2, xs, w)   # a shield with no drop of its own runs along IN's and PA's
         y -= w + GAP
     for px, py, net in pins:
         ty = tracks[net][0]
@@ -455,7 +460,7 @@ def main():
     for kind, ring in (("nmos", "ptap1"), ("pmos", "ntap1")):
         for body in sorted({d.nets[3] for d in rest if d.kind == kind}):
             if kind == "nmos" and body != "VSS":
-                raise SystemExit(f"layout: NMOS bodies are the substrate (VSS); {body} cannot be drawn")
+                raise LayoutError(f"layout: NMOS bodies are the substrate (VSS); {body} cannot be drawn")
             group = [Mos(d) for d in rest if d.kind == kind and d.nets[3] == body]
             for i, row in enumerate(wrap(group)):
                 y = place_row(f"{kind}_{body}{i}", row, y, ring=(ring, body), well=kind == "pmos")
@@ -476,7 +481,7 @@ def main():
             spans.setdefault(net, []).append(ty)
     missing = [p for p in ports if p not in spans]
     if missing:
-        raise SystemExit(f"layout: the ports {missing} reach no device")
+        raise LayoutError(f"layout: the ports {missing} reach no device")
     colnets = [n for n in COLUMN_ORDER if n in spans] + [p for p in ports if p not in COLUMN_ORDER]
     colnets += sorted(n for n, ys in spans.items() if len(ys) > 1 and n not in colnets)
     colx, x = {}, -2.0

@@ -1,0 +1,81 @@
+"""Tests of the layout script layout/csa_core.py on small netlists (tests/cases/layout/).
+
+unit.spice holds one of each group: a cap-array unit (Xfb_XCF0, with the dummy ring round it), a
+five-device FET unit (Xfb_XMF0a..e, one strip of shared diffusion), a cap over MIM.g's 5625 um2
+(split in two parallel units), a bent and a straight rppd, and PMOS in two wells. The GDS is read
+back by tests/cases/layout/inspect.py, which lists the top cell's texts and PCell instances; the
+answers below are counted from the netlist and the script's tables by hand. A netlist that the
+script cannot draw must stop it with a non-zero exit and no GDS. klayout runs from the PATH with
+the kit's KLAYOUT_PATH; a missing klayout or kit fails these tests.
+"""
+
+import collections
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases/layout"
+ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+
+
+def draw(netlist, gds):
+    return subprocess.run(["klayout", "-zz", "-r", "layout/csa_core.py", "-rd", f"netlist={netlist}", "-rd", "top=unit",
+                           "-rd", f"gds={gds}"], cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture(scope="module")
+def unit(tmp_path_factory):
+    gds = tmp_path_factory.mktemp("layout") / "unit.gds"
+    run = draw(CASES / "unit.spice", gds)
+    assert run.returncode == 0, run.stdout + run.stderr
+    seen = subprocess.run(["klayout", "-zz", "-r", str(CASES / "inspect.py"), "-rd", f"gds={gds}", "-rd", "top=unit"],
+                          cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
+    assert seen.returncode == 0, seen.stderr
+    return collections.Counter(seen.stdout.splitlines())
+
+
+def test_port_labels(unit):
+    # one Metal4 text (50/25) for each port of the subcircuit, and no other text in the top cell
+    assert sorted(line for line in unit if line.startswith("text")) == \
+        sorted(f"text {p} 50/25" for p in ("VDD", "VSS", "IN", "PA", "VG"))
+    assert all(unit[line] == 1 for line in unit if line.startswith("text"))
+
+
+def test_groups(unit):
+    # cap array: 2 x 4 block plus dummy ring = 4 x 6 units of 36.46 um, one of them the real XCF0
+    assert unit["inst cmim l=36.4600u w=36.4600u"] == 24
+    # XCFR, 81.5 um square = 6642 um2 > 5625 um2: two units of sqrt(6642 / 2) = 57.63 um
+    assert unit["inst cmim l=57.6300u w=57.6300u"] == 2
+    # the FET unit: five single-finger 2u/10u PCells; the other MOS one PCell each with its ng
+    assert unit["inst nmos l=10u ng=1 w=2u"] == 5
+    assert unit["inst pmos l=0.5u ng=4 w=40u"] == 1
+    assert unit["inst pmos l=0.3u ng=2 w=8u"] == 1
+    assert unit["inst nmos l=0.13u ng=1 w=1u"] == 1
+
+
+def test_resistors(unit):
+    # 92 um stays straight; 288 um is bent into 4 segments (b = 3), each l = (288 - 3 (2 x 0.506 / 1.85
+    # + 0.18)) / 4 = 71.455 um, so that the model's leff is the schematic's 288 um
+    assert unit["inst rppd b=0 l=92.000u w=1u"] == 1
+    assert unit["inst rppd b=3 l=71.455u w=0.5u"] == 1
+
+
+def test_wells(unit):
+    # two PMOS rows (bodies VDD and VG), each ringed by four ntap1 strips; NMOS rows by ptap1
+    assert sum(n for line, n in unit.items() if line.startswith("inst ntap1")) == 8
+    assert sum(n for line, n in unit.items() if line.startswith("inst ptap1")) == 8
+
+
+@pytest.mark.parametrize("case, says", [("unknown_model.spice", "no drawing for XQ1's model npn13G2"),
+                                        ("multiplier.spice", "has m=2"),
+                                        ("garbled.spice", "cannot read the number two"),
+                                        ("missing.spice", "No such file")])
+def test_refuses(tmp_path, case, says):
+    gds = tmp_path / "bad.gds"
+    run = draw(CASES / case, gds)
+    assert run.returncode != 0
+    assert says in run.stdout + run.stderr
+    assert not gds.exists()
