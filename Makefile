@@ -82,3 +82,17 @@ gds: build/csa_core_sch.spice
 
 layout-png: build/gds/csa_core.gds
 	$(PYTHON_EXE) layout/png.py build/gds/csa_core.gds doc/layout.png
+
+# The kit's antenna deck on the core (signoff runs no antenna rules): `make antenna` fails on a
+# violation, or when the deck stops early or leaves no report.
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/antenna.drc
+KIT_JSON := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech_mod.json
+KIT_JSON_DEFAULT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
+.PHONY: antenna
+antenna: build/gds/csa_core.gds
+	@rm -rf build/antenna; mkdir -p build/antenna
+	klayout -b -r $(ANTENNA_DECK) -rd input=build/gds/csa_core.gds -rd topcell=csa_core \
+	  -rd report=$(CURDIR)/build/antenna/antenna.lyrdb -rd log=$(CURDIR)/build/antenna/deck.log -rd run_mode=flat \
+	  -rd threads=1 -rd drc_json=$(KIT_JSON) -rd drc_json_default=$(KIT_JSON_DEFAULT) > build/antenna/run.log 2>&1 \
+	  || { tail -5 build/antenna/run.log; exit 1; }
+	python3 layout/antenna_check.py build/antenna

@@ -30,7 +30,7 @@ TOP = globals().get("top", "csa_core")
 GDS = globals().get("gds", "build/gds/csa_core.gds")
 
 # The eight 2 pF units of fbarray, common-centroid in a 2 x 4 block (both F and P centred at the
-# middle), inside a ring of dummy units with both plates on VSS, so that every unit sees the same
+# middle), inside a ring of dummy units (plates shorted together), so that every unit sees the same
 # neighbours. F0 (always in the loop) and F3 sit inside, next to the P units they are matched to.
 CAP_ARRAY = [["Xfb_XCP0", "Xfb_XCF0", "Xfb_XCF1", "Xfb_XCP1"],
              ["Xfb_XCP2", "Xfb_XCF3", "Xfb_XCF2", "Xfb_XCP3"]]
@@ -281,6 +281,12 @@ class Cap(Element):
         for x in (xt, xb):
             square("Via4", x, yp, 0.095)
             box("Metal4", x - 0.15, yp - 0.2, x + 0.15, yp + 0.2)
+        if self.name == "dummy":
+            # A dummy's plates are shorted to each other and to nothing else: on VSS, the dummy
+            # ring's Metal5 would put 16000 times the gate area of the input row's dummy fingers
+            # on their gates (the kit's antenna rule Ant.e).
+            box("Metal4", xt, yp - 0.15, xb, yp + 0.15)
+            return []
         return [(xt, yp, self.nets[0]), (xb, yp, self.nets[1])]
 
 

@@ -6,7 +6,8 @@ five-device FET unit (Xfb_XMF0a..e, one strip of shared diffusion), a cap over M
 back by tests/cases/layout/inspect.py, which lists the top cell's texts and PCell instances; the
 answers below are counted from the netlist and the script's tables by hand. A netlist that the
 script cannot draw must stop it with a non-zero exit and no GDS. klayout runs from the PATH with
-the kit's KLAYOUT_PATH; a missing klayout or kit fails these tests.
+the kit's KLAYOUT_PATH; a missing klayout or kit fails these tests. The judge of the kit's antenna
+deck (layout/antenna_check.py, make antenna) is tested on reports written here in the deck's form.
 """
 
 import collections
@@ -79,3 +80,50 @@ def test_refuses(tmp_path, case, says):
     assert run.returncode != 0
     assert says in run.stdout + run.stderr
     assert not gds.exists()
+
+
+# The judge of the kit's antenna deck (make antenna), on reports written here in the deck's form.
+REPORT = """<?xml version="1.0" encoding="utf-8"?>
+<report-database>
+ <top-cell>csa_core</top-cell>
+ <categories>
+{categories} </categories>
+ <items>
+{items} </items>
+</report-database>
+"""
+CATEGORY = "  <category>\n   <name>{}</name>\n   <description>rule {}</description>\n  </category>\n"
+ITEM = ("  <item>\n   <category>'{}'</category>\n   <cell>csa_core</cell>\n   <values>\n"
+        "    <value>polygon: (4.34,-310.85;4.34,-300.85;4.47,-300.85;4.47,-310.85)</value>\n   </values>\n  </item>\n")
+RULES = ["Ant.a", "Ant.c", "Ant.b_Metal1", "Ant.e_TopMetal1", "Ant.g", "Ant.h", "Ant.i"]
+
+
+def judge(tmp_path, rules=RULES, items=(), last="Ant.i"):
+    (tmp_path / "antenna.lyrdb").write_text(REPORT.format(categories="".join(CATEGORY.format(r, r) for r in rules),
+                                                          items="".join(ITEM.format(r) for r in items)))
+    (tmp_path / "run.log").write_text(f"Executing rule Ant.g\nExecuting rule {last}\n")
+    return subprocess.run(["python3", "layout/antenna_check.py", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_antenna_clean(tmp_path):
+    run = judge(tmp_path)
+    assert run.returncode == 0 and "0 violations of 7 rules" in run.stdout
+
+
+def test_antenna_violations(tmp_path):
+    run = judge(tmp_path, items=["Ant.e_TopMetal1", "Ant.a"])
+    assert run.returncode == 1 and "2 violations of 7 rules" in run.stdout and "Ant.e_TopMetal1" in run.stdout
+
+
+@pytest.mark.parametrize("how, says", [("cut", "did not reach its last rule"), ("other", "declares no Ant rules"),
+                                       ("no report", "no report")])
+def test_antenna_cannot_judge(tmp_path, how, says):
+    if how == "cut":
+        run = judge(tmp_path, last="Ant.h")
+    elif how == "other":
+        run = judge(tmp_path, rules=["M1.a", "M1.b"])
+    else:
+        judge(tmp_path)
+        (tmp_path / "antenna.lyrdb").unlink()
+        run = subprocess.run(["python3", "layout/antenna_check.py", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0 and says in run.stderr
