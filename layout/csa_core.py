@@ -54,9 +54,13 @@ GAP = 0.4           # between tracks, and between columns
 # Track and column widths: the supplies 4 um; a net on the channels of 300 um of MOS width or more
 # (the preamp's main branch) 1.5 um; the rest 0.3 um. Filled in from the netlist by main().
 WIDTH = {}
-# IN and PA never run side by side (finding R16: 20 fF between them moves Cf by 1 %): in every
-# channel that holds both, a VSS track runs between them, and the columns go IN, VSS, PA, VDD.
-COLUMN_ORDER = ["IN", "VSS", "PA", "VDD"]
+# IN, PA and SVG never run side by side: 20 fF from IN to PA moves the high range's Cf by 1 %
+# (finding R16), and every 80 fF from PA (or a low-range unit's end, which follows PA) to SVG moves
+# Cpz by 1 %. In every channel their tracks come last, in this order, with a VSS track between IN
+# and PA and a VDD track between PA and SVG; the columns go the same way.
+TRACK_ORDER = ["IN", "VSS", "PA", "VDD", "SVG"]
+SHIELDS = {("IN", "PA"): "VSS", ("PA", "SVG"): "VDD"}
+COLUMN_ORDER = TRACK_ORDER
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -360,13 +364,14 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5):
     y = y1 - MARGIN - (0.5 if well else 0.0)
     tracks = {}
     nets = {p[2] for p in pins}
-    if {"IN", "PA"} <= nets:
-        nets.add("VSS")
-    first = [n for n in ("IN", "VSS", "PA") if n in nets]
-    for net in first + sorted(nets - set(first)):
+    for pair, shield in SHIELDS.items():
+        if set(pair) <= nets:
+            nets.add(shield)
+    last = [n for n in TRACK_ORDER if n in nets]
+    for net in sorted(nets - set(last)) + last:
         w = WIDTH.get(net, 0.3)
-        xs = sorted(p[0] for p in pins if p[2] == net) or sorted(p[0] for p in pins if p[2] in ("IN", "PA"))
-        tracks[net] = (y - w / 2, xs, w)   # a shield with no drop of its own runs along IN's and PA's
+        xs = sorted(p[0] for p in pins if p[2] == net) or sorted(p[0] for p in pins if p[2] in TRACK_ORDER)
+        tracks[net] = (y - w / 2, xs, w)   # a shield with no drop of its own runs along the others
         y -= w + GAP
     for px, py, net in pins:
         ty = tracks[net][0]
