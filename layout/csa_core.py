@@ -47,7 +47,7 @@ FET_UNITS = [["Xfb_XMF0", "Xrep_XU0", "Xfb_XMP0"],
 # it, so that VREF tracks IN's DC level; dummy fingers at both ends and a substrate ring round them.
 INPUT_ROW = ["Xpre_XM1", "Xrep_XM1R"]
 
-ROW_WIDTH = 450.0   # general rows wrap here (um), so the core stays near square
+ROW_WIDTH = 300.0   # general rows wrap here (um): a narrow core, as channels of a strip chip sit side by side
 PF = 2.2            # pin field left of each MOS: source, gate and drain pins 0.7 um apart
 MARGIN = 1.5        # row to channel: keeps wells of different nets 1.8 um apart (NW.b1)
 GAP = 0.4           # between tracks, and between columns
@@ -347,9 +347,19 @@ def tap_ring(x1, y1, x2, y2, kind, net):
 channels = []   # (row name, {net: (y, [x of drops])})
 
 
-def place_row(name, elements, y_top, ring=None, well=None, gap=1.5):
+def shielded(nets):
+    """The nets of a channel with the shields that SHIELDS puts between IN, PA and SVG."""
+    nets = set(nets)
+    for pair, shield in SHIELDS.items():
+        if set(pair) <= nets:
+            nets.add(shield)
+    return nets
+
+
+def place_row(name, elements, y_top, ring=None, well=None, gap=1.5, pitch=None):
     """Elements side by side under y_top, a tap ring round them (ring = (PCell, net)), an NWell
-    over it all (well), then the channel below: one Metal3 track a net, the drops landing on it."""
+    over it all (well), then the channel below: one Metal3 track a net, the drops landing on it.
+    Returns the next row's top: pitch under this one's if given (equal rows of an array)."""
     inset = (1.0 if ring else 0.0) + (0.8 if ring else 0.0)
     baseline = y_top - inset - max(e.y2 for e in elements)
     x, pins = inset, []
@@ -363,10 +373,7 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5):
         box("NWell", -0.5, y1 - 0.5, x2 + 0.5, y_top + 0.5)
     y = y1 - MARGIN - (0.5 if well else 0.0)
     tracks = {}
-    nets = {p[2] for p in pins}
-    for pair, shield in SHIELDS.items():
-        if set(pair) <= nets:
-            nets.add(shield)
+    nets = shielded(p[2] for p in pins)
     last = [n for n in TRACK_ORDER if n in nets]
     for net in sorted(nets - set(last)) + last:
         w = WIDTH.get(net, 0.3)
@@ -378,7 +385,12 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5):
         box("Metal4", px - 0.15, ty - 0.2, px + 0.15, py + 0.2)
         square("Via3", px, ty, 0.095)
     channels.append((name, tracks))
-    return y + GAP - MARGIN - 0.5
+    y += GAP - MARGIN - 0.5
+    if pitch is not None:
+        if y < y_top - pitch:
+            raise LayoutError(f"layout: row {name} needs more than its pitch of {pitch} um")
+        y = y_top - pitch
+    return y
 
 
 def vias(layer, x1, y1, x2, y2):
@@ -440,8 +452,13 @@ def main():
         side = next(u.w for row in units for u in row if u)
         ncol = len(CAP_ARRAY[0]) + 2
         grid = [[None] * ncol] + [[None] + r + [None] for r in units] + [[None] * ncol]
+        # One vertical pitch for every row of the array, the dummy rows too: each unit sees the
+        # same neighbours at the same distances. It holds the busiest row's channel.
+        channel = max(sum(WIDTH.get(n, 0.3) + GAP for n in shielded(n for u in r if u for n in u.nets[:2])) for r in grid)
+        pitch = snap(Cap("dummy", side, "VSS", "VSS").y2 + 2 * MARGIN + 0.5 + channel)
         for i, r in enumerate(grid):
-            y = place_row(f"caps{i}", [Cap(u.name, side, *u.nets[:2]) if u else Cap("dummy", side, "VSS", "VSS") for u in r], y, gap=3.0)
+            y = place_row(f"caps{i}", [Cap(u.name, side, *u.nets[:2]) if u else Cap("dummy", side, "VSS", "VSS") for u in r],
+                          y, gap=3.0, pitch=pitch)
 
     # The FET units, each a chain of five.
     for i, r in enumerate(FET_UNITS):
