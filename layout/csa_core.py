@@ -445,6 +445,13 @@ def main():
     WIDTH.update({"VDD": 4.0, "VSS": 4.0})
     left = {d.name: d for d in devices}
     y = 0.0
+    # A group entry that the netlist no longer holds is drawn as a dummy (cap array) or left out,
+    # and said here, so that a renamed device never leaves its group unseen.
+    units = {n[:-1] for n in left if re.fullmatch(r".*[a-z]", n)}
+    absent = [n for n in sum(CAP_ARRAY, []) + INPUT_ROW if n not in left]
+    absent += [u for u in sum(FET_UNITS, []) if u and u not in units]
+    if absent:
+        print(f"layout: note: not in {NETLIST}, so not drawn in their groups: {' '.join(absent)}")
 
     # The cap array: dummies round the common-centroid block.
     units = [[left.pop(n, None) for n in row] for row in CAP_ARRAY]
