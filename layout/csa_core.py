@@ -69,6 +69,7 @@ top = ly.create_cell(TOP)
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
           "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
           "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+          "TopVia2": (133, 0), "TopMetal2": (134, 0),
           "NWell": (31, 0), "label": (50, 25)}
 L = {name: ly.layer(*ld) for name, ld in LAYERS.items()}
 CUT = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
@@ -84,6 +85,7 @@ def box(layer, x1, y1, x2, y2):
 
 
 def square(layer, x, y, half):
+    x, y = snap(x), snap(y)   # the centre on the grid first, so that every cut keeps its size
     box(layer, x - half, y - half, x + half, y + half)
 
 
@@ -393,12 +395,29 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5, pitch=None):
     return y
 
 
-def vias(layer, x1, y1, x2, y2):
-    """Cuts filling a crossing of two wires: 0.19 um, 0.29 apart (arrays), 0.06 inside it."""
-    nx, ny = (max(1, int((b - a - 0.12 + 0.29) / 0.48)) for a, b in ((x1, x2), (y1, y2)))
+def vias(layer, x1, y1, x2, y2, size=0.19, space=0.29, inset=0.06):
+    """Cuts filling a crossing of two wires (Via3, Via4: 0.19 um, 0.29 apart in arrays, 0.06 inside it)."""
+    pitch = size + space
+    nx, ny = (max(1, int((b - a - 2 * inset + space) / pitch)) for a, b in ((x1, x2), (y1, y2)))
     for i in range(nx):
         for j in range(ny):
-            square(layer, (x1 + x2) / 2 + (i - (nx - 1) / 2) * 0.48, (y1 + y2) / 2 + (j - (ny - 1) / 2) * 0.48, 0.095)
+            square(layer, (x1 + x2) / 2 + (i - (nx - 1) / 2) * pitch, (y1 + y2) / 2 + (j - (ny - 1) / 2) * pitch, size / 2)
+
+
+def supply_strap(x, w, y1, y2):
+    """A TopMetal2 strap over a supply's Metal4 column, joined to it every 40 um by a stack of
+    Via4, Metal5, TopVia1 (0.42 um, 0.42 apart, 0.42 inside TopMetal1), TopMetal1 and TopVia2
+    (0.9 um, 1.06 apart, 0.5 inside): 2.4 Ohm end to end on 890 um, where Metal4 alone is 19."""
+    box("TopMetal2", x - w / 2, y1, x + w / 2, y2)
+    n = max(1, int((y2 - y1 - w) / 40.0))
+    for k in range(n + 1):
+        yc = snap(y1 + w / 2 + k * (y2 - y1 - w) / max(n, 1))
+        b = (x - w / 2, yc - w / 2, x + w / 2, yc + w / 2)
+        box("Metal5", *b)
+        box("TopMetal1", *b)
+        vias("Via4", *b)
+        vias("TopVia1", *b, size=0.42, space=0.42, inset=0.42)
+        vias("TopVia2", *b, size=0.9, space=1.06, inset=0.5)
 
 
 def wrap(elements):
@@ -534,6 +553,8 @@ def main():
     for net, x in colx.items():
         ys, w = spans[net], WIDTH.get(net, 0.3)
         box("Metal4", x - w / 2, min(ys) - max(0.4, w / 2), x + w / 2, max(ys) + max(0.4, w / 2))
+        if net in ("VDD", "VSS") and max(ys) - min(ys) > 2 * w:
+            supply_strap(x, w, min(ys) - w / 2, max(ys) + w / 2)
     for p in ports:
         top.shapes(L["label"]).insert(pya.DText(p, pya.DTrans(pya.DVector(colx[p], max(spans[p])))))
     b = top.dbbox()

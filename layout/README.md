@@ -42,6 +42,7 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
    wide; nets on 300 um or more of MOS channel width (the preamp's main branch) 1.5 um; the rest
    0.3 um. IN, PA and SVG come last in every channel, with VSS between IN and PA and VDD between PA
    and SVG, and the columns go the same way. Port labels are Metal4 texts (50/25) on the columns.
+   VDD and VSS also have TopMetal2 straps over their columns.
 
 ## Results
 
@@ -105,10 +106,12 @@ strip capacitance, not the range_ratio row (mean - 3 sigma of the mm bench).
 
 ## Not checked, or estimated
 
-- Wire resistance: the configuration extracts capacitance only (parasitics = "c"). The VDD and
-  VSS columns are 4 um wide and 890 um long on Metal4 (88 mOhm/sq typical: about 19 Ohm end to
-  end); the 0.3 um columns of the bias lines 50 to 200 Ohm. No simulation here sees these. The
-  channel's own power grid (TopMetal2 is free over the whole core) is left to the channel layout.
+- Wire resistance: the configuration extracts capacitance only (parasitics = "c"). Estimates
+  from the kit's typical sheet resistances (Magic's extraction deck: Metal2-5 88, TopMetal2 11
+  mOhm/sq): the VDD and VSS columns (4 um, 890 um) would be 19 Ohm end to end on Metal4 alone, so
+  a TopMetal2 strap of the same width runs over each, joined every 40 um (2.4 Ohm); a 4 um Metal3
+  track 300 um long is 6.6 Ohm; the 0.3 um columns of the 10 uA bias lines 50 to 200 Ohm. No
+  simulation here sees these. The channel's power grid is left to the channel's layout.
 - Density (signoff runs it only on a finished tile) and the antenna rules inside signoff; the
   kit's antenna deck is run by `make antenna` instead.
 - The layout of a schematic change is made by the same script: the groups take the devices that
