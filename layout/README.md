@@ -69,17 +69,22 @@ Xfb's vgl is `xfb_vgl`. ngspice ignores case, so v(xdut.xcore.vg) works. Nets th
 tell apart get names from their place (net_22_51_n383_86): fbarray's B1..B3 and the inner nodes
 of the FET units (Xfb_mf1_1, ..., Xrep_u4_4); a probe must not rely on those.
 
-### The extracted core in the channel (tt, func bench)
+### The extracted core in the channel (func bench)
 
 A scratch copy of benches/ and spice/ with spice/csa_core.spice replaced by an `.include` of the
-extracted core, run by `tools/run-deck benches/func.sp tt cdet=...` (build/runs/func-tt-*):
+extracted core, run by `tools/run-deck benches/func.sp CORNER cdet=...` (build/runs/func-*), next
+to the same bench on the schematic core; one run each, no mismatch:
 
-| cdet | peak, high range (50 fC) | peak, low range (200 fC) | 4 x high / low |
-|---|---|---|---|
-| 20 pF, schematic | 152.81 mV | 154.25 mV | 3.963 |
-| 20 pF, extracted | 151.39 mV | 153.59 mV | 3.943 (-0.50 %) |
-| 50 pF, schematic | 148.86 mV | 153.21 mV | 3.886 |
-| 50 pF, extracted | 147.21 mV | 152.60 mV | 3.859 (-0.71 %) |
+| corner, cdet | core | peak, high range (50 fC) | peak, low range (200 fC) | 4 x high / low |
+|---|---|---|---|---|
+| tt, 20 pF | schematic | 152.81 mV | 154.25 mV | 3.963 |
+| tt, 20 pF | extracted | 151.39 mV | 153.59 mV | 3.943 (-0.50 %) |
+| tt, 50 pF | schematic | 148.86 mV | 153.21 mV | 3.886 |
+| tt, 50 pF | extracted | 147.21 mV | 152.60 mV | 3.859 (-0.71 %) |
+| slow_cold, 50 pF | schematic | 136.86 mV | 140.85 mV | 3.887 |
+| slow_cold, 50 pF | extracted | 135.55 mV | 140.27 mV | 3.865 (-0.55 %) |
+| fast_hot, 50 pF | schematic | 162.57 mV | 167.94 mV | 3.872 |
+| fast_hot, 50 pF | extracted | 160.40 mV | 167.30 mV | 3.835 (-0.96 %) |
 
 The high range loses most (finding R16): each range switch XSA (40u/0.13u, 4 fingers) has 5.1 fF
 of Metal1 between its drain and source fingers (extracted alone, a one-device layout); in the high
