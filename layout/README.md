@@ -87,7 +87,7 @@ to the same bench on the schematic core; one run each, no mismatch:
 | fast_hot, 50 pF | extracted | 160.40 mV | 167.30 mV | 3.835 (-0.96 %) |
 
 The high range loses most (finding R16): each range switch XSA (40u/0.13u, 4 fingers) has 5.1 fF
-of Metal1 between its drain and source fingers (extracted alone, a one-device layout); in the high
+of extracted wiring capacitance between its drain and source (drawn and extracted alone); in the high
 range the three idle units hold B1..B3 at IN, so the three switches add about 15 fF from IN to PA,
 0.75 % of the 2 pF Cf. Direct IN to PA is 5.1 fF, PA to SVG 14.4 fF. These are single runs of the
 func bench, not the range_ratio row (mean - 3 sigma of the mm bench).
