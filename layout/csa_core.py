@@ -15,7 +15,8 @@
 #  - in a channel each net has one horizontal Metal3 track, which the drops land on;
 #  - a net that reaches more than one channel, and every port, has one vertical Metal4 column left
 #    of the rows, which its tracks reach;
-#  - Metal5 and TopMetal1 are the MIM plates only. Port labels are Metal4 texts on the columns.
+#  - Metal5 and TopMetal1 are the MIM plates (and pads in the supply straps' via stacks);
+#    TopMetal2 straps run over the VDD and VSS columns. Port labels are Metal4 texts on the columns.
 import math
 import re
 
@@ -31,7 +32,7 @@ GDS = globals().get("gds", "build/gds/csa_core.gds")
 
 # The eight 2 pF units of fbarray, common-centroid in a 2 x 4 block (both F and P centred at the
 # middle), inside a ring of dummy units (plates shorted together), so that every unit sees the same
-# neighbours. F0 (always in the loop) and F3 sit inside, next to the P units they are matched to.
+# neighbours: the F units take the middle columns, the P units the outer ones.
 CAP_ARRAY = [["Xfb_XCP0", "Xfb_XCF0", "Xfb_XCF1", "Xfb_XCP1"],
              ["Xfb_XCP2", "Xfb_XCF3", "Xfb_XCF2", "Xfb_XCP3"]]
 # The long triode FET units (five 2u/10u in series, drawn as one strip of shared diffusion).
@@ -346,7 +347,7 @@ def tap_ring(x1, y1, x2, y2, kind, net):
 
 
 # ---- rows and channels ----
-channels = []   # (row name, {net: (y, [x of drops])})
+channels = []   # (row name, {net: (track y, [x of its drops], track width)})
 
 
 def shielded(nets):
@@ -362,7 +363,7 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5, pitch=None):
     """Elements side by side under y_top, a tap ring round them (ring = (PCell, net)), an NWell
     over it all (well), then the channel below: one Metal3 track a net, the drops landing on it.
     Returns the next row's top: pitch under this one's if given (equal rows of an array)."""
-    inset = (1.0 if ring else 0.0) + (0.8 if ring else 0.0)
+    inset = 1.8 if ring else 0.0   # the ring's strip and 1 um inside it
     baseline = y_top - inset - max(e.y2 for e in elements)
     x, pins = inset, []
     for e in elements:
@@ -466,9 +467,9 @@ def main():
     y = 0.0
     # A group entry that the netlist no longer holds is drawn as a dummy (cap array) or left out,
     # and said here, so that a renamed device never leaves its group unseen.
-    units = {n[:-1] for n in left if re.fullmatch(r".*[a-z]", n)}
+    unit_names = {n[:-1] for n in left if re.fullmatch(r".*[a-z]", n)}
     absent = [n for n in sum(CAP_ARRAY, []) + INPUT_ROW if n not in left]
-    absent += [u for u in sum(FET_UNITS, []) if u and u not in units]
+    absent += [u for u in sum(FET_UNITS, []) if u and u not in unit_names]
     if absent:
         print(f"layout: note: not in {NETLIST}, so not drawn in their groups: {' '.join(absent)}")
 
