@@ -117,9 +117,18 @@ def flatten(text, name):
     return "\n".join(lines[:first] + flat + lines[last + 1:])
 
 
+def same_device(terms, match):
+    """Whether a MOS with these terminals is the one named by (drain, gate, source): the gate alike,
+    drain and source either way round (an extraction does not know which is which)."""
+    d, g, s = (word.lower() for word in terms[:3])
+    md, mg, ms = (word.lower() for word in match)
+    return g == mg and {d, s} == {md, ms} and (d == md or d == ms)
+
+
 def devices(text, sub, match):
     """Line numbers (in cards(text)) of the elements of subcircuit `sub` that `match` names: an element
-    name (str), or a MOS by its (drain, gate, source) nets (tuple), which survives extraction."""
+    name (str), or a MOS by its (drain, gate, source) nets (tuple), which survives extraction: every
+    finger the extraction made a device of its own, drain and source either way round."""
     lines = cards(text)
     spans = blocks(lines)
     if sub.lower() not in spans:
@@ -135,7 +144,7 @@ def devices(text, sub, match):
                 found.append(number)
             continue
         terms, model = nodes(words)
-        if model and model.lower() in MOS and [t.lower() for t in terms[:3]] == [m.lower() for m in match]:
+        if model and model.lower() in MOS and same_device(terms, match):
             found.append(number)
     return found
 

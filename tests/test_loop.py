@@ -251,6 +251,12 @@ def test_devices_by_nets_find_every_parallel_piece_and_only_those():
     found = [lines[n].split()[0] for n in netlist.devices(flat, "csa_core", ("in", "pa", "vss"))]
     assert found == ["XM1_xpre_x1"]
     assert netlist.devices(flat, "csa_core", ("IN", "IN", "VSS")) == []
+    # drain and source either way round, as an extraction writes them; the gate must be the gate
+    found = [lines[n].split()[0] for n in netlist.devices(flat, "csa_core", ("VSS", "IN", "PA"))]
+    assert found == ["XM1_xpre_x2", "XMW"]
+    found = [lines[n].split()[0] for n in netlist.devices(flat, "csa_core", ("VSS", "PA", "IN"))]
+    assert found == ["XM1_xpre_x1"]                            # gate PA: only x1's device
+    assert netlist.devices(flat, "csa_core", ("PA", "VSS", "IN")) == []
     text = loop.split(flat, "csa_core", ("PA", "IN", "VSS"), 2, "IN")
     assert "XM1_xpre_x2 PA probe_r VSS VSS" in text and "XMW PA probe_r VSS VSS" in text
     assert "XM1_xpre_x1 IN PA VSS" in text and text.count("vprobe IN probe_r") == 1
