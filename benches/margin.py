@@ -162,10 +162,17 @@ def main():
     print(f"margin_rest_mv = {min(row[4] for row in rows):.2f}")
     print(f"worst device: {least[1]}/{least[2]} (drain, gate, source {', '.join(least[3])}), "
           f"{'high' if least[0] == 0 else 'low'} range, {least[4]:.1f} mV at rest, {least[5]:.1f} mV through the pulse")
-    table = ["| range | block | device | drain, gate, source | at rest (mV) | least through the pulse (mV) |",
+    # one line a device: the fingers that an extraction writes as devices of their own are joined
+    # (same range, block and nets, drain and source either way round), keeping their least margins
+    joined = {}
+    for rng, sub, dev, (d, g, s), r, p in rows:
+        key = (rng, sub, g, tuple(sorted((d, s))))
+        name, nets, count, least_r, least_p = joined.get(key, (dev, (d, g, s), 0, r, p))
+        joined[key] = (name, nets, count + 1, min(least_r, r), min(least_p, p))
+    table = ["| range | block | device (pieces) | drain, gate, source | at rest (mV) | least through the pulse (mV) |",
              "|---|---|---|---|---|---|"]
-    for rng, sub, dev, nets, r, p in sorted(rows, key=lambda row: min(row[4], row[5])):
-        table.append(f"| {'high' if rng == 0 else 'low'} | {sub} | {dev} | {', '.join(nets)} | {r:.1f} | {p:.1f} |")
+    for (rng, sub, _, _), (dev, nets, count, r, p) in sorted(joined.items(), key=lambda item: min(item[1][3], item[1][4])):
+        table.append(f"| {'high' if rng == 0 else 'low'} | {sub} | {dev} ({count}) | {', '.join(nets)} | {r:.1f} | {p:.1f} |")
     (folder / "margins.md").write_text("\n".join(table) + "\n")
     return 0
 
