@@ -31,7 +31,8 @@ TOP = globals().get("top", "csa_core")
 GDS = globals().get("gds", "build/gds/csa_core.gds")
 
 # The eight 2 pF units of fbarray, common-centroid in a 2 x 4 block (both F and P centred at the
-# middle), inside a ring of dummy units (plates shorted together), so that every unit sees the same
+# middle), inside a ring of dummy units (both plates on VSS: a plate on nothing floats at DC, and
+# the operating point of the extracted core is singular), so that every unit sees the same
 # neighbours: the F units take the middle columns, the P units the outer ones.
 CAP_ARRAY = [["Xfb_XCP0", "Xfb_XCF0", "Xfb_XCF1", "Xfb_XCP1"],
              ["Xfb_XCP2", "Xfb_XCF3", "Xfb_XCF2", "Xfb_XCP3"]]
@@ -45,7 +46,8 @@ FET_UNITS = [["Xfb_XMF0", "Xrep_XU0", "Xfb_XMP0"],
              ["Xfb_XMP3", "Xrep_XU3", "Xfb_XMF3"],
              [None, "Xrep_XU4", None]]
 # The input device in its fingers, with the replica's input device (same finger, same L) beside
-# it, so that VREF tracks IN's DC level; dummy fingers at both ends and a substrate ring round them.
+# it, so that VREF tracks IN's DC level; dummy fingers at both ends (tied to the substrate by taps of
+# their own, Mos.draw_dummy) and a substrate ring round them.
 INPUT_ROW = ["Xpre_XM1", "Xrep_XM1R"]
 
 ROW_WIDTH = 300.0   # general rows wrap here (um): a narrow core, as channels of a strip chip sit side by side
@@ -209,6 +211,8 @@ class Mos(Element):
         self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right, max(b.top, self.wf + 0.31)
 
     def draw(self, x0, y0):
+        if self.d.name == "dummy":
+            return self.draw_dummy(x0, y0)
         dn, gn, sn = self.nets[:3]
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + PF, y0))))
         ys, yd = y0 + 0.25 * self.wf, y0 + 0.75 * self.wf
@@ -235,6 +239,23 @@ class Mos(Element):
         for px, py, net in pins:
             stack(px, py, "Metal1" if net is gn and py < y0 else "Metal2")
         return pins
+
+
+    def draw_dummy(self, x0, y0):
+        """A dummy finger: gate, sources and drains joined on Metal1 to a ptap1 of its own in the pin
+        field, and to nothing above Metal1. Its gate has that tap's diode at the first metal, and the
+        metal of VSS (the supply columns, the dummy caps' plates) reaches no gate: the kit's antenna
+        rule Ant.e counts the metal of a net against the gate area on it. The tap ties the finger to
+        the substrate, VSS, which the extraction and LVS see (a ptap1 is a wire to the substrate)."""
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + PF, y0))))
+        tap = pcell("ptap1", w="0.78u", l=f"{snap(self.wf + 0.7):.3f}u")
+        top.insert(pya.DCellInstArray(tap.cell_index(), pya.DTrans(pya.DVector(snap(x0 + 0.3), snap(y0 - 0.7)))))
+        gate_bar(x0 + PF, y0, self.gates, x0 + 0.6)
+        right = x0 + PF + self.strips[-1][2]
+        box("Metal1", x0 + 0.45, y0 - 0.57, right, y0 - 0.27)   # the tap's Metal1, the gate contacts and the strips
+        for st in self.strips:
+            box("Metal1", x0 + PF + st[0], y0 - 0.57, x0 + PF + st[2], y0 + st[1] + 0.1)
+        return []
 
 
 class Chain(Element):
@@ -288,12 +309,6 @@ class Cap(Element):
         for x in (xt, xb):
             square("Via4", x, yp, 0.095)
             box("Metal4", x - 0.15, yp - 0.2, x + 0.15, yp + 0.2)
-        if self.name == "dummy":
-            # A dummy's plates are shorted to each other and to nothing else: on VSS, the dummy
-            # ring's Metal5 would put 16000 times the gate area of the input row's dummy fingers
-            # on their gates (the kit's antenna rule Ant.e).
-            box("Metal4", xt, yp - 0.15, xb, yp + 0.15)
-            return []
         return [(xt, yp, self.nets[0]), (xb, yp, self.nets[1])]
 
 

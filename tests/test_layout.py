@@ -8,6 +8,9 @@ answers below are counted from the netlist and the script's tables by hand. A ne
 script cannot draw must stop it with a non-zero exit and no GDS. klayout runs from the PATH with
 the kit's KLAYOUT_PATH; a missing klayout or kit fails these tests. The judge of the kit's antenna
 deck (layout/antenna_check.py, make antenna) is tested on reports written here in the deck's form.
+The finder of nets with no DC path (layout/dc_paths.py) is tested on dc_floating.spice (six floating
+nets, named in its comments) and dc_clean.spice (the same nets, each held), then run on the
+extraction of the drawn core (signoff extract, remade here when older than the GDS).
 """
 
 import collections
@@ -127,3 +130,62 @@ def test_antenna_cannot_judge(tmp_path, how, says):
         (tmp_path / "antenna.lyrdb").unlink()
         run = subprocess.run(["python3", "layout/antenna_check.py", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0 and says in run.stderr
+
+
+# Nets with no DC path (layout/dc_paths.py): known answers on written cases, then the drawn core.
+def dc_paths(*args):
+    return subprocess.run(["python3", "layout/dc_paths.py", *map(str, args)], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_dc_paths_floating():
+    run = dc_paths(CASES / "dc_floating.spice")
+    assert run.returncode == 1, run.stdout + run.stderr
+    found = {line.split()[1] for line in run.stdout.splitlines() if "has no DC path" in line}
+    assert found == {"X1/mid", "g", "p", "i1", "i2", "q"}
+    assert "dut: 6 of 16 nets with no DC path" in run.stdout
+    # the 1e15 Ohm tie holds t, and is said
+    assert "note: t is held only through an R of 1 GOhm or more" in run.stdout
+
+
+def test_dc_paths_clean():
+    run = dc_paths(CASES / "dc_clean.spice")
+    assert run.returncode == 0 and "dut: 0 of 13 nets with no DC path" in run.stdout, run.stdout + run.stderr
+    assert "note:" not in run.stdout
+
+
+def test_dc_paths_subckt_chosen():
+    # the named subcircuit, not the last one: pair alone has its ports A and B, and mid held by R1
+    run = dc_paths(CASES / "dc_clean.spice", "pair")
+    assert run.returncode == 0 and "pair: 0 of 3 nets" in run.stdout
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "cannot read"),
+    ("* an inductor\n.subckt dut A B\nL1 A B 1n\n.ends\n", "an element it cannot judge: L1"),
+    ("* an unknown model\n.subckt dut A B\nXQ1 A B A npn13G2\n.ends\n", "no rule for the model npn13G2"),
+    ("* a resistance that is no number\n.subckt dut A B\nR1 A B lots\n.ends\n", "cannot read the resistance lots"),
+    ("* a MOS short of a terminal\n.subckt dut A B\nXM1 A B A sg13_lv_nmos w=1u l=1u\n.ends\n", "has 3 nodes, not 4"),
+    ("* no .ends\n.subckt dut A B\nC1 A B 1p\n", "a .subckt with no .ends"),
+    ("* nothing in it\n.subckt dut A B\n.ends\n", "holds no element"),
+    ("* no subcircuit\nC1 A B 1p\n", "an element outside a .subckt"),
+])
+def test_dc_paths_cannot_judge(tmp_path, text, says):
+    path = tmp_path / "case.spice"
+    if text is not None:
+        path.write_text(text)
+    run = dc_paths(path)
+    assert run.returncode == 2 and says in run.stderr, run.stdout + run.stderr
+
+
+def test_dc_paths_core():
+    # The drawn core's extraction: no net may float at DC (the dummy caps' plates once did, and the
+    # operating point of every channel run on the extracted core was singular). make gds draws the
+    # GDS (make test does it first); the extraction is remade here when missing or older.
+    gds, extracted = ROOT / "build/gds/csa_core.gds", ROOT / "build/extracted/csa_core.spice"
+    assert gds.exists(), "no build/gds/csa_core.gds: run make gds"
+    if not extracted.exists() or extracted.stat().st_mtime < gds.stat().st_mtime:
+        run = subprocess.run(["signoff", "extract", "signoff/csa_core.toml", "csa_core"], cwd=ROOT,
+                             capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0 and extracted.exists(), run.stdout + run.stderr
+    run = dc_paths(extracted, "csa_core")
+    assert run.returncode == 0 and "csa_core: 0 of " in run.stdout, run.stdout + run.stderr
