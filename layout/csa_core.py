@@ -15,8 +15,9 @@
 #  - in a channel each net has one horizontal Metal3 track, which the drops land on;
 #  - a net that reaches more than one channel, and every port, has one vertical Metal4 column left
 #    of the rows, which its tracks reach;
-#  - Metal5 and TopMetal1 are the MIM plates (and pads in the supply straps' via stacks);
-#    TopMetal2 straps run over the VDD and VSS columns. Port labels are Metal4 texts on the columns.
+#  - Metal5 and TopMetal1 are the MIM plates (and pads in the supply straps' via stacks); VSS
+#    strips on Metal5 run between the cap array's columns; TopMetal2 straps run over the VDD and
+#    VSS columns. Port labels are Metal4 texts on the columns.
 import math
 import re
 
@@ -52,6 +53,7 @@ INPUT_ROW = ["Xpre_XM1", "Xrep_XM1R"]
 
 ROW_WIDTH = 300.0   # general rows wrap here (um): a narrow core, as channels of a strip chip sit side by side
 PF = 2.2            # pin field left of each MOS: source, gate and drain pins 0.7 um apart
+PR = 1.4            # a switch's drain pin field on its right: the pin 0.7 um clear of the last strip
 MARGIN = 1.5        # row to channel: keeps wells of different nets 1.8 um apart (NW.b1)
 GAP = 0.4           # between tracks, and between columns
 # Track and column widths: the supplies 4 um; a net on the channels of 300 um of MOS width or more
@@ -199,16 +201,18 @@ def gate_bar(x0, y0, gates, xpin):
 
 class Mos(Element):
     """One MOS PCell with its ng fingers: sources strapped by a Metal2 bar at a quarter of the finger,
-    drains at three quarters, gates by a poly bar under the device; pins in a field on its left."""
+    drains at three quarters, gates by a poly bar under the device; pins in a field on its left.
+    A switch (switch=True: a MOS between two plates of the cap array, carrying signal charge only)
+    keeps its drain away from its source: minimum bars, and its drain pin on its right (PR)."""
 
-    def __init__(self, d, nets=None):
-        self.d, self.nets = d, nets or d.nets
+    def __init__(self, d, nets=None, switch=False):
+        self.d, self.nets, self.switch = d, nets or d.nets, switch
         self.cell = pcell(d.kind, w=f"{d.w:.4g}u", l=f"{d.l:.4g}u", ng=d.ng)
         self.strips = shapes_of(self.cell, "Metal1")
         self.gates = shapes_of(self.cell, "GatPoly")
         self.wf = self.strips[0][3]
         b = self.cell.dbbox()
-        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right, max(b.top, self.wf + 0.31)
+        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right + (PR if switch else 0.0), max(b.top, self.wf + 0.31)
 
     def draw(self, x0, y0):
         if self.d.name == "dummy":
@@ -216,7 +220,7 @@ class Mos(Element):
         dn, gn, sn = self.nets[:3]
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + PF, y0))))
         ys, yd = y0 + 0.25 * self.wf, y0 + 0.75 * self.wf
-        h = 0.26 if self.wf < 2 else min(0.3 * self.wf, 2.0)     # bar height: wider fingers carry more
+        h = 0.26 if self.wf < 2 or self.switch else min(0.3 * self.wf, 2.0)   # bar height: wider fingers carry more
         for i, s in enumerate(self.strips):
             x, y = x0 + PF + (s[0] + s[2]) / 2, ys if i % 2 == 0 else yd
             box("Metal1", x - 0.125, y - max(h, 0.29) / 2, x + 0.125, y + max(h, 0.29) / 2)   # V1.c1: 0.05 endcap
@@ -226,8 +230,17 @@ class Mos(Element):
         centres = [x0 + PF + (s[0] + s[2]) / 2 for s in self.strips]
         last_s, last_d = centres[0::2][-1], centres[1::2][-1]
         box("Metal2", x0 + 0.15, ys - h / 2, last_s + 0.145, ys + h / 2)
-        box("Metal2", x0 + 1.55, yd - h / 2, last_d + 0.145, yd + h / 2)
         gate_bar(x0 + PF, y0, self.gates, x0 + 1.0)
+        if self.switch:
+            # the drain bar runs right, from the first drain strip to a pin right of the device: no
+            # drain metal in the pin field beside the source's, and the two drops on opposite sides
+            xr = x0 + self.x2 - PR / 2
+            box("Metal2", centres[1] - 0.145, yd - h / 2, xr + 0.15, yd + h / 2)
+            pins = [(x0 + 0.3, ys, sn), (x0 + 1.0, y0 - 0.42, gn), (xr, yd, dn)]
+            for px, py, net in pins:
+                stack(px, py, "Metal1" if net is gn and py < y0 else "Metal2")
+            return pins
+        box("Metal2", x0 + 1.55, yd - h / 2, last_d + 0.145, yd + h / 2)
         pins = [(x0 + 0.3, ys, sn), (x0 + 1.0, y0 - 0.42, gn), (x0 + 1.7, yd, dn)]
         # A wide device also drops its source and drain every 10 um along its bars, 5 um apart.
         x = x0 + PF + 10.0
@@ -239,7 +252,6 @@ class Mos(Element):
         for px, py, net in pins:
             stack(px, py, "Metal1" if net is gn and py < y0 else "Metal2")
         return pins
-
 
     def draw_dummy(self, x0, y0):
         """A dummy finger: gate, sources and drains joined on Metal1 to a ptap1 of its own in the pin
@@ -490,6 +502,7 @@ def main():
 
     # The cap array: dummies round the common-centroid block.
     units = [[left.pop(n, None) for n in row] for row in CAP_ARRAY]
+    plates = {n for row in units for u in row if u for n in u.nets[:2]}
     if any(u for row in units for u in row):
         side = next(u.w for row in units for u in row if u)
         ncol = len(CAP_ARRAY[0]) + 2
@@ -498,9 +511,26 @@ def main():
         # same neighbours at the same distances. It holds the busiest row's channel.
         channel = max(sum(WIDTH.get(n, 0.3) + GAP for n in shielded(n for u in r if u for n in u.nets[:2])) for r in grid)
         pitch = snap(Cap("dummy", side, "VSS", "VSS").y2 + 2 * MARGIN + 0.5 + channel)
+        y_array = y
         for i, r in enumerate(grid):
             y = place_row(f"caps{i}", [Cap(u.name, side, *u.nets[:2]) if u else Cap("dummy", side, "VSS", "VSS") for u in r],
                           y, gap=3.0, pitch=pitch)
+        # A VSS strip on Metal5 in each gap between two columns (1 um wide, 1 um clear of either
+        # bottom plate), over the whole array: a bottom plate sees VSS beside it, not its neighbour's
+        # plate (a B unit's plate beside a P or F0 plate on PA is IN to PA in the high range, R16).
+        # Each strip reaches the VSS track of every row's channel by Via4, Metal4 and Via3.
+        vss = [t["VSS"] for name, t in channels if name.startswith("caps") and "VSS" in t]
+        if not vss:
+            raise LayoutError("layout: the cap array's channels hold no VSS track for its strips")
+        step = Cap("dummy", side, "VSS", "VSS").width() + 3.0
+        for k in range(1, ncol):
+            xg = k * step - 1.5
+            box("Metal5", xg - 0.5, min(ty - w / 2 for ty, _, w in vss), xg + 0.5, y_array - 0.6)
+            for ty, xs, w in vss:
+                if xg < max(xs):   # the track runs from its column, left of the array, to its last drop
+                    box("Metal4", xg - 0.5, ty - w / 2, xg + 0.5, ty + w / 2)
+                    vias("Via3", xg - 0.5, ty - w / 2, xg + 0.5, ty + w / 2)
+                    vias("Via4", xg - 0.5, ty - w / 2, xg + 0.5, ty + w / 2)
 
     # The FET units, each a chain of five.
     for i, r in enumerate(FET_UNITS):
@@ -531,7 +561,8 @@ def main():
         for body in sorted({d.nets[3] for d in rest if d.kind == kind}):
             if kind == "nmos" and body != "VSS":
                 raise LayoutError(f"layout: NMOS bodies are the substrate (VSS); {body} cannot be drawn")
-            group = [Mos(d) for d in rest if d.kind == kind and d.nets[3] == body]
+            # a MOS between two plates of the cap array (a range switch) is drawn as a switch
+            group = [Mos(d, switch=d.nets[0] in plates and d.nets[2] in plates) for d in rest if d.kind == kind and d.nets[3] == body]
             for i, row in enumerate(wrap(group)):
                 y = place_row(f"{kind}_{body}{i}", row, y, ring=(ring, body), well=kind == "pmos")
     passives = [Res(d) for d in rest if d.kind == "rppd"]

@@ -9,6 +9,7 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
     make gds                       # build/gds/csa_core.gds (never committed); remakes the netlists first
     make netlist gds               # the same, spelled out: a slip in a leaf schematic reaches the layout
     make antenna                   # the kit's antenna deck, which signoff does not run
+    python3 layout/dc_paths.py build/extracted/csa_core.spice   # nets with no DC path (exit 1 if any)
     make layout-png                # doc/layout.png (layout/png.py)
     signoff run signoff/csa_core.toml --only drc,lvs
     signoff extract signoff/csa_core.toml csa_core   # build/extracted/csa_core.spice
@@ -20,18 +21,25 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
    number it cannot read, a port that reaches no device) stops it with exit code 1 and no GDS.
 2. Places hand-chosen groups, each a row or rows:
    - the eight 2 pF units of fbarray, common-centroid in 2 x 4 (P0 F0 F1 P1 / P2 F3 F2 P3: the
-     F and the P units both centred in the middle), in a ring of dummy units; every row of the
-     array, the dummy rows too, at one vertical pitch;
+     F and the P units both centred in the middle), in a ring of dummy units with both plates
+     on VSS; every row of the array, the dummy rows too, at one vertical pitch; a 1 um VSS strip
+     on Metal5 in each gap between two columns (1 um clear of either bottom plate), joined to
+     the VSS track of every row's channel;
    - the 13 long FET units (eight of fbarray, five of the replica), each five 2u/10u PCells in one
      strip of shared diffusion (each drain contact lies on the next source contact), in five rows:
      F and P units interleaved common-centroid in the outer columns, the replica's units down the
      middle; a substrate ring round each row;
    - the input device (75 fingers) and the replica's input device (same finger, same L) side by
-     side, with dummy fingers at the ends, in a substrate ring;
+     side, with dummy fingers at the ends, in a substrate ring; each dummy finger's gate, source
+     and drain are joined on Metal1 to a ptap1 of its own in its pin field and reach no higher
+     metal (see Ant.e below);
    - the rest in general rows, wrapped at 300 um: NMOS (substrate ring), PMOS one row a body net
      (its own n-well with an ntap1 ring on that net: VDD, and VG for the replica's follower), then
      the resistors and the other capacitors. A cap over MIM.g's 5625 um2 is split into equal
-     parallel units (40 pF: five of 72.9 um; 81.5 um: two of 57.6 um). An rppd up to 100 um is
+     parallel units (163 um: six of 66.5 um; 81.5 um: two of 57.6 um; 73 um: two of 51.6 um). A
+     MOS between two plates of the cap array (the six range switches XSA1..3, XSB1..3) is drawn
+     as a switch: Metal2 bars of the minimum 0.26 um, and its drain pin on its right, so that its
+     drain metal and drop stay away from its source's. An rppd up to 100 um is
      straight; a longer one is bent into an even number of segments, with the segment l that the
      kit's model turns into the schematic's length.
 3. Wires with one fixed scheme, no router: Metal1/Metal2 are local (finger straps, gate poly
@@ -47,21 +55,28 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
 ## Results
 
 All from runs on 2026-12-21 on build/gds/csa_core.gds made by `make gds` from this branch's
-schematics; nothing here is simulated unless it says so.
+schematics (with the preamp's gain-boosted sink); nothing here is simulated unless it says so.
 
 | check | command | result | time |
 |---|---|---|---|
-| GDS | `make gds` | 130 devices, 22 rows, 31 columns; 332.5 x 1000.2 um | 3.1 s |
-| DRC | `signoff run signoff/csa_core.toml --only drc` | 0 violations (kit deck main and maximal, latch-up included; density and antenna not run by signoff) | 10.2 s |
-| LVS | `signoff run signoff/csa_core.toml --only lvs` | "130 devices and 10 ports match" | 4.2 s |
-| extraction | `signoff extract signoff/csa_core.toml csa_core` | 637 devices (each finger apart; the dummies too), 610 wiring capacitors, 5.75 pF in all | 4.0 s |
-| antenna | `make antenna` | 0 violations of 31 rules | 4.8 s |
-| layout fault | `signoff run signoff/csa_core.toml --only faults` | caught by LVS: "cap_cmim: 13 in the layout, 12 in the schematic ...; unmatched nets of the layout: ... (1 cap_cmim top plate)" | 8 s |
-| all but spec | `signoff run signoff/csa_core.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults` | lock, drc, lvs, pex, faults pass; lef, rebuilt, goals N/A | 19.4 s |
-| spec | `signoff run signoff/csa_core.toml --only spec` | core_pm fails: benches/coreloop.py does not exist yet | 5.7 s |
+| GDS | `make gds` | 129 devices, 22 rows, 30 columns; 612.3 x 999.6 um | 3.1 s |
+| DRC | `signoff run signoff/csa_core.toml --only drc` | 0 violations (kit deck main and maximal, latch-up included; density and antenna not run by signoff) | 11 s |
+| LVS | `signoff run signoff/csa_core.toml --only lvs` | "129 devices and 10 ports match" | 7 s |
+| extraction | `signoff extract signoff/csa_core.toml csa_core` | 878 devices (each finger apart; the dummies too), 526 wiring capacitors, 6.39 pF in all | 5.5 s |
+| no DC path | `python3 layout/dc_paths.py build/extracted/csa_core.spice` | "0 of 89 nets with no DC path"; 4 nets noted as held only by the extraction's 1e15 Ohm ties (below) | 0.1 s |
+| antenna | `make antenna` | 0 violations of 31 rules | 8.5 s |
+| layout fault | `signoff run signoff/csa_core.toml --only faults` | caught by LVS: "cap_cmim: 13 in the layout, 12 in the schematic ...; unmatched nets of the layout: net@(41.26,-152.18)c1 (1 cap_cmim top plate)" | 9 s |
+| all but spec | `signoff run signoff/csa_core.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults` | lock, drc, lvs, pex, faults pass; lef, rebuilt, goals N/A | 20.4 s |
+| spec | `signoff run signoff/csa_core.toml --only spec` | not run on this layout | |
 
-Area (signoff's csa_core.area_um2): 332,525 um2, the bounding box. The two 40 pF filter caps of
-the preamp's bias lines take 53,000 um2 of MIM between them.
+Area (signoff's csa_core.area_um2): 612,014 um2, the bounding box. It is twice the width of the
+300 um rows: the preamp's sink device XMS (2400u/2u, 240 fingers) is one PCell, about 600 um long,
+in a general row of its own, and a row does not wrap inside a device.
+
+The extraction has four nets named at y = -650.25 (net_0_2_n650_25 and three more): the bodies of
+the four rppd, which Magic gives a node of their own carrying their area capacitance (23 to 66 fF
+to VSS) apart from the resistors' ends; signoff ties each to ground by 1e15 Ohm (Rfloat0..3).
+layout/dc_paths.py notes them and does not fail them; the layout cannot change them.
 
 Net names in build/extracted/csa_core.spice: the ports keep theirs (IN, PA, SVG, VREF, VDD, ...);
 inner nets are lower case: VG is `vg`, vbnc is `vbnc`, Xrep's B is `xrep_b`, Xpre's X is `xpre_x`,
@@ -72,25 +87,54 @@ of the FET units (Xfb_mf1_1, ..., Xrep_u4_4); a probe must not rely on those.
 ### The extracted core in the channel (func bench)
 
 A scratch copy of benches/ and spice/ with spice/csa_core.spice replaced by an `.include` of the
-extracted core, run by `tools/run-deck benches/func.sp CORNER cdet=...` (build/runs/func-*), next
-to the same bench on the schematic core; one run each, no mismatch:
+extracted core, run by `tools/run-deck benches/func.sp CORNER cdet=50p` (build/runs/func-*), next
+to the same bench on the schematic core; one run each, no mismatch. 20 pF was not run on this
+layout.
 
 | corner, cdet | core | peak, high range (50 fC) | peak, low range (200 fC) | 4 x high / low |
 |---|---|---|---|---|
-| tt, 20 pF | schematic | 152.81 mV | 154.25 mV | 3.963 |
-| tt, 20 pF | extracted | 151.39 mV | 153.59 mV | 3.943 (-0.50 %) |
-| tt, 50 pF | schematic | 148.86 mV | 153.21 mV | 3.886 |
-| tt, 50 pF | extracted | 147.21 mV | 152.60 mV | 3.859 (-0.71 %) |
-| slow_cold, 50 pF | schematic | 136.86 mV | 140.85 mV | 3.887 |
-| slow_cold, 50 pF | extracted | 135.55 mV | 140.27 mV | 3.865 (-0.55 %) |
-| fast_hot, 50 pF | schematic | 162.57 mV | 167.94 mV | 3.872 |
-| fast_hot, 50 pF | extracted | 160.40 mV | 167.30 mV | 3.835 (-0.96 %) |
+| tt, 50 pF | schematic | 150.33 mV | 153.70 mV | 3.912 |
+| tt, 50 pF | extracted | 149.29 mV | 153.21 mV | 3.898 (-0.38 %) |
+| slow_cold, 50 pF | schematic | 137.49 mV | 140.97 mV | 3.901 |
+| slow_cold, 50 pF | extracted | 136.75 mV | 140.45 mV | 3.895 (-0.16 %) |
+| fast_hot, 50 pF | schematic | 165.16 mV | 168.88 mV | 3.912 |
+| fast_hot, 50 pF | extracted | 163.88 mV | 168.33 mV | 3.894 (-0.45 %) |
 
-The high range loses most (finding R16): each range switch XSA (40u/0.13u, 4 fingers) has 5.1 fF
-of extracted wiring capacitance between its drain and source (drawn and extracted alone); in the high
-range the three idle units hold B1..B3 at IN, so the three switches add about 15 fF from IN to PA,
-0.75 % of the 2 pF Cf. Direct IN to PA is 5.1 fF, PA to SVG 14.4 fF. These are single runs of the
-func bench, not the range_ratio row (mean - 3 sigma of the mm bench).
+These are single runs of the func bench, not the range_ratio row (mean - 3 sigma of the mm
+bench). At slow_cold the channel's operating point fails gmin and source stepping on the schematic
+core as on the extracted one, and the transient operating point is taken (IN 0.5035 V in both).
+
+The operating point alone (the func bench's harness with `op`, build/runs/op-*), 50 pF: IN on the
+extracted core is within 0.25 mV of the schematic core's at tt, slow_cold, fast_hot and the five
+crossings (ss_hot, ff_cold, ff_low_hot, ss_fastpass, ff_slowpass); it converges by gmin stepping
+where the schematic core's does, and by the transient operating point at slow_cold (both cores)
+and ss_fastpass (the schematic core there by source stepping). With the dummy caps' plates on nothing (the earlier layout, extracted again and run
+at tt, 50 pF, build/runs/op-orig-tt) the matrix was singular at the dummies' nets, gmin and source
+stepping failed and the transient operating point was taken.
+
+### The range switches' drain-source coupling (finding R16)
+
+In the high range the three idle units hold B1..B3 at IN (XSB on), so each idle XSA's capacitance
+from B to PA adds to the 2 pF Cf; in the low range B is at PA, and the B to IN capacitance (XSB's
+and the B tracks' beside IN) adds to the 8 pF. Wiring capacitance from `signoff extract`
+(build/extracted/csa_core.spice), summed over the Cw elements between the two nets:
+
+| | before | after |
+|---|---|---|
+| one XSA drawn and extracted alone (scratch netlist of XSA1 only, the switch drawing forced) | 5.02 fF | 4.40 fF |
+| B1, B2, B3 to PA in the core | 7.15, 6.33, 6.14 fF | 5.27, 5.12, 4.83 fF |
+| sum, IN to PA in the high range through the idle switches | 19.62 fF (0.98 % of Cf) | 15.22 fF (0.76 %) |
+| B1..B3 to IN, summed (adds to the low range's 8 pF) | 52.78 fF | 51.18 fF |
+| IN to PA directly | 5.06 fF | 4.95 fF |
+
+Before: the layout with the dummy caps on VSS and the switches drawn as every MOS (2 um bars,
+all pins in the left pin field). Of the 4.40 fF of a switch alone, about 4.1 fF is the PCell's own
+five 10 um Metal1 strips side by side (4.11 fF with the strips joined only by Metal1 combs at their
+ends, a scratch drawing); the switch style takes 0.62 fF of the rest, the Metal5 VSS strips in the
+cap array 2.65 fF of the core's sum (a B unit's bottom plate beside F0's or a P unit's, on PA).
+The rest of the core's excess over a switch alone (0.4 to 0.9 fF a B net) was not taken apart;
+each B track crosses the 1.5 um PA column in its three channels.
+func at tt, 50 pF: 4 x high / low 3.890 before, 3.898 after (schematic core 3.912).
 
 ## Design failures (cause and fix)
 
@@ -104,8 +148,17 @@ func bench, not the range_ratio row (mean - 3 sigma of the mm bench).
 - MIM.g: the 163 um caps (26,569 um2) and the 81.5 um cap are over the 5625 um2 a MIM may have.
   Fix: equal parallel units, which LVS merges by area.
 - Ant.e (`make antenna`): with the dummy caps' plates on VSS, their Metal5 put 16,000 times the
-  gate area on the input row's dummy fingers (gates on VSS). Fix: each dummy's plates shorted to
-  each other only.
+  gate area on the input row's dummy fingers (gates on VSS). First fix: each dummy's plates
+  shorted to each other only.
+- Floating dummy caps (that first fix): each dummy cmim was a net with only capacitors on it (16
+  nets), and the channel's operating point on the extracted core was singular at DC (gmin and
+  source stepping failed; the transient fallback decides the state). Fix: both plates of every
+  dummy on VSS, and the input row's dummy fingers off the VSS metal: each finger's gate, source
+  and drain on a Metal1 island with a ptap1 of its own, so the gate has its diode at the first
+  metal and no gate is left on VSS's metal. The kit's deck counts a net's whole metal against the
+  gates on it, wherever the diode is: the same island joined to VSS's metal as well (a scratch
+  drawing through the kit's antenna deck) fails Ant.e at the same three fingers.
+  layout/dc_paths.py and tests/test_layout.py now fail any net with no DC path.
 - PA to SVG was 84 fF, the B1..B3 to SVG 18 fF each, with the tracks in name order: IN, PA and
   SVG are now kept apart by the VSS and VDD tracks (84 -> 14 fF).
 
