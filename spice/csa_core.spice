@@ -13,5 +13,5 @@
 .subckt csa_core VDD VSS IN PA SVG VREF RANGE ISNK_PA ISRC_PA ISNK_REP
 Xpre VDD VSS IN PA ISNK_PA ISRC_PA vbnc preamp
 Xfb VDD VSS IN PA SVG VG RANGE fbarray
-Xrep VDD VSS VREF VG ISNK_PA ISRC_PA vbnc ISNK_REP replica
+Xrep VDD VSS VREF VG ISNK_PA ISRC_PA vbnc ISNK_REP rep_a rep_b replica
 .ends csa_core

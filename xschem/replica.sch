@@ -5,8 +5,9 @@ v {xschem version=3.4.5 file_version=1.2
 * at the same current densities, so X sits where the preamp's X does) with its output tied
 * to its input, as the preamp's is through Rf.
 * VG: five FET units in parallel between VREF and B carry 0.25 uA; RREF (150 kOhm) between
-* VREF and A carries the same 0.25 uA; a one-stage amplifier drives VG until B = A, so one
-* unit is 5 x RREF at the replica's drain voltage (about 430 kOhm small-signal, tt).
+* VREF and A carries the same 0.25 uA; a two-stage Miller amplifier (NMOS pair, PMOS mirror,
+* PMOS second stage into vgc) holds B at A within 0.5 mV, so one unit is 5 x RREF at the
+* replica's drain voltage. A and B are ports so that a bench can read the servo's error.
 * A PMOS follower (0.2 mA) drives the VG line so that the charge that PA couples into the
 * units' gates returns within the pulse.
 * ISNK: the bias block sinks 10 uA from this diode line.
@@ -25,6 +26,8 @@ C {iopin.sym} 200 -90 0 0 {name=p5 lab=VBP}
 C {iopin.sym} 200 -60 0 0 {name=p6 lab=VBN}
 C {iopin.sym} 400 -120 0 0 {name=p7 lab=VBNC}
 C {iopin.sym} 400 -90 0 0 {name=p8 lab=ISNK}
+C {opin.sym} 400 -60 0 0 {name=p9 lab=A}
+C {opin.sym} 600 -120 0 0 {name=p10 lab=B}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=M1R l=0.13u w=30u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1d lab=Xr}
@@ -81,21 +84,21 @@ C {lab_pin.sym} 100 2230 0 1 {name=lcr1 lab=VSS}
 T {CR 8 pF: the VREF loop's dominant pole (the preamp at 1:25 in unity gain; gm about 1.5 mS),
 well under the pole at Xr: 67 deg at 21 MHz (loop bench, tt); at 2 pF it had 47 deg at 70 MHz.} 160 2160 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MRD l=4u w=20u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 100 0 0 {name=MRD l=4u w=40u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=lrds lab=VDD}
 C {lab_pin.sym} 880 100 0 0 {name=lrdg lab=ISNK}
 C {lab_pin.sym} 920 130 0 1 {name=lrdd lab=ISNK}
 C {lab_pin.sym} 920 100 0 1 {name=lrdb lab=VDD}
-T {MRD diode of the 10 uA line: 20 fingers of the 1u/4u unit (0.5 uA a finger).} 960 60 0 0 0.2 0.2 {}
+T {MRD diode of the 10 uA line: 40 fingers of the 1u/4u unit (0.25 uA a finger), a low overdrive for MSFS's gate.} 960 60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MIR l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 400 0 0 {name=MIR l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=lirs lab=VDD}
 C {lab_pin.sym} 880 400 0 0 {name=lirg lab=ISNK}
 C {lab_pin.sym} 920 430 0 1 {name=lird lab=A}
 C {lab_pin.sym} 920 400 0 1 {name=lirb lab=VDD}
-T {MIR: 1u/8u, half a 1u/4u unit, 0.25 uA into RREF.} 960 360 0 0 0.2 0.2 {}
+T {MIR: one 1u/4u unit of MRD's, 0.25 uA into RREF.} 960 360 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MIF l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 700 0 0 {name=MIF l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 1 {name=lifs lab=VDD}
 C {lab_pin.sym} 880 700 0 0 {name=lifg lab=ISNK}
 C {lab_pin.sym} 920 730 0 1 {name=lifd lab=B}
@@ -105,8 +108,9 @@ T {MIF: as MIR, 0.25 uA into the five FET units; MIR and MIF side by side, so th
 C {sg13g2_pr/rppd.sym} 900 1000 0 0 {name=RREF w=0.5e-6 l=288e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 970 0 1 {name=lrrP lab=A}
 C {lab_pin.sym} 900 1030 0 1 {name=lrrM lab=VREF}
-T {RREF 150 kOhm: 37 mV at 0.25 uA. The units sit in weak inversion, where the large-signal
-resistance at 37 mV is about 1.5 x the small-signal one; 150 kOhm gives about 430 kOhm a unit (tt).} 960 960 0 0 0.2 0.2 {}
+T {RREF 150 kOhm: 37 mV at 0.25 uA (27..51 mV over the corners, with the bias current and rppd). The units sit
+near moderate inversion (0.1 V over threshold at tt): a unit at rest (no drop across it) has a small-signal
+resistance below its large-signal 750 kOhm at 37 mV.} 960 960 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 100 0 0 {name=U0a l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 1 {name=lU0ad lab=B}
@@ -236,38 +240,64 @@ C {lab_pin.sym} 2220 1300 0 1 {name=lU4eb lab=VSS}
 T {U0..U4: five copies of the array's FET unit (five 2u/10u in series, 2u/50u in all), repeated instances
 so that each has its own mismatch draw; their mean sets VG for all eight array units.} 1660 1560 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MT l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1270 0 1 {name=ltd lab=t}
-C {lab_pin.sym} 880 1300 0 0 {name=ltg lab=VBN}
-C {lab_pin.sym} 920 1330 0 1 {name=lts lab=VSS}
-C {lab_pin.sym} 920 1300 0 1 {name=ltb lab=VSS}
-T {MT tail: 2u/2u on the VBN line, 0.5 uA. An NMOS pair because A and B sit at VREF + 37 mV
-(0.37..0.57 V), too high for a PMOS pair and its tail at slow_cold.} 960 1260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1300 0 0 {name=MT l=10u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 1 {name=lmtd lab=t}
+C {lab_pin.sym} 880 1300 0 0 {name=lmtg lab=VBN}
+C {lab_pin.sym} 920 1330 0 1 {name=lmts lab=VSS}
+C {lab_pin.sym} 920 1300 0 1 {name=lmtb lab=VSS}
+T {MT tail: 1u/10u on the VBN line, 52 nA at tt (37..80 nA over the corners): a small tail keeps the pair's gm
+(0.57 uS a side) low, so that CC's 4 pF puts the loop's crossing near 13 kHz. t sits at 0.26..0.33 V, 0.16 V over MT's vdss.} 960 1260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=MN1 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1570 0 1 {name=ln1d lab=d1}
-C {lab_pin.sym} 880 1600 0 0 {name=ln1g lab=B}
-C {lab_pin.sym} 920 1630 0 1 {name=ln1s lab=t}
-C {lab_pin.sym} 920 1600 0 1 {name=ln1b lab=VSS}
+C {lab_pin.sym} 920 1570 0 1 {name=lmn1d lab=o1}
+C {lab_pin.sym} 880 1600 0 0 {name=lmn1g lab=B}
+C {lab_pin.sym} 920 1630 0 1 {name=lmn1s lab=t}
+C {lab_pin.sym} 920 1600 0 1 {name=lmn1b lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MN2 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1870 0 1 {name=ln2d lab=vgc}
-C {lab_pin.sym} 880 1900 0 0 {name=ln2g lab=A}
-C {lab_pin.sym} 920 1930 0 1 {name=ln2s lab=t}
-C {lab_pin.sym} 920 1900 0 1 {name=ln2b lab=VSS}
-T {MN1, MN2: 2u/4u, weak inversion (gm 7 uS). B on the mirror's diode side, so vgc and VG rise with B:
-a higher VG lowers the units' resistance and brings B down.} 960 1860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 920 1870 0 1 {name=lmn2d lab=d1}
+C {lab_pin.sym} 880 1900 0 0 {name=lmn2g lab=A}
+C {lab_pin.sym} 920 1930 0 1 {name=lmn2s lab=t}
+C {lab_pin.sym} 920 1900 0 1 {name=lmn2b lab=VSS}
+T {MN1, MN2: 2u/4u, weak inversion at 26 nA. An NMOS pair because A and B sit at VREF + 27..51 mV (0.40..0.53 V),
+too low for a PMOS pair and its tail at slow_cold. B drives MN1, on the output side: B up takes o1 down, MP2 up,
+vgc and VG up, the units' resistance down and B down (negative feedback).} 960 1860 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2200 0 0 {name=ML1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2170 0 1 {name=ll1s lab=VDD}
-C {lab_pin.sym} 880 2200 0 0 {name=ll1g lab=d1}
-C {lab_pin.sym} 920 2230 0 1 {name=ll1d lab=d1}
-C {lab_pin.sym} 920 2200 0 1 {name=ll1b lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 2500 0 0 {name=ML2 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2470 0 1 {name=ll2s lab=VDD}
-C {lab_pin.sym} 880 2500 0 0 {name=ll2g lab=d1}
-C {lab_pin.sym} 920 2530 0 1 {name=ll2d lab=vgc}
-C {lab_pin.sym} 920 2500 0 1 {name=ll2b lab=VDD}
-T {ML1, ML2 mirror load: 2u/4u.} 960 2160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2200 0 0 {name=ML1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2170 0 1 {name=lml1s lab=VDD}
+C {lab_pin.sym} 880 2200 0 0 {name=lml1g lab=d1}
+C {lab_pin.sym} 920 2230 0 1 {name=lml1d lab=d1}
+C {lab_pin.sym} 920 2200 0 1 {name=lml1b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2500 0 0 {name=ML2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2470 0 1 {name=lml2s lab=VDD}
+C {lab_pin.sym} 880 2500 0 0 {name=lml2g lab=d1}
+C {lab_pin.sym} 920 2530 0 1 {name=lml2d lab=o1}
+C {lab_pin.sym} 920 2500 0 1 {name=lml2b lab=VDD}
+T {ML1, ML2: PMOS mirror load, 1u/4u (the long PMOS's gds, 6 nS, sets most of stage 1's gain).} 960 2460 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 2800 0 0 {name=MP2 l=4u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 2770 0 1 {name=lmp2s lab=VDD}
+C {lab_pin.sym} 880 2800 0 0 {name=lmp2g lab=o1}
+C {lab_pin.sym} 920 2830 0 1 {name=lmp2d lab=vgc}
+C {lab_pin.sym} 920 2800 0 1 {name=lmp2b lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3100 0 0 {name=MNS l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 3070 0 1 {name=lmnsd lab=vgc}
+C {lab_pin.sym} 880 3100 0 0 {name=lmnsg lab=VBN}
+C {lab_pin.sym} 920 3130 0 1 {name=lmnss lab=VSS}
+C {lab_pin.sym} 920 3100 0 1 {name=lmnsb lab=VSS}
+T {Second stage. MP2 10u/4u (ten times ML's W/L for about ten times ML's current, so o1 rests at d1's
+level, within 20 mV, and the systematic offset stays under 0.5 mV); MNS 2u/2u on VBN, 0.27 uA at tt. vgc now
+needs only MNS's vdss under it (margin 0.15 V at fast_hot): the one-stage amplifier's output had the
+pair and its tail under it and was in triode at fast_hot (design review, R10). DC loop gain 51..58 dB.} 960 2760 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1300 2800 0 0 {name=CC1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 2770 0 1 {name=lcc1a lab=vgc}
+C {lab_pin.sym} 1300 2830 0 1 {name=lcc1b lab=o1}
+C {sg13g2_pr/cap_cmim.sym} 1300 3100 0 0 {name=CC2 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 3070 0 1 {name=lcc2a lab=vgc}
+C {lab_pin.sym} 1300 3130 0 1 {name=lcc2b lab=o1}
+T {CC1, CC2: 4 pF Miller capacitor, vgc to o1 (bottom plate on vgc): sets the VG loop's crossing, 10..18 kHz,
+well under the right-half-plane zero of the units' gate coupling; phase margin 73..75 deg (loop bench,
+three corners and five crossings, 50 pF).} 1360 2760 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1600 1900 0 0 {name=CG1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1870 0 1 {name=lcg1a lab=vgc}
@@ -284,34 +314,35 @@ C {lab_pin.sym} 2500 1930 0 1 {name=lcg4b lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2800 1900 0 0 {name=CG5 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 1870 0 1 {name=lcg5a lab=vgc}
 C {lab_pin.sym} 2800 1930 0 1 {name=lcg5b lab=VSS}
-T {CG1..CG5, 10 pF on vgc: the VG loop's dominant pole. The loop's own gain is small (dV(B)/dVG about
-0.3) and the units' distributed gate capacitance puts a pole near 300 kHz at B, with a right-half-plane
-zero from VG coupling straight into B; 10 pF keeps the crossing near 15 kHz.} 1660 1960 0 0 0.2 0.2 {}
+T {CG1..CG5, 10 pF on vgc: MP2's second pole, gm/C near 100 kHz, stays well over the crossing, and at the
+shaping frequencies vgc sees 16 kOhm (1 MHz), which keeps stage 2's noise current off VG.} 1660 1960 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2300 0 0 {name=MSF l=0.3u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2270 0 1 {name=lsfs lab=VG}
-C {lab_pin.sym} 1580 2300 0 0 {name=lsfg lab=vgc}
-C {lab_pin.sym} 1620 2330 0 1 {name=lsfd lab=VSS}
-C {lab_pin.sym} 1620 2300 0 1 {name=lsfb lab=VG}
-T {MSF follower: 80u/0.3u, bulk to source, 0.2 mA near weak inversion, about 200 Ohm at VG. With a slow
+C {lab_pin.sym} 1620 2270 0 1 {name=lmsfs lab=VG}
+C {lab_pin.sym} 1580 2300 0 0 {name=lmsfg lab=vgc}
+C {lab_pin.sym} 1620 2330 0 1 {name=lmsfd lab=VSS}
+C {lab_pin.sym} 1620 2300 0 1 {name=lmsfb lab=VG}
+T {MSF follower: 80u/0.3u, bulk to source, 0.2 mA near weak inversion, about 400 Ohm at VG. With a slow
 loop alone, PA's step pulled VG for microseconds and 35 % of the pulse's charge went astray.} 1660 2260 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2600 0 0 {name=MSFS l=1u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 2570 0 1 {name=lsfss lab=VDD}
-C {lab_pin.sym} 1580 2600 0 0 {name=lsfsg lab=vbpr}
-C {lab_pin.sym} 1620 2630 0 1 {name=lsfsd lab=VG}
-C {lab_pin.sym} 1620 2600 0 1 {name=lsfsb lab=VDD}
-T {MSFS: six of MP's 10u/1u fingers, 0.2 mA, its gate on the VBP line through RFR/CFR: the diode's noise
-through MSFS moved VG by about 5 nV/rtHz, and VG's noise reaches IN and SVG through the units' gate
-capacitance (it was 25 % of the channel's output noise at 1 pF).} 1660 2560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2600 0 0 {name=MSFS l=1u w=260u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2570 0 1 {name=lmsfss lab=VDD}
+C {lab_pin.sym} 1580 2600 0 0 {name=lmsfsg lab=vbpr}
+C {lab_pin.sym} 1620 2630 0 1 {name=lmsfsd lab=VG}
+C {lab_pin.sym} 1620 2600 0 1 {name=lmsfsb lab=VDD}
+T {MSFS: 26 fingers of 10u/1u, 0.2 mA at tt, its gate on the ISNK line (MRD) through RFR/CFR. MRD's overdrive
+is low (vdss 0.16 V at tt, 0.19 V at ss_hot): on the VBP line its vdss was 0.29 V at ss_hot, more than VDD - VG
+(design review, R12). Now VDD - VG is 0.28 V at ss_hot and 0.23 V at slow_cold: margin 92 and 101 mV.
+The filter keeps the diode's noise, times MSFS's 20:1 ratio, off VG (VG's noise reaches IN and SVG through the
+units' gate capacitance: design note 11).} 1660 2560 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 2300 2300 0 0 {name=RFR w=0.5e-6 l=961e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2300 2270 0 1 {name=lrfrP lab=VBP}
+C {lab_pin.sym} 2300 2270 0 1 {name=lrfrP lab=ISNK}
 C {lab_pin.sym} 2300 2330 0 1 {name=lrfrM lab=vbpr}
 C {sg13g2_pr/cap_cmim.sym} 2300 2600 0 0 {name=CFR model=cap_cmim w=81.5e-6 l=81.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 2570 0 1 {name=lcfr0 lab=VDD}
 C {lab_pin.sym} 2300 2630 0 1 {name=lcfr1 lab=vbpr}
-T {RFR 500 kOhm with CFR 10 pF: 32 kHz low-pass on MSFS's gate.} 2360 2260 0 0 0.2 0.2 {}
+T {RFR 500 kOhm with CFR 10 pF: 32 kHz low-pass on the gate of MSFS.} 2360 2260 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 2600 2300 0 0 {name=CVBCR model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2600 2270 0 1 {name=lcvbcr0 lab=VDD}
