@@ -1,10 +1,13 @@
 v {xschem version=3.4.5 file_version=1.2
 * groupstrip fbarray: eight equal cells, each a 2 pF cmim unit in parallel with a triode
 * LV NMOS unit (2u/50u) whose gate is VG from the replica.
-* F0 is always between IN and PA. F1..F3 are between IN and PA when RANGE=1 (low range,
-* Cf = 8 pF); when RANGE=0 their far end Bk is held at IN, so both ends sit at IN and a
-* range change stores no charge. P0..P3 are always between PA and SVG (Cpz = 8 pF and the
-* compensation FETs), so the charge gain Cpz/Cf is 4 (high range) or 1 (low range).
+* F0 is always between IN and PA. F1..F3's capacitors are between IN and PA when RANGE=1 (low
+* range, Cf = 8 pF); when RANGE=0 their far end Bk is held at IN, so both plates sit at IN and a
+* range change stores no charge. F1..F3's FET units run from PA to nk: nk is joined to IN in the
+* low range and held at PA otherwise, and their gate line vgl is sequenced (a delay rd) so that
+* the units' channel charge never reaches IN when the range changes. P0..P3 are always between
+* PA and SVG (Cpz = 8 pF and the compensation FETs), so the charge gain Cpz/Cf is 4 (high range)
+* or 1 (low range).
 * The cmim's bottom plate (c1) is on the driven side (PA, or Bk) in every cell.
 }
 G {}
@@ -60,7 +63,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CF1 model=cap_cmim w=36.46e-6 l=36.46
 C {lab_pin.sym} 0 370 0 1 {name=lcf1a lab=IN}
 C {lab_pin.sym} 0 430 0 1 {name=lcf1b lab=B1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MF1a l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 370 0 1 {name=lMF1ad lab=B1}
+C {lab_pin.sym} 320 370 0 1 {name=lMF1ad lab=PA}
 C {lab_pin.sym} 280 400 0 0 {name=lMF1ag lab=vgl}
 C {lab_pin.sym} 320 430 0 1 {name=lMF1as lab=mf1_1}
 C {lab_pin.sym} 320 400 0 1 {name=lMF1ab lab=VSS}
@@ -82,27 +85,27 @@ C {lab_pin.sym} 770 400 0 1 {name=lMF1db lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 400 0 0 {name=MF1e l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 370 0 1 {name=lMF1ed lab=mf1_4}
 C {lab_pin.sym} 880 400 0 0 {name=lMF1eg lab=vgl}
-C {lab_pin.sym} 920 430 0 1 {name=lMF1es lab=IN}
+C {lab_pin.sym} 920 430 0 1 {name=lMF1es lab=n1}
 C {lab_pin.sym} 920 400 0 1 {name=lMF1eb lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 400 0 0 {name=SA1 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 1 {name=lsa1d lab=B1}
 C {lab_pin.sym} 1480 400 0 0 {name=lsa1g lab=r}
 C {lab_pin.sym} 1520 430 0 1 {name=lsa1s lab=PA}
 C {lab_pin.sym} 1520 400 0 1 {name=lsa1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=SB1 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=SB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=lsb1d lab=B1}
 C {lab_pin.sym} 1780 400 0 0 {name=lsb1g lab=rb}
 C {lab_pin.sym} 1820 430 0 1 {name=lsb1s lab=IN}
 C {lab_pin.sym} 1820 400 0 1 {name=lsb1b lab=VSS}
-T {F1 (unit: five 2u/10u in series, inside the model's length range; its gate on vgl, VG in the low
-range and VSS in the high range): SA1 joins B1 to PA in the low range; SB1 holds B1 at IN in the high range. Switches 40u/0.13u:
-about 110 Ohm at slow_cold (VGS 0.6 V with the source at 0.53 V), under the 200 Ohm budget (0.4 ns with 2 pF).} 2160 360 0 0 0.2 0.2 {}
+T {F1 (unit: five 2u/10u in series, inside the model's length range, from PA to n1; its gate on vgl, VG in the
+low range and VSS in the high range): SA1 joins B1 to PA in the low range; SB1 holds B1 at IN in the high range.
+SA 40u/0.13u: about 110 Ohm at slow_cold (VGS 0.6 V with the source at 0.53 V), under the 200 Ohm budget (0.4 ns with 2 pF).} 2160 360 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CF2 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 1 {name=lcf2a lab=IN}
 C {lab_pin.sym} 0 730 0 1 {name=lcf2b lab=B2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MF2a l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 670 0 1 {name=lMF2ad lab=B2}
+C {lab_pin.sym} 320 670 0 1 {name=lMF2ad lab=PA}
 C {lab_pin.sym} 280 700 0 0 {name=lMF2ag lab=vgl}
 C {lab_pin.sym} 320 730 0 1 {name=lMF2as lab=mf2_1}
 C {lab_pin.sym} 320 700 0 1 {name=lMF2ab lab=VSS}
@@ -124,14 +127,14 @@ C {lab_pin.sym} 770 700 0 1 {name=lMF2db lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MF2e l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 670 0 1 {name=lMF2ed lab=mf2_4}
 C {lab_pin.sym} 880 700 0 0 {name=lMF2eg lab=vgl}
-C {lab_pin.sym} 920 730 0 1 {name=lMF2es lab=IN}
+C {lab_pin.sym} 920 730 0 1 {name=lMF2es lab=n2}
 C {lab_pin.sym} 920 700 0 1 {name=lMF2eb lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=SA2 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 670 0 1 {name=lsa2d lab=B2}
 C {lab_pin.sym} 1480 700 0 0 {name=lsa2g lab=r}
 C {lab_pin.sym} 1520 730 0 1 {name=lsa2s lab=PA}
 C {lab_pin.sym} 1520 700 0 1 {name=lsa2b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=SB2 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 700 0 0 {name=SB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 1 {name=lsb2d lab=B2}
 C {lab_pin.sym} 1780 700 0 0 {name=lsb2g lab=rb}
 C {lab_pin.sym} 1820 730 0 1 {name=lsb2s lab=IN}
@@ -142,7 +145,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CF3 model=cap_cmim w=36.46e-6 l=36.4
 C {lab_pin.sym} 0 970 0 1 {name=lcf3a lab=IN}
 C {lab_pin.sym} 0 1030 0 1 {name=lcf3b lab=B3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MF3a l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 970 0 1 {name=lMF3ad lab=B3}
+C {lab_pin.sym} 320 970 0 1 {name=lMF3ad lab=PA}
 C {lab_pin.sym} 280 1000 0 0 {name=lMF3ag lab=vgl}
 C {lab_pin.sym} 320 1030 0 1 {name=lMF3as lab=mf3_1}
 C {lab_pin.sym} 320 1000 0 1 {name=lMF3ab lab=VSS}
@@ -164,14 +167,14 @@ C {lab_pin.sym} 770 1000 0 1 {name=lMF3db lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MF3e l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 970 0 1 {name=lMF3ed lab=mf3_4}
 C {lab_pin.sym} 880 1000 0 0 {name=lMF3eg lab=vgl}
-C {lab_pin.sym} 920 1030 0 1 {name=lMF3es lab=IN}
+C {lab_pin.sym} 920 1030 0 1 {name=lMF3es lab=n3}
 C {lab_pin.sym} 920 1000 0 1 {name=lMF3eb lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=SA3 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 1 {name=lsa3d lab=B3}
 C {lab_pin.sym} 1480 1000 0 0 {name=lsa3g lab=r}
 C {lab_pin.sym} 1520 1030 0 1 {name=lsa3s lab=PA}
 C {lab_pin.sym} 1520 1000 0 1 {name=lsa3b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=SB3 l=0.13u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1000 0 0 {name=SB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 970 0 1 {name=lsb3d lab=B3}
 C {lab_pin.sym} 1780 1000 0 0 {name=lsb3g lab=rb}
 C {lab_pin.sym} 1820 1030 0 1 {name=lsb3s lab=IN}
@@ -322,28 +325,199 @@ C {lab_pin.sym} 1520 2170 0 1 {name=li2ps lab=VDD}
 C {lab_pin.sym} 1480 2200 0 0 {name=li2pg lab=rb}
 C {lab_pin.sym} 1520 2230 0 1 {name=li2pd lab=r}
 C {lab_pin.sym} 1520 2200 0 1 {name=li2pb lab=VDD}
-T {Second inverter, twice the first: drives the three SA gates (0.2 pF) in about 1 ns.
+T {Second inverter, twice the first: drives the three SA gates (0.3 pF) in about 1 ns.
 rb drives the SB gates. The switches are static once RANGE is set.} 1560 1860 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=MGP l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1270 0 1 {name=lmgps lab=VG}
-C {lab_pin.sym} 2080 1300 0 0 {name=lmgpg lab=rb}
+C {lab_pin.sym} 2080 1300 0 0 {name=lmgpg lab=vonb}
 C {lab_pin.sym} 2120 1330 0 1 {name=lmgpd lab=vgl}
 C {lab_pin.sym} 2120 1300 0 1 {name=lmgpb lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1600 0 0 {name=MGN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1570 0 1 {name=lmgnd lab=vgl}
-C {lab_pin.sym} 2080 1600 0 0 {name=lmgng lab=r}
+C {lab_pin.sym} 2080 1600 0 0 {name=lmgng lab=von}
 C {lab_pin.sym} 2120 1630 0 1 {name=lmgns lab=VG}
 C {lab_pin.sym} 2120 1600 0 1 {name=lmgnb lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1900 0 0 {name=MGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1870 0 1 {name=lmgdd lab=vgl}
-C {lab_pin.sym} 2080 1900 0 0 {name=lmgdg lab=rb}
+C {lab_pin.sym} 2080 1900 0 0 {name=lmgdg lab=vonb}
 C {lab_pin.sym} 2120 1930 0 1 {name=lmgds lab=VSS}
 C {lab_pin.sym} 2120 1900 0 1 {name=lmgdb lab=VSS}
-T {vgl, the gate line of F1..F3: MGP (10u/0.13u, VSG = VG, about 0.5 kOhm) with MGN joins it to VG in the
-low range; MGD holds it at VSS in the high range, where the idle units (both ends at IN) would only
-add their distributed RC lines' noise and a lossy capacitance at IN: switching them off raised the
+T {vgl, the gate line of F1..F3: MGP (10u/0.13u, VSG = VG, about 0.5 kOhm) with MGN joins it to VG while von is
+high (low range, and 0.6 us into the high range); MGD holds it at VSS in the high range, where the idle units
+would only add their distributed RC lines' noise and a lossy capacitance: switching them off raised the
 high range's 50 pF peak by 1.9 % and removed about 15 % of the output noise power (func and noise
-benches, tt, first try). The channel charge the units take when the range changes is a one-off
-pulse, cancelled like any other by the pole-zero cells.} 2160 1260 0 0 0.2 0.2 {}
+benches, tt, first try).} 2160 1260 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 400 0 0 {name=SU1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 370 0 1 {name=lsu1d lab=n1}
+C {lab_pin.sym} 2680 400 0 0 {name=lsu1g lab=su}
+C {lab_pin.sym} 2720 430 0 1 {name=lsu1s lab=IN}
+C {lab_pin.sym} 2720 400 0 1 {name=lsu1b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 400 0 0 {name=SV1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 370 0 1 {name=lsv1d lab=n1}
+C {lab_pin.sym} 2830 400 0 0 {name=lsv1g lab=sub}
+C {lab_pin.sym} 2870 430 0 1 {name=lsv1s lab=PA}
+C {lab_pin.sym} 2870 400 0 1 {name=lsv1b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=DSA1 l=0.13u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 370 0 1 {name=ldsa1d lab=B1}
+C {lab_pin.sym} 2980 400 0 0 {name=ldsa1g lab=rbb}
+C {lab_pin.sym} 3020 430 0 1 {name=ldsa1s lab=B1}
+C {lab_pin.sym} 3020 400 0 1 {name=ldsa1b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 400 0 0 {name=DSB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3170 370 0 1 {name=ldsb1d lab=IN}
+C {lab_pin.sym} 3130 400 0 0 {name=ldsb1g lab=r}
+C {lab_pin.sym} 3170 430 0 1 {name=ldsb1s lab=IN}
+C {lab_pin.sym} 3170 400 0 1 {name=ldsb1b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 700 0 0 {name=SU2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 670 0 1 {name=lsu2d lab=n2}
+C {lab_pin.sym} 2680 700 0 0 {name=lsu2g lab=su}
+C {lab_pin.sym} 2720 730 0 1 {name=lsu2s lab=IN}
+C {lab_pin.sym} 2720 700 0 1 {name=lsu2b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 700 0 0 {name=SV2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 670 0 1 {name=lsv2d lab=n2}
+C {lab_pin.sym} 2830 700 0 0 {name=lsv2g lab=sub}
+C {lab_pin.sym} 2870 730 0 1 {name=lsv2s lab=PA}
+C {lab_pin.sym} 2870 700 0 1 {name=lsv2b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=DSA2 l=0.13u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 670 0 1 {name=ldsa2d lab=B2}
+C {lab_pin.sym} 2980 700 0 0 {name=ldsa2g lab=rbb}
+C {lab_pin.sym} 3020 730 0 1 {name=ldsa2s lab=B2}
+C {lab_pin.sym} 3020 700 0 1 {name=ldsa2b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 700 0 0 {name=DSB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3170 670 0 1 {name=ldsb2d lab=IN}
+C {lab_pin.sym} 3130 700 0 0 {name=ldsb2g lab=r}
+C {lab_pin.sym} 3170 730 0 1 {name=ldsb2s lab=IN}
+C {lab_pin.sym} 3170 700 0 1 {name=ldsb2b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1000 0 0 {name=SU3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 970 0 1 {name=lsu3d lab=n3}
+C {lab_pin.sym} 2680 1000 0 0 {name=lsu3g lab=su}
+C {lab_pin.sym} 2720 1030 0 1 {name=lsu3s lab=IN}
+C {lab_pin.sym} 2720 1000 0 1 {name=lsu3b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 1000 0 0 {name=SV3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 970 0 1 {name=lsv3d lab=n3}
+C {lab_pin.sym} 2830 1000 0 0 {name=lsv3g lab=sub}
+C {lab_pin.sym} 2870 1030 0 1 {name=lsv3s lab=PA}
+C {lab_pin.sym} 2870 1000 0 1 {name=lsv3b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=DSA3 l=0.13u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 970 0 1 {name=ldsa3d lab=B3}
+C {lab_pin.sym} 2980 1000 0 0 {name=ldsa3g lab=rbb}
+C {lab_pin.sym} 3020 1030 0 1 {name=ldsa3s lab=B3}
+C {lab_pin.sym} 3020 1000 0 1 {name=ldsa3b lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3150 1000 0 0 {name=DSB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3170 970 0 1 {name=ldsb3d lab=IN}
+C {lab_pin.sym} 3130 1000 0 0 {name=ldsb3g lab=r}
+C {lab_pin.sym} 3170 1030 0 1 {name=ldsb3s lab=IN}
+C {lab_pin.sym} 3170 1000 0 1 {name=ldsb3b lab=VSS}
+T {SUk, SVk (0.5u/0.13u): the IN end nk of the idle unit Fk. In the low range SUk joins nk to IN (about 3 kOhm
+in series with the unit's 0.75 MOhm); in the high range, and while vgl moves, SVk holds nk at PA, so both
+ends of the unit sit at PA whenever its channel forms or empties and none of its channel charge reaches IN
+(the units' charge had put 110 to 170 fC into IN at a range change: design review, R17). DSAk (18u/0.13u,
+about half of SAk, source and drain on Bk, gate rbb one inverter after SA's gate falls): takes back the
+charge that SAk leaves on Bk when it opens, which reaches IN through CFk (rangestep bench, tt, 50 pF: fall
+jump 192 mV with no dummy, -8 mV with 18u, -118 mV with 28u). DSBk (0.5u/0.13u, source and drain on IN,
+gate r): half of SBk, the same for SBk's charge at IN. SBk is 1u/0.13u: it only holds Bk's DC level.} 3300 360 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 3100 0 0 {name=MI3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 3070 0 1 {name=lmi3ps lab=VDD}
+C {lab_pin.sym} 2680 3100 0 0 {name=lmi3pg lab=r}
+C {lab_pin.sym} 2720 3130 0 1 {name=lmi3pd lab=rbb}
+C {lab_pin.sym} 2720 3100 0 1 {name=lmi3pb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 3400 0 0 {name=MI3N l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 3370 0 1 {name=lmi3nd lab=rbb}
+C {lab_pin.sym} 2680 3400 0 0 {name=lmi3ng lab=r}
+C {lab_pin.sym} 2720 3430 0 1 {name=lmi3ns lab=VSS}
+C {lab_pin.sym} 2720 3400 0 1 {name=lmi3nb lab=VSS}
+T {rbb, r inverted once more, for the dummies DSAk: they close after SAk has opened.} 3300 3060 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1300 0 0 {name=MDP l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1270 0 1 {name=lmdps lab=VDD}
+C {lab_pin.sym} 2680 1300 0 0 {name=lmdpg lab=r}
+C {lab_pin.sym} 2720 1330 0 1 {name=lmdpd lab=rdb}
+C {lab_pin.sym} 2720 1300 0 1 {name=lmdpb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1600 0 0 {name=MDN l=10u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1570 0 1 {name=lmdnd lab=rdb}
+C {lab_pin.sym} 2680 1600 0 0 {name=lmdng lab=r}
+C {lab_pin.sym} 2720 1630 0 1 {name=lmdns lab=VSS}
+C {lab_pin.sym} 2720 1600 0 1 {name=lmdnb lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2900 1450 0 0 {name=CD model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2900 1420 0 1 {name=lcda lab=rdb}
+C {lab_pin.sym} 2900 1480 0 1 {name=lcdb lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 1300 0 0 {name=MD2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 1270 0 1 {name=lmd2ps lab=VDD}
+C {lab_pin.sym} 3080 1300 0 0 {name=lmd2pg lab=rdb}
+C {lab_pin.sym} 3120 1330 0 1 {name=lmd2pd lab=rd}
+C {lab_pin.sym} 3120 1300 0 1 {name=lmd2pb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 1600 0 0 {name=MD2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 1570 0 1 {name=lmd2nd lab=rd}
+C {lab_pin.sym} 3080 1600 0 0 {name=lmd2ng lab=rdb}
+C {lab_pin.sym} 3120 1630 0 1 {name=lmd2ns lab=VSS}
+C {lab_pin.sym} 3120 1600 0 1 {name=lmd2nb lab=VSS}
+T {Delay rd of r: MDP (0.3u/10u) and MDN (0.15u/10u) charge CD (1 pF) slowly, MD2 squares it: rd follows
+r 0.3 us later on its rise and 0.6 us later on its fall (rangestep bench, tt).} 3300 1260 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1900 0 0 {name=MO1P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 1870 0 1 {name=lmo1ps lab=VDD}
+C {lab_pin.sym} 2680 1900 0 0 {name=lmo1pg lab=r}
+C {lab_pin.sym} 2720 1930 0 1 {name=lmo1pd lab=o1n}
+C {lab_pin.sym} 2720 1900 0 1 {name=lmo1pb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 1900 0 0 {name=MO2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2870 1870 0 1 {name=lmo2ps lab=o1n}
+C {lab_pin.sym} 2830 1900 0 0 {name=lmo2pg lab=rd}
+C {lab_pin.sym} 2870 1930 0 1 {name=lmo2pd lab=vonb}
+C {lab_pin.sym} 2870 1900 0 1 {name=lmo2pb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2200 0 0 {name=MO1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 2170 0 1 {name=lmo1nd lab=vonb}
+C {lab_pin.sym} 2680 2200 0 0 {name=lmo1ng lab=r}
+C {lab_pin.sym} 2720 2230 0 1 {name=lmo1ns lab=VSS}
+C {lab_pin.sym} 2720 2200 0 1 {name=lmo1nb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 2200 0 0 {name=MO2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 2170 0 1 {name=lmo2nd lab=vonb}
+C {lab_pin.sym} 2830 2200 0 0 {name=lmo2ng lab=rd}
+C {lab_pin.sym} 2870 2230 0 1 {name=lmo2ns lab=VSS}
+C {lab_pin.sym} 2870 2200 0 1 {name=lmo2nb lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1900 0 0 {name=MO3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 1870 0 1 {name=lmo3ps lab=VDD}
+C {lab_pin.sym} 2980 1900 0 0 {name=lmo3pg lab=vonb}
+C {lab_pin.sym} 3020 1930 0 1 {name=lmo3pd lab=von}
+C {lab_pin.sym} 3020 1900 0 1 {name=lmo3pb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2200 0 0 {name=MO3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 2170 0 1 {name=lmo3nd lab=von}
+C {lab_pin.sym} 2980 2200 0 0 {name=lmo3ng lab=vonb}
+C {lab_pin.sym} 3020 2230 0 1 {name=lmo3ns lab=VSS}
+C {lab_pin.sym} 3020 2200 0 1 {name=lmo3nb lab=VSS}
+T {von = r OR rd drives vgl: the units turn on with r and turn off only after rd falls.} 3300 1860 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2500 0 0 {name=MA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 2470 0 1 {name=lma1ps lab=VDD}
+C {lab_pin.sym} 2680 2500 0 0 {name=lma1pg lab=r}
+C {lab_pin.sym} 2720 2530 0 1 {name=lma1pd lab=sub}
+C {lab_pin.sym} 2720 2500 0 1 {name=lma1pb lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 2500 0 0 {name=MA2P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2870 2470 0 1 {name=lma2ps lab=VDD}
+C {lab_pin.sym} 2830 2500 0 0 {name=lma2pg lab=rd}
+C {lab_pin.sym} 2870 2530 0 1 {name=lma2pd lab=sub}
+C {lab_pin.sym} 2870 2500 0 1 {name=lma2pb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2800 0 0 {name=MA1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 2770 0 1 {name=lma1nd lab=sub}
+C {lab_pin.sym} 2680 2800 0 0 {name=lma1ng lab=r}
+C {lab_pin.sym} 2720 2830 0 1 {name=lma1ns lab=a1n}
+C {lab_pin.sym} 2720 2800 0 1 {name=lma1nb lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 2800 0 0 {name=MA2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 2770 0 1 {name=lma2nd lab=a1n}
+C {lab_pin.sym} 2830 2800 0 0 {name=lma2ng lab=rd}
+C {lab_pin.sym} 2870 2830 0 1 {name=lma2ns lab=VSS}
+C {lab_pin.sym} 2870 2800 0 1 {name=lma2nb lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 2500 0 0 {name=MA3P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 2470 0 1 {name=lma3ps lab=VDD}
+C {lab_pin.sym} 2980 2500 0 0 {name=lma3pg lab=sub}
+C {lab_pin.sym} 3020 2530 0 1 {name=lma3pd lab=su}
+C {lab_pin.sym} 3020 2500 0 1 {name=lma3pb lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 2800 0 0 {name=MA3N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3020 2770 0 1 {name=lma3nd lab=su}
+C {lab_pin.sym} 2980 2800 0 0 {name=lma3ng lab=sub}
+C {lab_pin.sym} 3020 2830 0 1 {name=lma3ns lab=VSS}
+C {lab_pin.sym} 3020 2800 0 1 {name=lma3nb lab=VSS}
+T {su = r AND rd: nk goes to IN only after rd rises (the units' channel has formed from PA) and leaves
+IN as soon as r falls (before the units turn off). sub drives SVk.} 3300 2460 0 0 0.2 0.2 {}
 

@@ -74,6 +74,9 @@ vbpw bpw 0 pwl(0 0 {t1+2.9u} 0 {t2+2.9u} 0 {t3+2.9u} 0 {t4+2.9u} 0 {t5+2.9u} 0 {
 rbpw bpw 0 1k
 .subckt standin_core vdd
 bvg vg 0 v = 0.6*v(vdd)
+* the replica's servo nodes A and B (ports of the core): equal here; a test edits brb for an error
+bra rep_a 0 v = 0.47
+brb rep_b 0 v = 0.47
 .ends standin_core
 .subckt standin_sh vdd
 bvref2 vref2 0 v = 0.45*v(vdd)
