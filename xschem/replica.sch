@@ -275,10 +275,15 @@ C {lab_pin.sym} 920 2500 0 1 {name=lml2b lab=VDD}
 T {ML1, ML2: PMOS mirror load, 1u/4u (the long PMOS's gds, 6 nS, sets most of stage 1's gain).} 960 2460 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 2800 0 0 {name=MP2 l=4u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 2770 0 1 {name=lmp2s lab=VDD}
+C {lab_pin.sym} 920 2770 0 1 {name=lmp2s lab=s2}
 C {lab_pin.sym} 880 2800 0 0 {name=lmp2g lab=o1}
 C {lab_pin.sym} 920 2830 0 1 {name=lmp2d lab=vgc}
 C {lab_pin.sym} 920 2800 0 1 {name=lmp2b lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 3400 0 0 {name=MEN l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 3370 0 1 {name=lmens lab=VDD}
+C {lab_pin.sym} 880 3400 0 0 {name=lmeng lab=vbpr}
+C {lab_pin.sym} 920 3430 0 1 {name=lmend lab=s2}
+C {lab_pin.sym} 920 3400 0 1 {name=lmenb lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3100 0 0 {name=MNS l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 3070 0 1 {name=lmnsd lab=vgc}
 C {lab_pin.sym} 880 3100 0 0 {name=lmnsg lab=VBN}
@@ -287,17 +292,20 @@ C {lab_pin.sym} 920 3100 0 1 {name=lmnsb lab=VSS}
 T {Second stage. MP2 10u/4u (ten times ML's W/L for about ten times ML's current, so o1 rests at d1's
 level, within 20 mV, and the systematic offset stays under 0.5 mV); MNS 2u/2u on VBN, 0.27 uA at tt. vgc now
 needs only MNS's vdss under it (margin 0.15 V at fast_hot): the one-stage amplifier's output had the
-pair and its tail under it and was in triode at fast_hot (design review, R10). DC loop gain 51..58 dB.} 960 2760 0 0 0.2 0.2 {}
+pair and its tail under it and was in triode at fast_hot (design review, R10). DC loop gain 51..58 dB.
+MEN (one 10u/1u finger on MSFS's gate, 2 mV drop at rest) feeds MP2: until the VG pull-up has its bias,
+MP2 cannot wind vgc up (without it, VG sat at VDD for 100 us after a 1 us ramp at slow_cold).} 960 2760 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1300 2800 0 0 {name=CC1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 2770 0 1 {name=lcc1a lab=vgc}
+C {lab_pin.sym} 1300 2770 0 1 {name=lcc1a lab=VG}
 C {lab_pin.sym} 1300 2830 0 1 {name=lcc1b lab=o1}
 C {sg13g2_pr/cap_cmim.sym} 1300 3100 0 0 {name=CC2 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 3070 0 1 {name=lcc2a lab=vgc}
+C {lab_pin.sym} 1300 3070 0 1 {name=lcc2a lab=VG}
 C {lab_pin.sym} 1300 3130 0 1 {name=lcc2b lab=o1}
-T {CC1, CC2: 4 pF Miller capacitor, vgc to o1 (bottom plate on vgc): sets the VG loop's crossing, 10..18 kHz,
-well under the right-half-plane zero of the units' gate coupling; phase margin 73..75 deg (loop bench,
-three corners and five crossings, 50 pF).} 1360 2760 0 0 0.2 0.2 {}
+T {CC1, CC2: 4 pF Miller capacitor, VG to o1 (bottom plate on VG): sets the VG loop's crossing, 10..18 kHz,
+well under the right-half-plane zero of the units' gate coupling; phase margin 75..77 deg (loop bench, 50 pF).
+Taken from VG, not vgc: VG and o1 rest within 0.2 V of each other, so CC starts up near its final charge;
+from vgc (0.4 V under o1) it had to be recharged by the pair's few nA after every start: 150 us.} 1360 2760 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1600 1900 0 0 {name=CG1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 1870 0 1 {name=lcg1a lab=vgc}
