@@ -292,8 +292,8 @@ C {lab_pin.sym} 920 3100 0 1 {name=lmnsb lab=VSS}
 T {Second stage. MP2 10u/4u (ten times ML's W/L for about ten times ML's current, so o1 rests at d1's
 level, within 20 mV, and the systematic offset stays under 0.5 mV); MNS 2u/2u on VBN, 0.27 uA at tt. vgc now
 needs only MNS's vdss under it (margin 0.15 V at fast_hot): the one-stage amplifier's output had the
-pair and its tail under it and was in triode at fast_hot (design review, R10). DC loop gain 51..58 dB.
-MEN (one 10u/1u finger on MSFS's gate, 2 mV drop at rest) feeds MP2: until the VG pull-up has its bias,
+pair and its tail under it and was in triode at fast_hot (design review, R10). Loop gain 50..57 dB at 10 Hz (the loop bench's lowest frequency), eight corners and crossings.
+MEN (one 10u/1u finger on MSFS's gate; a switch, in triode by design, 2 mV drop at rest) feeds MP2: until the VG pull-up has its bias,
 MP2 cannot wind vgc up (without it, VG sat at VDD for 100 us after a 1 us ramp at slow_cold).} 960 2760 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1300 2800 0 0 {name=CC1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
@@ -340,7 +340,7 @@ C {lab_pin.sym} 1620 2630 0 1 {name=lmsfsd lab=VG}
 C {lab_pin.sym} 1620 2600 0 1 {name=lmsfsb lab=VDD}
 T {MSFS: 26 fingers of 10u/1u, 0.2 mA at tt, its gate on the ISNK line (MRD) through RFR/CFR. MRD's overdrive
 is low (vdss 0.16 V at tt, 0.19 V at ss_hot): on the VBP line its vdss was 0.29 V at ss_hot, more than VDD - VG
-(design review, R12). Now VDD - VG is 0.28 V at ss_hot and 0.23 V at slow_cold: margin 92 and 101 mV.
+(design review, R12). Now VDD - VG is 0.28 V at ss_hot and 0.23 V at slow_cold: margin 92 and 102 mV (63 mV at ss_fastpass, the lowest).
 The filter keeps the diode's noise, times MSFS's 20:1 ratio, off VG (VG's noise reaches IN and SVG through the
 units' gate capacitance: design note 11).} 1660 2560 0 0 0.2 0.2 {}
 
