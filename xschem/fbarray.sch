@@ -338,13 +338,14 @@ C {lab_pin.sym} 2120 1570 0 1 {name=lmgnd lab=vgl}
 C {lab_pin.sym} 2080 1600 0 0 {name=lmgng lab=von}
 C {lab_pin.sym} 2120 1630 0 1 {name=lmgns lab=VG}
 C {lab_pin.sym} 2120 1600 0 1 {name=lmgnb lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1900 0 0 {name=MGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1900 0 0 {name=MGD l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1870 0 1 {name=lmgdd lab=vgl}
 C {lab_pin.sym} 2080 1900 0 0 {name=lmgdg lab=vonb}
 C {lab_pin.sym} 2120 1930 0 1 {name=lmgds lab=VSS}
 C {lab_pin.sym} 2120 1900 0 1 {name=lmgdb lab=VSS}
 T {vgl, the gate line of F1..F3: MGP (10u/0.13u, VSG = VG, about 0.5 kOhm) with MGN joins it to VG while von is
-high (low range, and 0.6 us into the high range); MGD holds it at VSS in the high range, where the idle units
+high (low range, and 0.6 us into the high range); MGD (0.15u/8u, weak on purpose: vgl falls slowly, so the units' channel
+charge leaves into PA as a small current; with 1u/0.13u the fall's dip was 12 mV at fast_hot, 50 pF, rangestep bench) holds it at VSS in the high range, where the idle units
 would only add their distributed RC lines' noise and a lossy capacitance: switching them off raised the
 high range's 50 pF peak by 1.9 % and removed about 15 % of the output noise power (func and noise
 benches, tt, first try).} 2160 1260 0 0 0.2 0.2 {}
@@ -359,7 +360,7 @@ C {lab_pin.sym} 2870 370 0 1 {name=lsv1d lab=n1}
 C {lab_pin.sym} 2830 400 0 0 {name=lsv1g lab=sub}
 C {lab_pin.sym} 2870 430 0 1 {name=lsv1s lab=PA}
 C {lab_pin.sym} 2870 400 0 1 {name=lsv1b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=DSA1 l=0.13u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 400 0 0 {name=DSA1 l=0.13u w=18.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 370 0 1 {name=ldsa1d lab=B1}
 C {lab_pin.sym} 2980 400 0 0 {name=ldsa1g lab=rbb}
 C {lab_pin.sym} 3020 430 0 1 {name=ldsa1s lab=B1}
@@ -379,7 +380,7 @@ C {lab_pin.sym} 2870 670 0 1 {name=lsv2d lab=n2}
 C {lab_pin.sym} 2830 700 0 0 {name=lsv2g lab=sub}
 C {lab_pin.sym} 2870 730 0 1 {name=lsv2s lab=PA}
 C {lab_pin.sym} 2870 700 0 1 {name=lsv2b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=DSA2 l=0.13u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=DSA2 l=0.13u w=18.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 670 0 1 {name=ldsa2d lab=B2}
 C {lab_pin.sym} 2980 700 0 0 {name=ldsa2g lab=rbb}
 C {lab_pin.sym} 3020 730 0 1 {name=ldsa2s lab=B2}
@@ -399,7 +400,7 @@ C {lab_pin.sym} 2870 970 0 1 {name=lsv3d lab=n3}
 C {lab_pin.sym} 2830 1000 0 0 {name=lsv3g lab=sub}
 C {lab_pin.sym} 2870 1030 0 1 {name=lsv3s lab=PA}
 C {lab_pin.sym} 2870 1000 0 1 {name=lsv3b lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=DSA3 l=0.13u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1000 0 0 {name=DSA3 l=0.13u w=18.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 970 0 1 {name=ldsa3d lab=B3}
 C {lab_pin.sym} 2980 1000 0 0 {name=ldsa3g lab=rbb}
 C {lab_pin.sym} 3020 1030 0 1 {name=ldsa3s lab=B3}
@@ -412,10 +413,10 @@ C {lab_pin.sym} 3170 1000 0 1 {name=ldsb3b lab=VSS}
 T {SUk, SVk (0.5u/0.13u): the IN end nk of the idle unit Fk. In the low range SUk joins nk to IN (about 3 kOhm
 in series with the unit's 0.75 MOhm); in the high range, and while vgl moves, SVk holds nk at PA, so both
 ends of the unit sit at PA whenever its channel forms or empties and none of its channel charge reaches IN
-(the units' charge had put 110 to 170 fC into IN at a range change: design review, R17). DSAk (18u/0.13u,
+(the units' charge had put 110 to 170 fC into IN at a range change: design review, R17). DSAk (18.6u/0.13u,
 about half of SAk, source and drain on Bk, gate rbb one inverter after SA's gate falls): takes back the
 charge that SAk leaves on Bk when it opens, which reaches IN through CFk (rangestep bench, tt, 50 pF: fall
-jump 192 mV with no dummy, -8 mV with 18u, -118 mV with 28u). DSBk (0.5u/0.13u, source and drain on IN,
+jump 192 mV with no dummy, +14 mV with 18u at fast_hot, -118 mV with 28u at tt). DSBk (0.5u/0.13u, source and drain on IN,
 gate r): half of SBk, the same for SBk's charge at IN. SBk is 1u/0.13u: it only holds Bk's DC level.} 3300 360 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 3100 0 0 {name=MI3P l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
