@@ -6,6 +6,8 @@
 * Ports: VDD VSS; IN (strip); PA (preamp output, for probing); SVG (shaper virtual ground, the
 * pole-zero cells' far end); VREF (copy of IN's DC level, to the shaper); RANGE (0: high range,
 * 1: low range); ISNK_PA, ISRC_PA, ISNK_REP (bias lines, 10 uA each).
+* rep_a, rep_b: the replica's servo nodes A and B, nets of this level so that the startup bench
+* reads the VG servo's error (A - B) on the drawn core's extraction too.
 .include ../build/preamp.spice
 .include ../build/fbarray.spice
 .include ../build/replica.spice
