@@ -25,8 +25,8 @@ C {ipin.sym} 200 -60 0 0 {name=p6 lab=VG}
 C {ipin.sym} 400 -120 0 0 {name=p7 lab=RANGE}
 T {Cell unit, the same in all eight cells:
 cmim 36.46u x 36.46u = 2.0 pF (1.5 fF/um2 and 40 aF/um of edge); its mismatch, 1 %/sqrt(1329 um2) = 0.03 %, is far
-under the range-ratio budget. FET unit 2u/50u (100 um2) in weak inversion, as five 2u/10u devices in series (the model's length range ends at 10 um): about 430 kOhm small-signal at VG = 0.85 V (tt, an operating-point run);
-sigma(VT) 0.39 mV against the 77 mV that changes R by e gives 0.5 % a unit, inside the 0.75 % that the
+under the range-ratio budget. FET unit 2u/50u (100 um2) near moderate inversion (0.13 V over threshold at tt), as five 2u/10u devices in series (the model's length range ends at 10 um): about 610 kOhm small-signal at rest at VG = 0.80 V (tt; 670 kOhm at slow_cold, 550 kOhm at fast_hot; operating-point runs);
+sigma(VT) 0.39 mV times the unit's gm/I (7 to 13 /V over the corners and crossings, replica operating points) gives 0.28 to 0.51 % a unit, inside the 0.75 % that the
 pole-zero budget allows; its gate area (about 1 pF) is what couples PA into VG, so it is kept this small.} 600 -200 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 0 100 0 0 {name=CF0 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
