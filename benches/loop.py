@@ -39,7 +39,7 @@ LOOPS = [
     ("stage1", 0, "shaper", "X1", 4, "SVG"),                    # shaper stage 1: op-amp (-) input at SVG
     ("biquad", 0, "shaper", "X2", 4, "nb"),                     # MFB biquad: op-amp (-) input at nb
     ("vref", 0, CORE, ("xrep_xr", "vref", "vss"), 2, "vref"),   # replica input device, gate on VREF
-    ("vg", 0, CORE, ("xrep_d1", "xrep_b", "xrep_t"), 2, "xrep_b"),  # VG servo: error amplifier input on B
+    ("vg", 0, CORE, ("xrep_o1", "xrep_b", "xrep_t"), 2, "xrep_b"),  # VG servo: error amplifier input on B
 ]
 # Positive loops whose gain must stay below 1 at every frequency (no crossover, no phase margin):
 # the bias core (constant-gm: MN1 diode, MN2 with R1, mirror MP1/MP2), broken at MN2's gate.
