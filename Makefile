@@ -5,6 +5,7 @@
 #   make sizing     gm/ID sweep of the LV MOS at tt, slow_cold and fast_hot
 #   make crossings  each block's and the channel's short benches at the corners and the crossings
 #   make gds        the drawn core, build/gds/csa_core.gds (layout/csa_core.py); make layout-png
+#   make extract    its extraction, fingers joined, for the channel's benches
 
 SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -18,7 +19,7 @@ all: netlist
 
 # What CI runs: the tests of the project's measuring code, then signoff on each configuration.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist gds
+test: netlist gds extract
 	python3 -m pytest -q tests
 	@for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -87,6 +88,16 @@ gds: build/csa_core_sch.spice
 	@mkdir -p build/gds; rm -f build/gds/csa_core.gds
 	$(KLAYOUT_ENV) klayout -zz -r layout/csa_core.py
 	@test -s build/gds/csa_core.gds || { echo "gds: no build/gds/csa_core.gds"; exit 1; }
+
+# The drawn core's extraction that the channel's benches simulate: signoff's own (Magic, capacitance
+# only: build/extracted/csa_core.spice), with each transistor's fingers joined into one device by
+# tools/merge_fingers.py (the same circuit and every wire capacitor; a channel run takes 5.5 s
+# instead of 38 s, func bench at tt). signoff/groupstrip.toml names the joined file, and signoff checks
+# that it matches the schematic.
+.PHONY: extract
+extract: gds
+	signoff extract signoff/csa_core.toml csa_core
+	python3 tools/merge_fingers.py build/extracted/csa_core.spice build/extracted/csa_core_joined.spice
 
 layout-png: gds
 	$(PYTHON_EXE) layout/png.py build/gds/csa_core.gds doc/layout.png
