@@ -39,7 +39,8 @@ LOOPS = [
     ("stage1", 0, "shaper", "X1", 4, "SVG"),                    # shaper stage 1: op-amp (-) input at SVG
     ("biquad", 0, "shaper", "X2", 4, "nb"),                     # MFB biquad: op-amp (-) input at nb
     ("vref", 0, CORE, ("xrep_xr", "vref", "vss"), 2, "vref"),   # replica input device, gate on VREF
-    ("vg", 0, CORE, ("xrep_o1", "xrep_b", "xrep_t"), 2, "xrep_b"),  # VG servo: error amplifier input on B
+    ("vg", 0, CORE, ("xrep_o1", "rep_b", "xrep_t"), 2, "rep_b"),  # VG servo: error amplifier input on B (a port: rep_b)
+    ("boost", 0, CORE, ("vbnc", "xpre_s", "vss"), 2, "xpre_s"),    # sink cascode's booster MBN, gate on S
 ]
 # Positive loops whose gain must stay below 1 at every frequency (no crossover, no phase margin):
 # the bias core (constant-gm: MN1 diode, MN2 with R1, mirror MP1/MP2), broken at MN2's gate.
@@ -47,8 +48,12 @@ POSITIVE = [("bias", 0, "bias", "XMN2", 2, "n1")]
 # The preamp's own gain where it matters (R9): the high-range loop's gain at 100 Hz, where the
 # feedback factor is 1 (Rf against the strip's 55 pF at 100 Hz: 0.03 of it), with PA held by a DC
 # current into IN at the bottom of a full-scale pulse: 50 mV (100 fC on 2 pF) plus a tenth.
+# Also printed, not held: the same gain with PA held 120 mV under its rest, the plan's lowest PA
+# (1.5 x full scale, a 15 mV rate shift and 30 mV to spare).
 FULL_SCALE_DROP = 0.055
-LOOPS_AT_BOTTOM = [("pa_fs", 0, CORE, ("xpre_x", "in", "vss"), 2, "in")]
+DEEPEST_DROP = 0.120
+LOOPS_AT_BOTTOM = [("pa_fs", 0, CORE, ("xpre_x", "in", "vss"), 2, "in", FULL_SCALE_DROP),
+                   ("pa_deep", 0, CORE, ("xpre_x", "in", "vss"), 2, "in", DEEPEST_DROP)]
 FREQ_DC = 100.0
 
 
@@ -162,7 +167,7 @@ def gain_at(f, t, freq):
 def bottom_setup(drop):
     """Control lines that hold PA `drop` volts under its rest by a DC current into IN (source ifs,
     which the deck adds): a secant search on the operating point, four steps, then a check printed
-    as pa_fs_drop_mv. Values pass between operating points (each its own plot) as variables."""
+    as held_drop_mv. Values pass between operating points (each its own plot) as variables."""
     lines = ["op", "let v_ = v(xdut.pa)", "set pa_rest = $&v_", "set i_a = 0", "set pa_a = $&v_", "set i_b = 50e-9",
              f"let v_ = v_ - {drop}", "set pa_want = $&v_"]
     for _ in range(4):
@@ -170,7 +175,7 @@ def bottom_setup(drop):
                   "let i_c = $i_b + ($pa_want - pa_b) * ($i_b - $i_a) / (pa_b - $pa_a)",
                   "set i_a = $i_b", "set pa_a = $&pa_b", "set i_b = $&i_c"]
     lines += ["alter ifs dc = $i_b", "op", "let pa_drop_mv = 1000 * ($pa_rest - v(xdut.pa))", "let ifs_na = 1e9 * $i_b",
-              'echo "pa_fs_drop_mv = $&pa_drop_mv"', 'echo "pa_fs_current_na = $&ifs_na"']
+              'echo "held_drop_mv = $&pa_drop_mv"', 'echo "held_current_na = $&ifs_na"']
     return lines
 
 
@@ -181,12 +186,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     failed = []
-    runs = [(one, "neg") for one in LOOPS] + [(one, "pos") for one in POSITIVE] + [(one, "fs") for one in LOOPS_AT_BOTTOM]
-    for (name, rng, *where), kind in runs:
+    runs = [((*one, None), "neg") for one in LOOPS] + [((*one, None), "pos") for one in POSITIVE] + \
+        [(one, "fs") for one in LOOPS_AT_BOTTOM]
+    for (name, rng, *where, drop_v), kind in runs:
         try:
             extra, setup = (), ()
             if kind == "fs":
-                extra, setup = ("ifs 0 in dc 0",), bottom_setup(FULL_SCALE_DROP)
+                extra, setup = ("ifs 0 in dc 0",), bottom_setup(drop_v)
             deck = channel_deck(rng, extra=extra)
             f, vr, ib = probe_run(deck, *where, folder, name, setup)
             t = loop_gain(vr, ib)
@@ -198,10 +204,10 @@ def main():
                 continue
             if kind == "fs":
                 log = (folder / f"loop_{name}.log").read_text()
-                drop = [float(v) for v in re.findall(r"^pa_fs_drop_mv = (\S+)", log, re.M)]
-                if len(drop) != 1 or abs(drop[0] - 1000 * FULL_SCALE_DROP) > 1:
-                    raise LoopError(f"PA was not held {1000 * FULL_SCALE_DROP:g} mV under its rest (drop {drop})")
-                print(f"pa_fs_drop_mv = {drop[0]:.2f}\npa_gain_fs_db = {gain_at(f, t, FREQ_DC):.3f}")
+                drop = [float(v) for v in re.findall(r"^held_drop_mv = (\S+)", log, re.M)]
+                if len(drop) != 1 or abs(drop[0] - 1000 * drop_v) > 1:
+                    raise LoopError(f"PA was not held {1000 * drop_v:g} mV under its rest (drop {drop})")
+                print(f"{name}_drop_mv = {drop[0]:.2f}\n{name.replace('pa_', 'pa_gain_')}_db = {gain_at(f, t, FREQ_DC):.3f}")
                 continue
             print(f"lf_{name}_db = {low_frequency_gain_db(t):.3f}")
             pm, ugf, gm = margins(f, t)
