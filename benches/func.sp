@@ -12,6 +12,15 @@ idet 0 in pwl(0 0 2u 0 2.001u {50f/4n} 2.004u {50f/4n} 2.005u 0
 + 10u 0 10.001u {400f/4n} 10.004u {400f/4n} 10.005u 0)
 .control
 save v(vdd) v(out) v(in) v(xdut.pa) v(xdut.sh) v(xdut.vref) v(xdut.xcore.vg) v(xdut.xsh.vref2) v(xdut.s1) v(xdut.svg) v(rng)
+save @n.xdut.xsh.x1.xm3.nsg13_lv_nmos[vds] @n.xdut.xsh.x1.xm3.nsg13_lv_nmos[vdss] @n.xdut.xsh.x1.xm4.nsg13_lv_nmos[vds] @n.xdut.xsh.x1.xm4.nsg13_lv_nmos[vdss] @n.xdut.xsh.x1.xm3c.nsg13_lv_nmos[vds] @n.xdut.xsh.x1.xm3c.nsg13_lv_nmos[vdss]
+save @n.xdut.xsh.x1.xm4c.nsg13_lv_nmos[vds] @n.xdut.xsh.x1.xm4c.nsg13_lv_nmos[vdss] @n.xdut.xsh.x1.xm6.nsg13_lv_nmos[vds] @n.xdut.xsh.x1.xm6.nsg13_lv_nmos[vdss] @n.xdut.xsh.x1.xmt.nsg13_lv_pmos[vds] @n.xdut.xsh.x1.xmt.nsg13_lv_pmos[vdss]
+save @n.xdut.xsh.x1.xm7.nsg13_lv_pmos[vds] @n.xdut.xsh.x1.xm7.nsg13_lv_pmos[vdss] @n.xdut.xsh.x1.xm1.nsg13_lv_pmos[vds] @n.xdut.xsh.x1.xm1.nsg13_lv_pmos[vdss]
+save @n.xdut.xsh.x1.xm2.nsg13_lv_pmos[vds] @n.xdut.xsh.x1.xm2.nsg13_lv_pmos[vdss] @n.xdut.xsh.x2.xm3.nsg13_lv_nmos[vds] @n.xdut.xsh.x2.xm3.nsg13_lv_nmos[vdss] @n.xdut.xsh.x2.xm4.nsg13_lv_nmos[vds] @n.xdut.xsh.x2.xm4.nsg13_lv_nmos[vdss]
+save @n.xdut.xsh.x2.xm3c.nsg13_lv_nmos[vds] @n.xdut.xsh.x2.xm3c.nsg13_lv_nmos[vdss] @n.xdut.xsh.x2.xm4c.nsg13_lv_nmos[vds] @n.xdut.xsh.x2.xm4c.nsg13_lv_nmos[vdss] @n.xdut.xsh.x2.xm6.nsg13_lv_nmos[vds] @n.xdut.xsh.x2.xm6.nsg13_lv_nmos[vdss]
+save @n.xdut.xsh.x2.xmt.nsg13_lv_pmos[vds] @n.xdut.xsh.x2.xmt.nsg13_lv_pmos[vdss] @n.xdut.xsh.x2.xm7.nsg13_lv_pmos[vds] @n.xdut.xsh.x2.xm7.nsg13_lv_pmos[vdss]
+save @n.xdut.xsh.x2.xm1.nsg13_lv_pmos[vds] @n.xdut.xsh.x2.xm1.nsg13_lv_pmos[vdss] @n.xdut.xsh.x2.xm2.nsg13_lv_pmos[vds] @n.xdut.xsh.x2.xm2.nsg13_lv_pmos[vdss]
+save @n.xdut.xsh.x1.xmls.nsg13_lv_nmos[vds] @n.xdut.xsh.x1.xmls.nsg13_lv_nmos[vdss] @n.xdut.xsh.x1.xmlx.nsg13_lv_nmos[vds] @n.xdut.xsh.x1.xmlx.nsg13_lv_nmos[vdss]
+save @n.xdut.xsh.x2.xmls.nsg13_lv_nmos[vds] @n.xdut.xsh.x2.xmls.nsg13_lv_nmos[vdss] @n.xdut.xsh.x2.xmlx.nsg13_lv_nmos[vds] @n.xdut.xsh.x2.xmlx.nsg13_lv_nmos[vdss]
 tran 0.5n 11u 0 5n
 meas tran base_hi avg v(out) from=1.7u to=1.99u
 meas tran min_hi min v(out) from=2u to=2.8u
@@ -44,5 +53,52 @@ meas tran sh_fs_lo_v min v(xdut.sh) from=10u to=10.6u
 meas tran out_fs_lo_v min v(out) from=10u to=10.6u
 meas tran vin_lo_v avg v(in) from=7.7u to=7.99u
 meas tran out_rest_lo_v avg v(out) from=7.7u to=7.99u
+* op-amp saturation margins: least vds - vdss (model's vdss) of each device meant to be saturated,
+* over the run from 1.5 us (at rest, both full-scale pulses and the range change), mV (design review, finding R13),
+* read at every corner and crossing with tools/run-deck
+let mg = 1000*(@n.xdut.xsh.x1.xm3.nsg13_lv_nmos[vds] - @n.xdut.xsh.x1.xm3.nsg13_lv_nmos[vdss])
+meas tran mg_x1_m3 min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x1.xm4.nsg13_lv_nmos[vds] - @n.xdut.xsh.x1.xm4.nsg13_lv_nmos[vdss])
+meas tran mg_x1_m4 min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x1.xm3c.nsg13_lv_nmos[vds] - @n.xdut.xsh.x1.xm3c.nsg13_lv_nmos[vdss])
+meas tran mg_x1_m3c min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x1.xm4c.nsg13_lv_nmos[vds] - @n.xdut.xsh.x1.xm4c.nsg13_lv_nmos[vdss])
+meas tran mg_x1_m4c min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x1.xm6.nsg13_lv_nmos[vds] - @n.xdut.xsh.x1.xm6.nsg13_lv_nmos[vdss])
+meas tran mg_x1_m6 min mg from=1.5u to=11u
+let mg = 1000*(abs(@n.xdut.xsh.x1.xmt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsh.x1.xmt.nsg13_lv_pmos[vdss]))
+meas tran mg_x1_mt min mg from=1.5u to=11u
+let mg = 1000*(abs(@n.xdut.xsh.x1.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsh.x1.xm7.nsg13_lv_pmos[vdss]))
+meas tran mg_x1_m7 min mg from=1.5u to=11u
+let mg = 1000*(abs(@n.xdut.xsh.x1.xm1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsh.x1.xm1.nsg13_lv_pmos[vdss]))
+meas tran mg_x1_m1 min mg from=1.5u to=11u
+let mg = 1000*(abs(@n.xdut.xsh.x1.xm2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsh.x1.xm2.nsg13_lv_pmos[vdss]))
+meas tran mg_x1_m2 min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x2.xm3.nsg13_lv_nmos[vds] - @n.xdut.xsh.x2.xm3.nsg13_lv_nmos[vdss])
+meas tran mg_x2_m3 min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x2.xm4.nsg13_lv_nmos[vds] - @n.xdut.xsh.x2.xm4.nsg13_lv_nmos[vdss])
+meas tran mg_x2_m4 min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x2.xm3c.nsg13_lv_nmos[vds] - @n.xdut.xsh.x2.xm3c.nsg13_lv_nmos[vdss])
+meas tran mg_x2_m3c min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x2.xm4c.nsg13_lv_nmos[vds] - @n.xdut.xsh.x2.xm4c.nsg13_lv_nmos[vdss])
+meas tran mg_x2_m4c min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x2.xm6.nsg13_lv_nmos[vds] - @n.xdut.xsh.x2.xm6.nsg13_lv_nmos[vdss])
+meas tran mg_x2_m6 min mg from=1.5u to=11u
+let mg = 1000*(abs(@n.xdut.xsh.x2.xmt.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsh.x2.xmt.nsg13_lv_pmos[vdss]))
+meas tran mg_x2_mt min mg from=1.5u to=11u
+let mg = 1000*(abs(@n.xdut.xsh.x2.xm7.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsh.x2.xm7.nsg13_lv_pmos[vdss]))
+meas tran mg_x2_m7 min mg from=1.5u to=11u
+let mg = 1000*(abs(@n.xdut.xsh.x2.xm1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsh.x2.xm1.nsg13_lv_pmos[vdss]))
+meas tran mg_x2_m1 min mg from=1.5u to=11u
+let mg = 1000*(abs(@n.xdut.xsh.x2.xm2.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsh.x2.xm2.nsg13_lv_pmos[vdss]))
+meas tran mg_x2_m2 min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x1.xmls.nsg13_lv_nmos[vds] - @n.xdut.xsh.x1.xmls.nsg13_lv_nmos[vdss])
+meas tran mg_x1_mls min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x1.xmlx.nsg13_lv_nmos[vds] - @n.xdut.xsh.x1.xmlx.nsg13_lv_nmos[vdss])
+meas tran mg_x1_mlx min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x2.xmls.nsg13_lv_nmos[vds] - @n.xdut.xsh.x2.xmls.nsg13_lv_nmos[vdss])
+meas tran mg_x2_mls min mg from=1.5u to=11u
+let mg = 1000*(@n.xdut.xsh.x2.xmlx.nsg13_lv_nmos[vds] - @n.xdut.xsh.x2.xmlx.nsg13_lv_nmos[vdss])
+meas tran mg_x2_mlx min mg from=1.5u to=11u
 .endc
 .end

@@ -7,7 +7,7 @@
 .include ../build/outbuf.spice
 
 .subckt channel VDD VSS IN RANGE OUT
-Xbias VDD VSS isnk_pa isnk_pc isrc_pa isnk_rep isnk_op1 isnk_op2 isnk_out isrc_out bias
+Xbias VDD VSS isnk_pa isrc_pa isnk_rep isnk_op1 isnk_op2 isnk_out isrc_out bias
 Xcore VDD VSS IN PA SVG VREF RANGE isnk_pa isrc_pa isnk_rep csa_core
 Xsh VDD VSS SVG S1 SH VREF VSH0 isnk_op1 isnk_op2 shaper
 Xob VDD VSS SH OUT VSH0 isnk_out isrc_out outbuf

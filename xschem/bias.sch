@@ -5,11 +5,10 @@ V {}
 S {}
 E {}
 T {Outputs, 10 uA each: isnk_* NMOS cascode sinks (left), isrc_* PMOS cascode sources (right)} 0 1380 0 0 0.3 0.3 {}
-T {bias: rppd-referenced constant-gm (beta multiplier) current reference with start-up; self-biased wide-swing cascode mirrors; six 10 uA sinks (isnk_*) and two 10 uA sources (isrc_*). Core 2 x 5 uA, masters 2 x 5 uA, start-up pull-up 0.09..0.22 uA.} -200 -500 0 0 0.4 0.4 {}
+T {bias: rppd-referenced constant-gm (beta multiplier) current reference with start-up; self-biased wide-swing cascode mirrors; five 10 uA sinks (isnk_*) and two 10 uA sources (isrc_*). Core 2 x 5 uA, masters 2 x 5 uA, start-up pull-up 0.09..0.22 uA.} -200 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=VSS}
 C {opin.sym} -400 -220 0 0 {name=p3 lab=isnk_pa}
-C {opin.sym} -400 -180 0 0 {name=p4 lab=isnk_pc}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=isrc_pa}
 C {opin.sym} -400 -100 0 0 {name=p6 lab=isnk_rep}
 C {opin.sym} -400 -60 0 0 {name=p7 lab=isnk_op1}
@@ -146,18 +145,6 @@ C {lab_pin.sym} -20 1500 0 0 {name=l80 lab=vcn}
 C {lab_pin.sym} 20 1530 0 1 {name=l81 lab=x1}
 C {lab_pin.sym} 20 1500 0 1 {name=l82 lab=VSS}
 T {MC1: w=32u l=2u ng=4: 2 units of MNCM; within 1 % from 0.37 V up (all corners), Rout 9..15 MOhm} 70 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=MB2 w=8u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1770 0 1 {name=l83 lab=x2}
-C {lab_pin.sym} 680 1800 0 0 {name=l84 lab=nb}
-C {lab_pin.sym} 720 1830 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 720 1800 0 1 {name=l86 lab=VSS}
-T {MB2: as MB1} 770 1740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1500 0 0 {name=MC2 w=32u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1470 0 1 {name=l87 lab=isnk_pc}
-C {lab_pin.sym} 680 1500 0 0 {name=l88 lab=vcn}
-C {lab_pin.sym} 720 1530 0 1 {name=l89 lab=x2}
-C {lab_pin.sym} 720 1500 0 1 {name=l90 lab=VSS}
-T {MC2: as MC1} 770 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MB3 w=8u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 1 {name=l91 lab=x3}
 C {lab_pin.sym} 1380 1800 0 0 {name=l92 lab=nb}

@@ -59,15 +59,29 @@ T {MFR replica follower: 20u/0.3u at 10 uA, MF's current density, bulk to source
 VSH0 = VDD - 0.15 V - VSG(MF).} 960 360 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 700 0 0 {name=MNS l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 670 0 1 {name=lnsd lab=VSH0}
-C {lab_pin.sym} 880 700 0 0 {name=lnsg lab=ISRC}
+C {lab_pin.sym} 920 670 0 1 {name=lnsd lab=ns}
+C {lab_pin.sym} 880 700 0 0 {name=lnsg lab=nd}
 C {lab_pin.sym} 920 730 0 1 {name=lnss lab=VSS}
 C {lab_pin.sym} 920 700 0 1 {name=lnsb lab=VSS}
-T {MNS: 10 uA through the replica, a copy of MND.} 960 660 0 0 0.2 0.2 {}
+T {MNS: 10 uA through the replica, a copy of MND; its drain held at MND's level by MNSC.} 960 660 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MND l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 970 0 1 {name=lndd lab=ISRC}
-C {lab_pin.sym} 880 1000 0 0 {name=lndg lab=ISRC}
+C {lab_pin.sym} 920 970 0 1 {name=lndd lab=nd}
+C {lab_pin.sym} 880 1000 0 0 {name=lndg lab=nd}
 C {lab_pin.sym} 920 1030 0 1 {name=lnds lab=VSS}
 C {lab_pin.sym} 920 1000 0 1 {name=lndb lab=VSS}
-T {MND diode of the 10 uA line into ISRC: 40u/2u.} 960 960 0 0 0.2 0.2 {}
+T {MND diode of the 10 uA line into ISRC (under MNDC): 40u/2u.} 960 960 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 700 0 0 {name=MNSC l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 670 0 1 {name=lnscd lab=VSH0}
+C {lab_pin.sym} 1480 700 0 0 {name=lnscg lab=ISRC}
+C {lab_pin.sym} 1520 730 0 1 {name=lnscs lab=ns}
+C {lab_pin.sym} 1520 700 0 1 {name=lnscb lab=VSS}
+T {MNSC cascode of MNS, 40u/1u: MNS's drain sits at MND's VGS, so the replica carries MND's 10 uA; with its drain
+0.3 V above MND's, the LV NMOS's output conductance gave 12.3 uA at tt and OUT rested 0.15 to 0.31 V under VDD.
+VSH0 keeps VGS(MND) + Vdsat(MNSC) + 0.1 V at every corner.} 1560 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1000 0 0 {name=MNDC l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=lndcd lab=ISRC}
+C {lab_pin.sym} 1480 1000 0 0 {name=lndcg lab=ISRC}
+C {lab_pin.sym} 1520 1030 0 1 {name=lndcs lab=nd}
+C {lab_pin.sym} 1520 1000 0 1 {name=lndcb lab=VSS}
+T {MNDC diode over MND, as MNSC: its gate line ISRC biases MNSC, so MNS and MND see the same VDS.} 1560 960 0 0 0.2 0.2 {}

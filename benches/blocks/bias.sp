@@ -15,11 +15,9 @@ bias: start-up ramps, output currents, own current, settling, supply step, outpu
 .include $ROOT/build/bias.spice
 .option method=gear reltol=1e-4
 
-.subckt bias_loads vs isnk_pa isnk_pc isrc_pa isnk_rep isnk_op1 isnk_op2 isnk_out isrc_out
+.subckt bias_loads vs isnk_pa isrc_pa isnk_rep isnk_op1 isnk_op2 isnk_out isrc_out
 V1 d1 isnk_pa 0
 XL1 d1 d1 vs vs sg13_lv_pmos w=4u l=1u ng=1
-V2 d2 isnk_pc 0
-XL2 d2 d2 vs vs sg13_lv_pmos w=4u l=1u ng=1
 V4 d4 isnk_rep 0
 XL4 d4 d4 vs vs sg13_lv_pmos w=4u l=1u ng=1
 V5 d5 isnk_op1 0
@@ -36,19 +34,18 @@ XL8 d8 d8 0 0 sg13_lv_nmos w=2u l=1u ng=1
 
 VA sa 0 pwl(0 0 1u {vdd} 40u {vdd} 40.01u {vdd+0.05} 70u {vdd+0.05} 70.01u {vdd})
 VMA sa sab 0
-XA sab 0 a1 a2 a3 a4 a5 a6 a7 a8 bias
-XLA sa a1 a2 a3 a4 a5 a6 a7 a8 bias_loads
+XA sab 0 a1 a3 a4 a5 a6 a7 a8 bias
+XLA sa a1 a3 a4 a5 a6 a7 a8 bias_loads
 
 VB sb 0 pwl(0 0 100u {vdd})
 VMB sb sbb 0
-XB sbb 0 b1 b2 b3 b4 b5 b6 b7 b8 bias
-XLB sb b1 b2 b3 b4 b5 b6 b7 b8 bias_loads
+XB sbb 0 b1 b3 b4 b5 b6 b7 b8 bias
+XLB sb b1 b3 b4 b5 b6 b7 b8 bias_loads
 
 VD sd 0 pwl(0 0 1u {vdd})
-XD sd 0 dk1 dk2 dc3 dk4 dk5 dk6 dk7 dc8 bias
+XD sd 0 dk1 dc3 dk4 dk5 dk6 dk7 dc8 bias
 VK dk 0 pwl(0 0 1u 0.55 120u 0.55 220u 0.85)
 VK1 dk dk1 0
-VK2 dk dk2 0
 VK4 dk dk4 0
 VK5 dk dk5 0
 VK6 dk dk6 0
@@ -64,7 +61,6 @@ tran 10n 240u 0 20n uic
 
 * --- output currents after each ramp (A before its step, B at the end) ---
 meas tran ra1 find i(v.xla.v1) at=39u
-meas tran ra2 find i(v.xla.v2) at=39u
 meas tran ra3 find i(v.xla.v3) at=39u
 meas tran ra4 find i(v.xla.v4) at=39u
 meas tran ra5 find i(v.xla.v5) at=39u
@@ -73,7 +69,6 @@ meas tran ra7 find i(v.xla.v7) at=39u
 meas tran ra8 find i(v.xla.v8) at=39u
 meas tran rasup find i(vma) at=39u
 meas tran rb1 find i(v.xlb.v1) at=239u
-meas tran rb2 find i(v.xlb.v2) at=239u
 meas tran rb3 find i(v.xlb.v3) at=239u
 meas tran rb4 find i(v.xlb.v4) at=239u
 meas tran rb5 find i(v.xlb.v5) at=239u
@@ -82,7 +77,6 @@ meas tran rb7 find i(v.xlb.v7) at=239u
 meas tran rb8 find i(v.xlb.v8) at=239u
 meas tran rbsup find i(vmb) at=239u
 let ramp1u_isnk_pa_ua = ra1*1e6
-let ramp1u_isnk_pc_ua = ra2*1e6
 let ramp1u_isrc_pa_ua = ra3*1e6
 let ramp1u_isnk_rep_ua = ra4*1e6
 let ramp1u_isnk_op1_ua = ra5*1e6
@@ -91,7 +85,6 @@ let ramp1u_isnk_out_ua = ra7*1e6
 let ramp1u_isrc_out_ua = ra8*1e6
 let ramp1u_own_ua = (rasup - ra3 - ra8)*1e6
 let ramp100u_isnk_pa_ua = rb1*1e6
-let ramp100u_isnk_pc_ua = rb2*1e6
 let ramp100u_isrc_pa_ua = rb3*1e6
 let ramp100u_isnk_rep_ua = rb4*1e6
 let ramp100u_isnk_op1_ua = rb5*1e6
@@ -101,29 +94,27 @@ let ramp100u_isrc_out_ua = rb8*1e6
 let ramp100u_own_ua = (rbsup - rb3 - rb8)*1e6
 
 * --- settling: last time (from t = 0) at which any output is outside 2 % of its read value ---
-let oa = (abs(i(v.xla.v1)/ra1-1) gt 0.02) + (abs(i(v.xla.v2)/ra2-1) gt 0.02) + (abs(i(v.xla.v3)/ra3-1) gt 0.02) + (abs(i(v.xla.v4)/ra4-1) gt 0.02) + (abs(i(v.xla.v5)/ra5-1) gt 0.02) + (abs(i(v.xla.v6)/ra6-1) gt 0.02) + (abs(i(v.xla.v7)/ra7-1) gt 0.02) + (abs(i(v.xla.v8)/ra8-1) gt 0.02)
-let ob = (abs(i(v.xlb.v1)/rb1-1) gt 0.02) + (abs(i(v.xlb.v2)/rb2-1) gt 0.02) + (abs(i(v.xlb.v3)/rb3-1) gt 0.02) + (abs(i(v.xlb.v4)/rb4-1) gt 0.02) + (abs(i(v.xlb.v5)/rb5-1) gt 0.02) + (abs(i(v.xlb.v6)/rb6-1) gt 0.02) + (abs(i(v.xlb.v7)/rb7-1) gt 0.02) + (abs(i(v.xlb.v8)/rb8-1) gt 0.02)
+let oa = (abs(i(v.xla.v1)/ra1-1) gt 0.02) + (abs(i(v.xla.v3)/ra3-1) gt 0.02) + (abs(i(v.xla.v4)/ra4-1) gt 0.02) + (abs(i(v.xla.v5)/ra5-1) gt 0.02) + (abs(i(v.xla.v6)/ra6-1) gt 0.02) + (abs(i(v.xla.v7)/ra7-1) gt 0.02) + (abs(i(v.xla.v8)/ra8-1) gt 0.02)
+let ob = (abs(i(v.xlb.v1)/rb1-1) gt 0.02) + (abs(i(v.xlb.v3)/rb3-1) gt 0.02) + (abs(i(v.xlb.v4)/rb4-1) gt 0.02) + (abs(i(v.xlb.v5)/rb5-1) gt 0.02) + (abs(i(v.xlb.v6)/rb6-1) gt 0.02) + (abs(i(v.xlb.v7)/rb7-1) gt 0.02) + (abs(i(v.xlb.v8)/rb8-1) gt 0.02)
 let ramp1u_settle_us = vecmax(time*(time lt 39u)*(oa gt 0))*1e6
 let ramp100u_settle_us = vecmax(time*(ob gt 0))*1e6
 
-* --- right state: all 16 outputs within 5 % of their mean, which is above 5 uA ---
-let rall = vector(16)
+* --- right state: all 14 outputs within 5 % of their mean, which is above 5 uA ---
+let rall = vector(14)
 let rall[0] = ra1
-let rall[1] = ra2
-let rall[2] = ra3
-let rall[3] = ra4
-let rall[4] = ra5
-let rall[5] = ra6
-let rall[6] = ra7
-let rall[7] = ra8
-let rall[8] = rb1
-let rall[9] = rb2
-let rall[10] = rb3
-let rall[11] = rb4
-let rall[12] = rb5
-let rall[13] = rb6
-let rall[14] = rb7
-let rall[15] = rb8
+let rall[1] = ra3
+let rall[2] = ra4
+let rall[3] = ra5
+let rall[4] = ra6
+let rall[5] = ra7
+let rall[6] = ra8
+let rall[7] = rb1
+let rall[8] = rb3
+let rall[9] = rb4
+let rall[10] = rb5
+let rall[11] = rb6
+let rall[12] = rb7
+let rall[13] = rb8
 let rmean = mean(rall)
 let out_min_ua = vecmin(rall)*1e6
 let out_max_ua = vecmax(rall)*1e6
@@ -174,9 +165,9 @@ let step_dn_settle_ns = (vecmax(time*wd*od)-70u)*1e9
 let step_up_ring_pct = (sr1-srmin)/(sr1-sr0)*100
 let step_dn_ring_pct = (srmax-sr2)/(sr1-sr2)*100
 
-print ramp1u_isnk_pa_ua ramp1u_isnk_pc_ua ramp1u_isrc_pa_ua ramp1u_isnk_rep_ua ramp1u_isnk_op1_ua ramp1u_isnk_op2_ua ramp1u_isnk_out_ua ramp1u_isrc_out_ua
+print ramp1u_isnk_pa_ua ramp1u_isrc_pa_ua ramp1u_isnk_rep_ua ramp1u_isnk_op1_ua ramp1u_isnk_op2_ua ramp1u_isnk_out_ua ramp1u_isrc_out_ua
 print ramp1u_own_ua ramp1u_settle_us ramp1u_startup_node_mv ramp1u_startup_pullup_na ramp1u_startup_inject_na
-print ramp100u_isnk_pa_ua ramp100u_isnk_pc_ua ramp100u_isrc_pa_ua ramp100u_isnk_rep_ua ramp100u_isnk_op1_ua ramp100u_isnk_op2_ua ramp100u_isnk_out_ua ramp100u_isrc_out_ua
+print ramp100u_isnk_pa_ua ramp100u_isrc_pa_ua ramp100u_isnk_rep_ua ramp100u_isnk_op1_ua ramp100u_isnk_op2_ua ramp100u_isnk_out_ua ramp100u_isrc_out_ua
 print ramp100u_own_ua ramp100u_settle_us ramp100u_startup_node_mv ramp100u_startup_pullup_na ramp100u_startup_inject_na
 print out_min_ua out_max_ua startup_ok
 print isnk_pin_sweep_pct isnk_rout_mohm isrc_pin_sweep_pct isrc_rout_mohm

@@ -1,19 +1,38 @@
 opamp: shaper op-amp block bench (open loop, both uses broken in place, noise, step, start-up)
 * Run: tools/run-deck benches/blocks/opamp.sp CORNER --out build/runs/opamp-CORNER
-* Each op-amp copy has its own ideal 10 uA bias sink at IB. Passives of the uses are the kit's
+* Each op-amp copy takes its IB from a 10 uA sink of a copy of the bias block (xschem/bias.sch) on the
+* same supply, so IB follows the bias block's corner spread (0.68x to 1.5x); spare lines end in diodes. Passives of the uses are the kit's
 * rppd and cmim (they follow the corner); the 8 pF, 0.5 pF and 2 pF loads are ideal.
 * rppd w=0.5u: R = 140 + 513.8*l[um] Ohm; cmim: 1.5 fF/um2 + 40 aF/um of edge.
 .include $ROOT/build/opamp.spice
+.include $ROOT/build/bias.spice
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
+* bias lines: two copies of the bias block on vdd (O's line through vmo, to print its current), one on
+* R's ramped supply; each isrc line ends in an NMOS diode, each spare isnk line in a PMOS diode
+vmo ibo ibo_b 0
+xbias1 vdd 0 ibo_b sa1 ibs iba ibb ibc sa2 bias
+xbias2 vdd 0 ibe sb1 ibf ibl spb1 spb2 sb2 bias
+xbias3 vddr 0 ibr sr1 spr1 spr2 spr3 spr4 sr2 bias
+xna1 sa1 sa1 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xna2 sa2 sa2 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xnb1 sb1 sb1 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xnb2 sb2 sb2 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xnr1 sr1 sr1 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xnr2 sr2 sr2 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xpb1 spb1 spb1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xpb2 spb2 spb2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xpr1 spr1 spr1 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
+xpr2 spr2 spr2 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
+xpr3 spr3 spr3 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
+xpr4 spr4 spr4 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
 vq45 q45 0 0.45
 vq50 q50 0 0.5
 vq60 q60 0 0.6
 
 * --- O: open loop (DC servo 1 kH / 1 F), the load of use (a); AC gain, GBW, noise, supply current
 vddo vddo 0 {vdd}
-ibo ibo 0 10u
 xo vddo 0 inpo inno outo ibo opamp
 vino inpo q45 dc 0 ac 0
 lso outo inno 1k
@@ -24,7 +43,6 @@ xcfo outo q45 cap_cmim w=25.8u l=25.8u
 clo outo 0 0.5p
 
 * --- S: open loop without servo, same resistive load; DC transfer (gain against output level)
-ibs ibs 0 10u
 xs vdd 0 inps q45 outs ibs opamp
 vins inps q45 dc 0
 xrls outs q50 0 rppd w=0.5u l=58.1u b=0
@@ -32,7 +50,6 @@ xrfs outs q45 0 rppd w=0.5u l=116.5u b=0
 
 * --- A: use (a), stage-1 charge amplifier; loop broken at OUT (Tian: via, iia)
 * INN: 8 pF to a quiet 0.45 V node; OUT to INN: 1 pF cmim || 60 kOhm rppd; OUT: 30 kOhm to 0.5 V, 0.5 pF
-iba iba 0 10u
 xa vdd 0 q45 inna outa iba opamp
 via ra outa dc 0 ac 0
 iia 0 outa dc 0 ac 0
@@ -45,7 +62,6 @@ cla ra 0 0.5p
 * --- B: use (b), inverting MFB biquad, gain -1.5, f0 about 7 MHz; loop broken at OUT
 * R1 10k in, C1 3 pF node to ground, R2 15k node to OUT, R3 10k node to INN, C2 1 pF INN to OUT;
 * OUT: 2 pF (the follower's gate). Input: a 200 mV step up at 1.2 us and down at 2.0 us.
-ibb ibb 0 10u
 xb vdd 0 q50 innb outb ibb opamp
 vib rb outb dc 0 ac 0
 iib 0 outb dc 0 ac 0
@@ -58,7 +74,6 @@ xc2b innb rb cap_cmim w=25.8u l=25.8u
 clb rb 0 2p
 
 * --- C: use (b) with C2 = 3 pF, the highest feedback factor of that use; loop broken at OUT
-ibc ibc 0 10u
 xc vdd 0 q50 innc outc ibc opamp
 vic rc outc dc 0 ac 0
 iic 0 outc dc 0 ac 0
@@ -70,7 +85,6 @@ xc2c innc rc cap_cmim w=44.7u l=44.7u
 clc rc 0 2p
 
 * --- E: use (b) closed, 20 mV input step (the linear reference for B's 200 mV step)
-ibe ibe 0 10u
 xe vdd 0 q50 inne oute ibe opamp
 vse se q50 dc 0 pulse(0 0.02 1.2u 1n 1n 0.8u 10u)
 xr1e se me 0 rppd w=0.5u l=19.2u b=0
@@ -83,13 +97,11 @@ cle oute 0 2p
 * --- F, L: open loop (DC servo) with the inputs at the ends of the common-mode range, 0.60 V and
 * 0.30 V; F gives the tail headroom, F and L the pair's saturation margin and the gain there
 vq30 q30 0 0.3
-ibf ibf 0 10u
 xf vdd 0 inpf innf outf ibf opamp
 vinf inpf q60 dc 0 ac 0
 lsf outf innf 1k
 csf innf 0 1
 clf outf 0 2p
-ibl ibl 0 10u
 xl vdd 0 inpl innl outl ibl opamp
 vinl inpl q30 dc 0 ac 0
 lsl outl innl 1k
@@ -98,7 +110,6 @@ cll outl 0 2p
 
 * --- R: use (a) closed, supply and bias ramped from 0 in 1 us (start-up)
 vddr vddr 0 pwl(0 0 1u {vdd})
-ibr ibr 0 pwl(0 0 1u 10u)
 xr vddr 0 q45 innr outr ibr opamp
 cpr innr q45 8p
 xcfr outr innr cap_cmim w=25.8u l=25.8u
@@ -111,6 +122,7 @@ clr outr 0 0.5p
 op
 let vdd_v = v(vdd)
 let idd_ua = -i(vddo)*1e6
+let ib_line_ua = i(vmo)*1e6
 * tail headroom with the inputs at 0.60 V: VSD(tail) - Vdsat(tail) >= 40 mV is the budget line
 let vsg_pair_v = abs(@n.xf.xm1.nsg13_lv_pmos[vgs])
 let vdsat_tail_v = @n.xf.xmt.nsg13_lv_pmos[vdss]
@@ -119,22 +131,24 @@ let tail_margin_mv = 1000*(abs(@n.xf.xmt.nsg13_lv_pmos[vds]) - vdsat_tail_v)
 let pair_margin_03_mv = 1000*(abs(@n.xl.xm2.nsg13_lv_pmos[vds]) - @n.xl.xm2.nsg13_lv_pmos[vdss])
 let pair_margin_06_mv = 1000*(abs(@n.xf.xm2.nsg13_lv_pmos[vds]) - @n.xf.xm2.nsg13_lv_pmos[vdss])
 * cascode saturation margins at the rest point of O (OUT at 0.45 V)
+let m3_margin_mv = 1000*(@n.xo.xm3.nsg13_lv_nmos[vds] - @n.xo.xm3.nsg13_lv_nmos[vdss])
+let m3c_margin_mv = 1000*(@n.xo.xm3c.nsg13_lv_nmos[vds] - @n.xo.xm3c.nsg13_lv_nmos[vdss])
 let m4_margin_mv = 1000*(@n.xo.xm4.nsg13_lv_nmos[vds] - @n.xo.xm4.nsg13_lv_nmos[vdss])
 let m4c_margin_mv = 1000*(@n.xo.xm4c.nsg13_lv_nmos[vds] - @n.xo.xm4c.nsg13_lv_nmos[vdss])
 let vx_v = v(xo.x)
 * offset by the kit's Pelgrom figures: 2.2 mV um (PMOS), 3.9 mV um (NMOS), with the simulated gm
 let gm1_ms = @n.xo.xm1.nsg13_lv_pmos[gm]*1000
 let gm3_ms = @n.xo.xm3.nsg13_lv_nmos[gm]*1000
-let svt_pair_mv = 2.2/sqrt(1440*0.5)
-let svt_load_mv = 3.9/sqrt(30*1)
+let svt_pair_mv = 2.2/sqrt(360*1)
+let svt_load_mv = 3.9/sqrt(120*1)
 let svt_load_in_mv = svt_load_mv*gm3_ms/gm1_ms
 let sigma_vos_mv = sqrt(2*svt_pair_mv*svt_pair_mv + 2*svt_load_in_mv*svt_load_in_mv)
 let out_a_v = v(outa)
 let out_b_v = v(outb)
-print vdd_v idd_ua
+print vdd_v idd_ua ib_line_ua
 print vsg_pair_v vdsat_tail_v tail_margin_mv
 print pair_margin_03_mv pair_margin_06_mv
-print m4_margin_mv m4c_margin_mv vx_v
+print m3_margin_mv m3c_margin_mv m4_margin_mv m4c_margin_mv vx_v
 print gm1_ms gm3_ms svt_pair_mv svt_load_mv sigma_vos_mv
 print out_a_v out_b_v
 let vtop = vdd_v - 0.2
