@@ -14,13 +14,31 @@ idet 0 in pwl(0 0 0.3u 0 0.301u {qh/4n} 0.304u {qh/4n} 0.305u 0 1.8u 0 1.801u {q
 .param qh=50f qf=100f
 .control
 save v(out)
-tran 0.5n 4.8u 0 5n
+tran 0.5n 4.8u 0 1n
 meas tran mm_base avg v(out) from=0.1u to=0.29u
-meas tran mm_hmin min v(out) from=0.3u to=1.0u
+let ex_y = v(out)
+let ex_sign = -1
+let ex_need = 1
+let ex_from = 0.3u
+let ex_to = 1.0u
+.include extremum.inc
+let mm_hmin = ex_v
 meas tran mm_fbase avg v(out) from=1.6u to=1.79u
-meas tran mm_fmin min v(out) from=1.8u to=2.5u
-meas tran mm_ftpk min_at v(out) from=1.8u to=2.5u
-meas tran mm_fmax max v(out) from=$&mm_ftpk to=4.8u
+let ex_y = v(out)
+let ex_sign = -1
+let ex_need = 1
+let ex_from = 1.8u
+let ex_to = 2.5u
+.include extremum.inc
+let mm_fmin = ex_v
+let mm_ftpk = ex_t
+let ex_y = v(out)
+let ex_sign = 1
+let ex_need = 0
+let ex_from = mm_ftpk
+let ex_to = 4.8u
+.include extremum.inc
+let mm_fmax = ex_v
 let baseline_mv = 1000*mm_base
 let half_hi_mv = 1000*(mm_base - mm_hmin)
 let undershoot_high_pct = 100*(mm_fmax - mm_fbase)/(mm_fbase - mm_fmin)
@@ -29,13 +47,31 @@ alterparam rlev=1
 alterparam qh=200f
 alterparam qf=400f
 reset
-tran 0.5n 4.8u 0 5n
+tran 0.5n 4.8u 0 1n
 meas tran mm_lbase avg v(out) from=0.1u to=0.29u
-meas tran mm_lhmin min v(out) from=0.3u to=1.0u
+let ex_y = v(out)
+let ex_sign = -1
+let ex_need = 1
+let ex_from = 0.3u
+let ex_to = 1.0u
+.include extremum.inc
+let mm_lhmin = ex_v
 meas tran mm_lfbase avg v(out) from=1.6u to=1.79u
-meas tran mm_lfmin min v(out) from=1.8u to=2.5u
-meas tran mm_lftpk min_at v(out) from=1.8u to=2.5u
-meas tran mm_lfmax max v(out) from=$&mm_lftpk to=4.8u
+let ex_y = v(out)
+let ex_sign = -1
+let ex_need = 1
+let ex_from = 1.8u
+let ex_to = 2.5u
+.include extremum.inc
+let mm_lfmin = ex_v
+let mm_lftpk = ex_t
+let ex_y = v(out)
+let ex_sign = 1
+let ex_need = 0
+let ex_from = mm_lftpk
+let ex_to = 4.8u
+.include extremum.inc
+let mm_lfmax = ex_v
 let half_lo_mv = 1000*(mm_lbase - mm_lhmin)
 let undershoot_low_pct = 100*(mm_lfmax - mm_lfbase)/(mm_lfbase - mm_lfmin)
 let ratio = (tran1.half_hi_mv/50)/(half_lo_mv/200)

@@ -12,9 +12,15 @@ setplot noise2
 let vn_rms = onoise_total
 print vn_rms
 save v(out)
-tran 0.5n 2u 0 5n
+tran 0.5n 2u 0 1n
 meas tran nb_base avg v(out) from=0.7u to=0.99u
-meas tran nb_min min v(out) from=1u to=1.8u
+let ex_y = v(out)
+let ex_sign = -1
+let ex_need = 1
+let ex_from = 1u
+let ex_to = 1.8u
+.include extremum.inc
+let nb_min = ex_v
 let noise_gain_mv_fc = 1000*(nb_base - nb_min)/50
 let out_noise_uv = 1e6*noise2.vn_rms
 let enc_e = noise2.vn_rms / (noise_gain_mv_fc*1e-3/1e-15) / 1.602177e-19

@@ -314,3 +314,63 @@ def test_rising_pulse_reads_no_pulse(tmp_path, name, figure, spec):
 def test_missing_input_fails(tmp_path, name, standin, deck, missing):
     run = bench(tmp_path, name, standin, deck)
     assert_fails(run, *missing)
+
+# --- benches/extremum.inc on drawn pulses whose peak falls between time points ----------------------
+
+EXTREMUM = dict(tp1="1.2345u", a1=-0.1, tp2="2.1u", a2=0, tau="75n", tmax="5n", sign=-1, need=1,
+                **{"from": "1u", "to": "1.5u"})
+
+
+def extremum(tmp_path, edit=None, **params):
+    params = dict(EXTREMUM, **params)
+    text = (CASES / "extremum_case.sp").read_text()
+    for name in ("tmax", "sign", "need", "from", "to"):     # .control lines take no .param: written in
+        text = text.replace("{%s}" % name, str(params.pop(name)))
+    text = with_params(text, params)
+    text = absolute(edit(text) if edit else text, CASES)
+    return ngspice(text, tmp_path)
+
+
+# The interpolated extremum is held to 1e-4 of the height and 0.1 ns; the extreme sample itself is
+# 1.7e-4 and 0.62 ns off at a 5 ns step, so a read without the parabola fails the time.
+@pytest.mark.parametrize("a1, sign, tmax", [(-0.1, -1, "5n"), (0.1, 1, "5n"), (-0.2, -1, "5n"), (-0.1, -1, "1n")],
+                         ids=["min-5ns", "max-5ns", "min-doubled", "min-1ns"])
+def test_extremum_off_grid(tmp_path, a1, sign, tmax):
+    run = extremum(tmp_path, a1=a1, sign=sign, tmax=tmax)
+    assert_clean(run)
+    assert run.one("found_v") == pytest.approx(0.6 + a1, abs=1e-4 * abs(a1))
+    assert run.one("found_t") == pytest.approx(1.2345e-6, abs=0.1e-9)
+    assert run.one("found_inside") == 1
+
+
+@pytest.mark.parametrize("a1, a2, t", [(-0.1, -0.15, 2.1e-6), (-0.15, -0.1, 1.2345e-6)], ids=["second-deeper", "first-deeper"])
+def test_extremum_takes_the_deeper_of_two(tmp_path, a1, a2, t):
+    run = extremum(tmp_path, a1=a1, a2=a2, **{"to": "2.5u"})
+    assert_clean(run)
+    assert run.one("found_v") == pytest.approx(0.45, abs=1.5e-5)
+    assert run.one("found_t") == pytest.approx(t, abs=0.1e-9)
+
+
+def test_extremum_wrong_sign_fails(tmp_path):
+    """The maximum of a falling pulse lies on the flat baseline: no turning point, no value."""
+    run = extremum(tmp_path, sign=1)
+    assert_fails(run, "found_v")
+
+
+def test_extremum_tail_may_end_the_window(tmp_path):
+    """ex_need = 0: a window that ends on the pulse's falling edge reads the last sample, flagged."""
+    run = extremum(tmp_path, need=0, **{"to": "1.2u"})
+    assert_clean(run)
+    assert run.one("found_inside") == 0
+    assert run.one("found_t") == pytest.approx(1.2e-6, abs=5e-9)
+
+
+@pytest.mark.parametrize("edit, missing", [
+    (lambda text: text.replace("let ex_y = v(y)", "let ex_y = v(yx)"), ["found_v"]),
+    (lambda text: text.replace("let ex_to = 1.5u", "* no ex_to"), ["found_v"]),
+    (lambda text: text.replace("let ex_from = 1u", "let ex_from = 4u").replace("let ex_to = 1.5u", "let ex_to = 5u"),
+     ["found_v"]),
+], ids=["no-signal", "no-window-end", "window-past-the-run"])
+def test_extremum_missing_input_fails(tmp_path, edit, missing):
+    run = extremum(tmp_path, edit=edit)
+    assert_fails(run, *missing)

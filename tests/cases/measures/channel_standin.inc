@@ -85,6 +85,7 @@ bvref vref vss v = v(in) + 0.3
 bpa pa vss v = 0.7
 bs1 s1 vss v = 0.5
 bsh sh vss v = 0.55
+bvsh0 vsh0 vss v = 0.55
 xcore vdd standin_core
 xsh vdd standin_sh
 .ends standin_dut
