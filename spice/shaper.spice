@@ -40,11 +40,15 @@ XRF na SH VSS rppd w=1e-6 l=52.3e-6 m=1 b=0
 XRB na nb VSS rppd w=1e-6 l=141.2e-6 m=1 b=0
 XCB nb SH cap_cmim w=18.3e-6 l=18.3e-6 m=1
 X2 VDD VSS vref2 nb SH ISNK_OP2 opamp
-* CD 20 pF: the divider's 65 kOhm (33 nV/rtHz) filtered to 120 kHz, and the biquad's (+) input held
-* against the signal that its input pair couples into it (at 2 pF it cost 15 % of the gain).
+* CD 40 pF: the divider's 65 kOhm (33 nV/rtHz) filtered to 60 kHz, and the biquad's (+) input held
+* against the charge that its input pair couples into it (at 2 pF it cost 15 % of the gain). An overload
+* saturates the biquad's op-amp: its tail follows INN and the pair's gate capacitance moves VREF2, which
+* the divider lets leak during the saturation and must then restore (design review, finding R18). The
+* residue goes as 1/CD squared while the leak is slow: at 20 pF a 50 fC hit 2 us after 1 pC read 2.98 %
+* high (overload bench, tt, 20 pF; VREF2 moved 44 mV), at 40 pF 1.75 % (25 mV).
 * VREF2 = (VSH0 + 2.05 VREF) / 3.05: RDA 203 kOhm from VSH0, RDB 100 kOhm from VREF itself (a DC
 * current through the filter RVF would move stage 1's reference away from IN's level)
 XRDA VSH0 vref2 VSS rppd w=0.5e-6 l=394.5e-6 m=1 b=0
 XRDB VREF vref2 VSS rppd w=0.5e-6 l=192.3e-6 m=1 b=0
-XCD vref2 VSS cap_cmim w=115.4e-6 l=115.4e-6 m=1
+XCD vref2 VSS cap_cmim w=163e-6 l=163e-6 m=1
 .ends shaper

@@ -31,12 +31,14 @@ vq45 q45 0 0.45
 vq50 q50 0 0.5
 vq60 q60 0 0.6
 
-* --- O: open loop (DC servo 1 kH / 1 F), the load of use (a); AC gain, GBW, noise, supply current
+* --- O: open loop (DC servo 1 kH / 1 F), the load of use (a); AC gain, GBW, noise, supply current.
+* Each servo's 1 F returns to the input's own level, so that a transient operating point (where the
+* plain one fails) starts it there: returned to ground, it held INN at 0 V and the copy saturated.
 vddo vddo 0 {vdd}
 xo vddo 0 inpo inno outo ibo opamp
 vino inpo q45 dc 0 ac 0
 lso outo inno 1k
-cso inno 0 1
+cso inno q45 1
 xrlo outo q50 0 rppd w=0.5u l=58.1u b=0
 xrfo outo q45 0 rppd w=0.5u l=116.5u b=0
 xcfo outo q45 cap_cmim w=25.8u l=25.8u
@@ -100,12 +102,12 @@ vq30 q30 0 0.3
 xf vdd 0 inpf innf outf ibf opamp
 vinf inpf q60 dc 0 ac 0
 lsf outf innf 1k
-csf innf 0 1
+csf innf q60 1
 clf outf 0 2p
 xl vdd 0 inpl innl outl ibl opamp
 vinl inpl q30 dc 0 ac 0
 lsl outl innl 1k
-csl innl 0 1
+csl innl q30 1
 cll outl 0 2p
 
 * --- R: use (a) closed, supply and bias ramped from 0 in 1 us (start-up)
