@@ -79,7 +79,7 @@ C {lab_pin.sym} 2720 970 0 1 {name=l51 lab=OUT}
 C {lab_pin.sym} 2720 1030 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 2680 1000 0 0 {name=l53 lab=X}
 C {lab_pin.sym} 2720 1000 0 1 {name=l54 lab=VSS}
-T {M6 60u/0.13u at 300 uA: short L raises VGS, so X rests at 0.40-0.43 V at ff 85 C (0.54 V at ss -20 C), above A4 + Vdsat(M4C); at 80u X fell to 0.38 V and M4C had 17 mV} 2790 980 0 0 0.2 0.2 {}
+T {M6 60u/0.13u at 300 uA: short L raises VGS, so X rests at 0.40-0.43 V at ff 85 C (0.54 V at ss -20 C), above A4 + Vdsat(M4C); at 80u X sat at 0.38 V in the biquad and its M4C was 12 mV into triode} 2790 980 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 650 0 0 {name=RZ w=1e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 620 0 1 {name=l55 lab=X}
 C {lab_pin.sym} 2700 680 0 1 {name=l56 lab=Z}
