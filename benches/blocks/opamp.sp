@@ -119,6 +119,14 @@ xrfr outr innr 0 rppd w=0.5u l=116.5u b=0
 xrlr outr q50 0 rppd w=0.5u l=58.1u b=0
 clr outr 0 0.5p
 
+* Operating-point guesses (initial values only; the solution is the solver's): the bias copies' running
+* state and the servo copies' internal levels at ss -20 C. Without them ngspice's operating point failed at
+* slow_cold, and its transient fallback left the servo copies O, F and L saturated (X at 0 V).
+.nodeset v(xbias1.p)=0.546 v(xbias1.n1)=0.291 v(xbias1.n2)=0.205 v(xbias1.nr)=0.036 v(xbias1.s)=0.032 v(xbias1.vcn)=0.516 v(xbias1.nb)=0.406 v(xbias1.xm)=0.201 v(xbias1.vcp)=0.509 v(xbias1.xs)=0.204 v(xbias1.pb)=0.6 v(xbias1.yp)=0.997
+.nodeset v(xbias2.p)=0.546 v(xbias2.n1)=0.291 v(xbias2.n2)=0.205 v(xbias2.nr)=0.036 v(xbias2.s)=0.032 v(xbias2.vcn)=0.516 v(xbias2.nb)=0.406 v(xbias2.xm)=0.201 v(xbias2.vcp)=0.509 v(xbias2.xs)=0.204 v(xbias2.pb)=0.6 v(xbias2.yp)=0.997
+.nodeset v(xo.d1)=0.69 v(xo.g3)=0.33 v(xo.x)=0.54 v(xo.a3)=0.32 v(xo.a4)=0.32 v(xo.tail)=0.90 v(outo)=0.45
+.nodeset v(xf.d1)=0.69 v(xf.g3)=0.33 v(xf.x)=0.54 v(xf.a3)=0.32 v(xf.a4)=0.32 v(xf.tail)=1.05 v(outf)=0.6
+.nodeset v(xl.d1)=0.69 v(xl.g3)=0.33 v(xl.x)=0.54 v(xl.a3)=0.32 v(xl.a4)=0.32 v(xl.tail)=0.75 v(outl)=0.3
 .control
 * ---------------- operating point
 op
@@ -157,28 +165,6 @@ let vtop = vdd_v - 0.2
 let vmid = (0.15 + vdd_v - 0.2)/2
 set vtop_s = "$&vtop"
 set vmid_s = "$&vmid"
-
-* ---------------- open-loop DC transfer of S: gain against output level, offset
-dc vins -6m 6m 10u
-let vo = v(outs)
-let gdb = db(abs(deriv(vo)))
-meas dc m_glo find gdb when vo=0.15
-meas dc m_ghi find gdb when vo=$vtop_s
-meas dc m_gmid find gdb when vo=$vmid_s
-meas dc m_vos when vo=0.45
-meas dc m_olev find vo at=0
-let g3 = m_gmid - 3
-meas dc m_vlo find vo when gdb=$&g3 rise=1
-meas dc m_vhi find vo when gdb=$&g3 fall=last
-let gain_mid_db = m_gmid
-let swing_lo_db = m_glo - m_gmid
-let swing_hi_db = m_ghi - m_gmid
-let out_lin_lo_v = m_vlo
-let out_lin_hi_v = m_vhi
-let vos_sys_mv = m_vos*1000
-let out_level_v = m_olev
-print gain_mid_db swing_lo_db swing_hi_db out_lin_lo_v out_lin_hi_v
-print vos_sys_mv out_level_v
 
 * ---------------- AC 1: open loop of O, and Tian's voltage injection in A, B, C
 alter vino acmag=1
@@ -357,5 +343,28 @@ let startup_out_v = m_outr
 let startup_peak_v = m_outr_pk
 print sr_fall_vus sr_rise_vus sr_lin_ratio step_b_mv
 print startup_out_v startup_peak_v
+* ---------------- open-loop DC transfer of S: gain against output level, offset (last: its sweep
+* ends with S saturated, a state from which ngspice's next operating point failed at slow_cold)
+dc vins -6m 6m 10u
+let vo = v(outs)
+let gdb = db(abs(deriv(vo)))
+meas dc m_glo find gdb when vo=0.15
+meas dc m_ghi find gdb when vo=$vtop_s
+meas dc m_gmid find gdb when vo=$vmid_s
+meas dc m_vos when vo=0.45
+meas dc m_olev find vo at=0
+let g3 = m_gmid - 3
+meas dc m_vlo find vo when gdb=$&g3 rise=1
+meas dc m_vhi find vo when gdb=$&g3 fall=last
+let gain_mid_db = m_gmid
+let swing_lo_db = m_glo - m_gmid
+let swing_hi_db = m_ghi - m_gmid
+let out_lin_lo_v = m_vlo
+let out_lin_hi_v = m_vhi
+let vos_sys_mv = m_vos*1000
+let out_level_v = m_olev
+print gain_mid_db swing_lo_db swing_hi_db out_lin_lo_v out_lin_hi_v
+print vos_sys_mv out_level_v
+
 .endc
 .end
