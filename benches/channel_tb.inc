@@ -3,7 +3,10 @@
 * (no deck defines it); RANGE comes from a source named vrng through 1 kOhm; OUT drives the next
 * stage: a transmission gate held on (kit LV MOS) into a 2 pF kit cmim.
 .include ../spice/channel.spice
-.option method=gear reltol=1e-4
+* Trapezoidal integration: with gear (its numerical damping of the 30-60 MHz preamp and shaper loops)
+* a 50 fC peak moved 0.16 % from a 1 ns to a 0.5 ns step, and again from 5 ns to 1 ns (func bench, tt,
+* 20 pF: 151.0, 150.76, 150.52 mV; 150.52 at 0.25 ns); trapezoidal reads 150.57 at 1 ns, 150.52 at 0.5 ns.
+.option method=trap reltol=1e-4
 xdut vdd 0 in rng out channel
 cdet in 0 {cdet}
 rrng rsrc rng 1k

@@ -4,7 +4,7 @@
 *   gain_mv_fc  slope of the least-squares line through the 8 (charge, amplitude) points
 *   inl_pct     largest distance of a point from that line, as a share of the line at full scale
 *   peaking_ns  5 % to 100 % time of the half-scale (k = 4) pulse, 5 % taken on its leading edge
-*   svg_exc_mv  largest excursion of the shaper's virtual ground SVG during the full-scale hit
+*   svg_exc_mv  largest excursion of the shaper's virtual ground SVG during the full-scale hit (interpolated)
 * Amplitudes are baseline (mean of OUT over the 0.25 us before the hit) minus the minimum of OUT
 * within 0.8 us after it, interpolated (benches/extremum.inc), as is the peak's time: OUT falls with a
 * hit. Time step at most 1 ns.
@@ -44,8 +44,16 @@ repeat 8
   end
   if k = 7
     meas tran sw_svg0 avg v(xdut.svg) from=$&tb to=$&th
-    meas tran sw_svgmax max v(xdut.svg) from=$&th to=$&te
-    meas tran sw_svgmin min v(xdut.svg) from=$&th to=$&te
+    let ex_y = v(xdut.svg)
+    let ex_need = 0
+    let ex_from = th
+    let ex_to = te
+    let ex_sign = 1
+.include extremum.inc
+    let sw_svgmax = ex_v
+    let ex_sign = -1
+.include extremum.inc
+    let sw_svgmin = ex_v
   end
   let k = k + 1
 end
