@@ -9,7 +9,7 @@
 * Stage 1: a charge G*Q drawn from SVG gives S1 = G*Q/C1 * exp(-t/(R1*C1)): C1 = 1 pF, so full
 * scale (400 fC in either range) is 0.4 V at S1 (0.3 V in fact: stage 1's own 14 MHz loop and the
 * preamp's rise take their share); R1*C1 = 45 ns, the shaper's real pole.
-* Biquad: DC gain -RF/RIN = -2.05, f0 = 1/(2*pi*sqrt(RF*RB*CA*CB)) = 5.0 MHz, Q = 0.5 as designed.
+* Biquad: DC gain -RF/RIN = -2.05, f0 = 1/(2*pi*sqrt(RF*RB*CA*CB)) = 4.95 MHz, Q = 0.51 as designed.
 * With ideal op-amps, 50 ns, 4.5 MHz and Q = 0.7 gave 72 ns of 5-100 % peaking and no lobe; the real
 * op-amps and the preamp's rise added about 16 ns (hi bench, tt, 20 pF: 88 ns), and the op-amps' finite
 * bandwidth raised the biquad's Q, which left a 7 % negative lobe 240 ns after the peak (mm bench,
@@ -17,7 +17,8 @@
 * under 0.01 %), which centres the peaking time's spread over the corners (57-88 ns at 5.1 MHz), and
 * the gain, 2.12, centred the gain's spread (2.81-3.42 mV/fC at 2.16). With the op-amp's level-shifted
 * mirror (R13) the 50 fC / 200 fC peaks rose 2 % at fast_hot only (func bench, 20 pF: 172.6 mV against
-* 172.5); RF was cut to 2.05 x RIN: 133.6 mV at slow_cold, 50 pF, and 169.2 mV at fast_hot, 20 pF.
+* 172.5); RIN was raised to RF / 2.05 (RIN is not in f0; Q 0.5 to 0.51): 133.4 mV at slow_cold, 50 pF,
+* and 168.8 mV at fast_hot, 20 pF.
 * DC: SH = VREF2 - 2.05 * (S1 - VREF2) with S1 resting at VREF. VREF2 is the divider
 * (VSH0 * RDB + VREF * RDA) / (RDA + RDB) with RDA/RDB = RF/RIN, so SH rests at VSH0.
 .include ../build/opamp.spice
@@ -32,11 +33,11 @@ XCVF vreff VSS cap_cmim w=115.4e-6 l=115.4e-6 m=1
 X1 VDD VSS vreff SVG S1 ISNK_OP1 opamp
 XR1 S1 SVG VSS rppd w=0.5e-6 l=86.5e-6 m=1 b=0
 XC1 S1 SVG cap_cmim w=25.8e-6 l=25.8e-6 m=1
-* biquad: RIN 6.64 kOhm, CA 4 pF, RF 13.6 kOhm, RB 36.71 kOhm, CB 0.5 pF (rppd 1 um wide, so the
+* biquad: RIN 6.87 kOhm, CA 4 pF, RF 14.08 kOhm, RB 36.71 kOhm, CB 0.5 pF (rppd 1 um wide, so the
 * gain RF/RIN is a ratio of lengths)
-XRIN S1 na VSS rppd w=1e-6 l=25.5e-6 m=1 b=0
+XRIN S1 na VSS rppd w=1e-6 l=26.4e-6 m=1 b=0
 XCA na VSS cap_cmim w=51.6e-6 l=51.6e-6 m=1
-XRF na SH VSS rppd w=1e-6 l=52.3e-6 m=1 b=0
+XRF na SH VSS rppd w=1e-6 l=54.2e-6 m=1 b=0
 XRB na nb VSS rppd w=1e-6 l=141.2e-6 m=1 b=0
 XCB nb SH cap_cmim w=18.3e-6 l=18.3e-6 m=1
 X2 VDD VSS vref2 nb SH ISNK_OP2 opamp
