@@ -169,7 +169,7 @@ def test_sweep_missing_input_fails(tmp_path, old, new, missing):
 # Nominal hit times of each bench (its header; each of its pulses starts 1 ns later).
 HITS = {"hi": [1e-6 + 1.5e-6 * k for k in range(8)], "lo": [1e-6 + 1.5e-6 * k for k in range(8)],
         "mm": [0.3e-6, 1.8e-6], "pileup": [0.5e-6, 0.9e-6, 3.5e-6], "noise": [1e-6],
-        "func": [2e-6, 4e-6, 8e-6, 10e-6], "startup": ["{thit}"]}
+        "func": [2e-6, 4e-6, 8e-6, 10e-6], "startup": ["{thit}"], "overload": [0.5e-6, 2.5e-6, 12e-6]}
 CHANNEL = dict(vdd=1.2, g_hi=3.0, g_lo=0.75, base_hi=0.55, base_lo=0.50, u_hi=0, u_lo=0, w=0, pol=1,
                rn="1meg", cn="20f", rsup=240, svg0=0.45, ksvg=0.1)
 NO_OUT = (r"\bout\b", "outx")
@@ -374,3 +374,34 @@ def test_extremum_tail_may_end_the_window(tmp_path):
 def test_extremum_missing_input_fails(tmp_path, edit, missing):
     run = extremum(tmp_path, edit=edit)
     assert_fails(run, *missing)
+
+
+@pytest.mark.parametrize("u, gain", [(0.002, 3.0), (-0.002, 3.0), (0.004, 3.0), (0.0, 3.0), (0.002, 6.0)],
+                         ids=["residue-above", "residue-below", "residue-doubled", "no-residue", "gain-doubled"])
+def test_overload_known(tmp_path, u, gain):
+    """The 1 pC hit leaves U of its amplitude: the 50 fC hit 2 us later reads 50 G - 1000 G U from the
+    baseline before the 1 pC hit, the lone hit 50 G, so err_pct = 100 |1000 G U| / (50 G) = 2000 |U|."""
+    run = bench(tmp_path, "overload", u_hi=u, g_hi=gain)
+    assert_clean(run)
+    assert run.one("second_mv") == pytest.approx(gain * (50 - 1000 * u), rel=1e-4)
+    assert run.one("lone_mv") == pytest.approx(gain * 50, rel=1e-4)
+    assert run.one("err_pct") == pytest.approx(2000 * abs(u), abs=2e-3)
+    assert run.one("vref2_exc_mv") == 0                        # the stand-in's VREF2 holds
+    if u == 0:
+        # the 1 pC pulse is G volts high: OUT is back within 3 mV once p(x) < 3 mV / G, that is from
+        # x = 2 - (2 / pi) asin(sqrt(3e-3 / G)) (148.5 ns at G = 3); read on the 1 ns time points
+        x = 2 - (2 / math.pi) * math.asin(math.sqrt(3e-3 / gain))
+        assert run.one("recover_us") == pytest.approx(x * 75e-9 * 1e6, abs=1.5e-3)
+    else:
+        # a residue of 1000 G |U| mV (6 mV or more here) never comes back before the second hit
+        assert run.one("recover_us") == pytest.approx(2.0, abs=2e-3)
+
+
+def test_overload_rising_pulse_fails(tmp_path):
+    run = bench(tmp_path, "overload", pol=-1)
+    assert_fails(run, "err_pct")
+
+
+def test_overload_missing_out_fails(tmp_path):
+    run = bench(tmp_path, "overload", NO_OUT)
+    assert_fails(run, "err_pct", "recover_us")
