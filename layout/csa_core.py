@@ -211,19 +211,26 @@ class Mos(Element):
         self.strips = shapes_of(self.cell, "Metal1")
         self.gates = shapes_of(self.cell, "GatPoly")
         self.wf = self.strips[0][3]
+        # The bars sit as on a finger of at least 1 um: on a narrower one (0.15 to 0.5 um here) a
+        # quarter and three quarters of the finger are too close for two 0.26 um bars (M2.b, or a
+        # source-drain short), and its strips are carried up on Metal1 to them.
+        self.wb = max(self.wf, 1.0)
         b = self.cell.dbbox()
-        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right + (PR if switch else 0.0), max(b.top, self.wf + 0.31)
+        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right + (PR if switch else 0.0), max(b.top, self.wb + 0.31)
 
     def draw(self, x0, y0):
         if self.d.name == "dummy":
             return self.draw_dummy(x0, y0)
         dn, gn, sn = self.nets[:3]
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + PF, y0))))
-        ys, yd = y0 + 0.25 * self.wf, y0 + 0.75 * self.wf
+        ys, yd = y0 + 0.25 * self.wb, y0 + 0.75 * self.wb
         h = 0.26 if self.wf < 2 or self.switch else min(0.3 * self.wf, 2.0)   # bar height: wider fingers carry more
         for i, s in enumerate(self.strips):
             x, y = x0 + PF + (s[0] + s[2]) / 2, ys if i % 2 == 0 else yd
-            box("Metal1", x - 0.125, y - max(h, 0.29) / 2, x + 0.125, y + max(h, 0.29) / 2)   # V1.c1: 0.05 endcap
+            # the pad (V1.c1: 0.05 endcap); below a 1 um finger it runs down to the strip's foot, which
+            # also gives a 0.16 x 0.26 um strip the 0.09 um2 of M1.d
+            foot = min(y - max(h, 0.29) / 2, y0 + s[1]) if self.wf < 1.0 else y - max(h, 0.29) / 2
+            box("Metal1", x - 0.125, foot, x + 0.125, y + max(h, 0.29) / 2)
             n = max(1, int((h - 0.1 + 0.22) / 0.41))              # Via1 0.19 um, 0.22 apart, 0.05 inside
             for k in range(n):
                 square("Via1", x, y + (k - (n - 1) / 2) * 0.41, 0.095)
