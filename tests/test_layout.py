@@ -25,8 +25,8 @@ CASES = ROOT / "tests/cases/layout"
 ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
 
 
-def draw(netlist, gds):
-    return subprocess.run(["klayout", "-zz", "-r", "layout/csa_core.py", "-rd", f"netlist={netlist}", "-rd", "top=unit",
+def draw(netlist, gds, top="unit"):
+    return subprocess.run(["klayout", "-zz", "-r", "layout/csa_core.py", "-rd", f"netlist={netlist}", "-rd", f"top={top}",
                            "-rd", f"gds={gds}"], cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
 
 
@@ -71,6 +71,19 @@ def test_wells(unit):
     # two PMOS rows (bodies VDD and VG), each ringed by four ntap1 strips; NMOS rows by ptap1
     assert sum(n for line, n in unit.items() if line.startswith("inst ntap1")) == 8
     assert sum(n for line, n in unit.items() if line.startswith("inst ptap1")) == 8
+
+
+def test_narrow_fingers(tmp_path):
+    # Fingers of 0.15 to 0.5 um keep their source and drain bars apart (the bars sit as on a 1 um
+    # finger, the strips carried up on Metal1): 4 MOS x 3 + 2 tap rings = 14 Metal2 islands (a source
+    # bar on its drain bar leaves 11 or fewer), no Metal1 island under 0.09 um2, no Metal2 space under 0.21 um
+    gds = tmp_path / "narrow.gds"
+    run = draw(CASES / "narrow.spice", gds, top="narrow")
+    assert run.returncode == 0, run.stdout + run.stderr
+    seen = subprocess.run(["klayout", "-zz", "-r", str(CASES / "metals.py"), "-rd", f"gds={gds}", "-rd", "top=narrow"],
+                          cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
+    assert seen.returncode == 0, seen.stderr
+    assert seen.stdout.split() == ["metal2_islands", "14", "metal1_small", "0", "metal2_space", "0"], seen.stdout
 
 
 @pytest.mark.parametrize("case, says", [("unknown_model.spice", "no drawing for XQ1's model npn13G2"),
