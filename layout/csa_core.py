@@ -205,9 +205,12 @@ class Mos(Element):
     A switch (switch=True: a MOS between two plates of the cap array, carrying signal charge only)
     keeps its drain away from its source: minimum bars, and its drain pin on its right (PR)."""
 
-    def __init__(self, d, nets=None, switch=False):
+    def __init__(self, d, nets=None, switch=False, ng=None):
         self.d, self.nets, self.switch = d, nets or d.nets, switch
-        self.cell = pcell(d.kind, w=f"{d.w:.4g}u", l=f"{d.l:.4g}u", ng=d.ng)
+        # ng < d.ng: a parallel piece of the device with that many of its fingers (folded(): LVS sums
+        # the pieces back into one device)
+        ng = ng or d.ng
+        self.cell = pcell(d.kind, w=f"{d.w * ng / d.ng:.6g}u", l=f"{d.l:.4g}u", ng=ng)
         self.strips = shapes_of(self.cell, "Metal1")
         self.gates = shapes_of(self.cell, "GatPoly")
         self.wf = self.strips[0][3]
@@ -466,6 +469,20 @@ def wrap(elements):
     return rows + ([row] if row else [])
 
 
+def folded(d, switch=False):
+    """A MOS wider than a row as the fewest parallel pieces that each fit in one, its fingers shared out
+    as evenly as whole fingers go (240: 120 + 120; 241: 121 + 120): still one device in the netlist,
+    since LVS sums parallel pieces. The general rows then stack the pieces (the preamp's 240-finger
+    sink, 600 um in one PCell, made the core twice as wide as its rows)."""
+    whole = Mos(d, switch=switch)
+    if whole.width() <= ROW_WIDTH:
+        return [whole]
+    for k in range(2, d.ng + 1):
+        if Mos(d, switch=switch, ng=-(-d.ng // k)).width() <= ROW_WIDTH:
+            return [Mos(d, switch=switch, ng=d.ng // k + (1 if i < d.ng % k else 0)) for i in range(k)]
+    raise LayoutError(f"layout: one finger of {d.name} is wider than a row of {ROW_WIDTH} um")
+
+
 def order_chain(devs):
     """The devices of one unit in series order, or None if they are not a plain string."""
     sd = [(d.nets[0], d.nets[2]) for d in devs]
@@ -569,7 +586,8 @@ def main():
             if kind == "nmos" and body != "VSS":
                 raise LayoutError(f"layout: NMOS bodies are the substrate (VSS); {body} cannot be drawn")
             # a MOS between two plates of the cap array (a range switch) is drawn as a switch
-            group = [Mos(d, switch=d.nets[0] in plates and d.nets[2] in plates) for d in rest if d.kind == kind and d.nets[3] == body]
+            group = [m for d in rest if d.kind == kind and d.nets[3] == body
+                     for m in folded(d, switch=d.nets[0] in plates and d.nets[2] in plates)]
             for i, row in enumerate(wrap(group)):
                 y = place_row(f"{kind}_{body}{i}", row, y, ring=(ring, body), well=kind == "pmos")
     passives = [Res(d) for d in rest if d.kind == "rppd"]

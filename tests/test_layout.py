@@ -86,9 +86,23 @@ def test_narrow_fingers(tmp_path):
     assert seen.stdout.split() == ["metal2_islands", "14", "metal1_small", "0", "metal2_space", "0"], seen.stdout
 
 
+def test_fold(tmp_path):
+    # A MOS wider than a 300 um row is drawn as parallel pieces of whole fingers, shared out evenly:
+    # 240 fingers as 120 + 120, 241 as 121 + 120; a 10-finger device stays one PCell
+    gds = tmp_path / "fold.gds"
+    run = draw(CASES / "fold.spice", gds, top="fold")
+    assert run.returncode == 0, run.stdout + run.stderr
+    seen = subprocess.run(["klayout", "-zz", "-r", str(CASES / "inspect.py"), "-rd", f"gds={gds}", "-rd", "top=fold"],
+                          cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
+    assert seen.returncode == 0, seen.stderr
+    mos = collections.Counter(line for line in seen.stdout.splitlines() if line.startswith("inst nmos"))
+    assert mos == {"inst nmos l=2u ng=120 w=1200u": 3, "inst nmos l=2u ng=121 w=1210u": 1, "inst nmos l=2u ng=10 w=100u": 1}
+
+
 @pytest.mark.parametrize("case, says", [("unknown_model.spice", "no drawing for XQ1's model npn13G2"),
                                         ("multiplier.spice", "has m=2"),
                                         ("garbled.spice", "cannot read the number two"),
+                                        ("wide_finger.spice", "one finger of XML is wider than a row"),
                                         ("missing.spice", "No such file")])
 def test_refuses(tmp_path, case, says):
     gds = tmp_path / "bad.gds"
