@@ -66,6 +66,15 @@ WIDTH = {}
 TRACK_ORDER = ["IN", "VSS", "PA", "VDD", "SVG"]
 SHIELDS = {("IN", "PA"): "VSS", ("PA", "SVG"): "VDD"}
 COLUMN_ORDER = TRACK_ORDER
+# An idle unit of the array holds its plate (B1..B3: a plate of the cap array that is no port) at one
+# end of the feedback and its node (n1..n3: a net that MOS join to two plates, not itself a plate) at
+# the other: the plate at IN and the node at PA in the high range, the other way round in the low one.
+# Every fF between a plate and a node, a plate and PA, or a node and IN adds 0.05 % to the high
+# range's 2 pF (finding R16). In a channel the plates' tracks come first (top), the nodes' tracks in
+# the middle of the other nets, and IN, VSS, PA, VDD, SVG last; the plates' columns lie nearest the
+# rows after the ports', the nodes' farthest out. Filled in from the netlist by main().
+PLATES, NODES = set(), set()
+
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -415,7 +424,9 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5, pitch=None):
     tracks = {}
     nets = shielded(p[2] for p in pins)
     last = [n for n in TRACK_ORDER if n in nets]
-    for net in sorted(nets - set(last)) + last:
+    rest = sorted(nets - set(last) - PLATES - NODES)
+    half = (len(rest) + 1) // 2   # the nodes with other nets on both sides: neither a plate nor IN beside them
+    for net in sorted(nets & PLATES) + rest[:half] + sorted(nets & NODES) + rest[half:] + last:
         w = WIDTH.get(net, 0.3)
         xs = sorted(p[0] for p in pins if p[2] == net) or sorted(p[0] for p in pins if p[2] in TRACK_ORDER)
         tracks[net] = (y - w / 2, xs, w)   # a shield with no drop of its own runs along the others
@@ -527,6 +538,14 @@ def main():
     # The cap array: dummies round the common-centroid block.
     units = [[left.pop(n, None) for n in row] for row in CAP_ARRAY]
     plates = {n for row in units for u in row if u for n in u.nets[:2]}
+    PLATES.update(plates - set(ports))
+    joined = {}
+    for d in devices:
+        if d.kind in ("nmos", "pmos"):
+            for a, b in ((d.nets[0], d.nets[2]), (d.nets[2], d.nets[0])):
+                if b in plates and a not in plates:
+                    joined.setdefault(a, set()).add(b)
+    NODES.update(n for n, ends in joined.items() if len(ends) > 1)
     if any(u for row in units for u in row):
         side = next(u.w for row in units for u in row if u)
         ncol = len(CAP_ARRAY[0]) + 2
@@ -609,7 +628,7 @@ def main():
     if missing:
         raise LayoutError(f"layout: the ports {missing} reach no device")
     colnets = [n for n in COLUMN_ORDER if n in spans] + [p for p in ports if p not in COLUMN_ORDER]
-    colnets += sorted(n for n, ys in spans.items() if len(ys) > 1 and n not in colnets)
+    colnets += sorted((n for n, ys in spans.items() if len(ys) > 1 and n not in colnets), key=lambda n: (0 if n in PLATES else 2 if n in NODES else 1, n))
     colx, x = {}, -2.0
     for net in colnets:
         w = WIDTH.get(net, 0.3)
