@@ -211,8 +211,9 @@ def gate_bar(x0, y0, gates, xpin):
 class Mos(Element):
     """One MOS PCell with its ng fingers: sources strapped by a Metal2 bar at a quarter of the finger,
     drains at three quarters, gates by a poly bar under the device; pins in a field on its left.
-    A switch (switch=True: a MOS between two plates of the cap array, carrying signal charge only)
-    keeps its drain away from its source: minimum bars, and its drain pin on its right (PR)."""
+    A switch (switch=True: a MOS between two plates of the cap array, carrying signal charge only;
+    a dummy switch has both on one plate) keeps its drain away from its source: minimum bars, and
+    its drain pin on its right (PR)."""
 
     def __init__(self, d, nets=None, switch=False, ng=None):
         self.d, self.nets, self.switch = d, nets or d.nets, switch
@@ -484,7 +485,7 @@ def folded(d, switch=False):
     """A MOS wider than a row as the fewest parallel pieces that each fit in one, its fingers shared out
     as evenly as whole fingers go (240: 120 + 120; 241: 121 + 120): still one device in the netlist,
     since LVS sums parallel pieces. The general rows then stack the pieces (the preamp's 240-finger
-    sink, 600 um in one PCell, made the core twice as wide as its rows)."""
+    sink, about 580 um in one PCell, made the core twice as wide as its rows)."""
     whole = Mos(d, switch=switch)
     if whole.width() <= ROW_WIDTH:
         return [whole]

@@ -89,12 +89,12 @@ sink at 612.3 x 999.6 um, was 612,014 um2). The core is now 40 um wider than its
 which is the 41 Metal4 columns on its left.
 
 The row core_pm (`signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p`, on this
-extraction, one run each): tt 73.9 deg, fast_hot 70.8 deg (at least 55), both ranges (the run
-before the plates and nodes were kept apart, on the folded layout). At slow_cold the bench exits
-1: "coreloop low: |T| = 1.4e-05 at 10 Hz: no loop gain"; the same bench on the schematic core
-(`--schematic`) exits 1 the same way in the high range. Both runs' operating points fail gmin and
-source stepping and take the transient operating point, which leaves the core in a state with no
-loop gain; the layout does not cause it. core_pm at slow_cold is not met.
+layout's extraction, one run each): tt 73.9 deg (high and low range 73.9 and 88.9), fast_hot 70.8
+deg (70.8 and 85.7); the limit is at least 55. At slow_cold the bench exits 1: "coreloop low: |T| =
+1.24e-05 at 10 Hz: no loop gain"; the same bench on the schematic core (`--schematic`) exits 1 the
+same way in the high range (|T| = 2.5e-05). Both runs' operating points fail gmin and source
+stepping and take the transient operating point, which leaves the core in a state with no loop
+gain in one range; the layout does not cause it. core_pm at slow_cold is not met.
 
 The extraction has four nets named at y = -746.88 (net_0_2_n746_88 and three more): the bodies of
 the four rppd, which Magic gives a node of their own carrying their area capacitance (23 to 66 fF
