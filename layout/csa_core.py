@@ -66,6 +66,15 @@ WIDTH = {}
 TRACK_ORDER = ["IN", "VSS", "PA", "VDD", "SVG"]
 SHIELDS = {("IN", "PA"): "VSS", ("PA", "SVG"): "VDD"}
 COLUMN_ORDER = TRACK_ORDER
+# An idle unit of the array holds its plate (B1..B3: a plate of the cap array that is no port) at one
+# end of the feedback and its node (n1..n3: a net that MOS join to two plates, not itself a plate) at
+# the other: the plate at IN and the node at PA in the high range, the other way round in the low one.
+# Every fF between a plate and a node, a plate and PA, or a node and IN adds 0.05 % to the high
+# range's 2 pF (finding R16). In a channel the plates' tracks come first (top), the nodes' tracks in
+# the middle of the other nets, and IN, VSS, PA, VDD, SVG last; the plates' columns lie nearest the
+# rows after the ports', the nodes' farthest out. Filled in from the netlist by main().
+PLATES, NODES = set(), set()
+
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -202,28 +211,39 @@ def gate_bar(x0, y0, gates, xpin):
 class Mos(Element):
     """One MOS PCell with its ng fingers: sources strapped by a Metal2 bar at a quarter of the finger,
     drains at three quarters, gates by a poly bar under the device; pins in a field on its left.
-    A switch (switch=True: a MOS between two plates of the cap array, carrying signal charge only)
-    keeps its drain away from its source: minimum bars, and its drain pin on its right (PR)."""
+    A switch (switch=True: a MOS between two plates of the cap array, carrying signal charge only;
+    a dummy switch has both on one plate) keeps its drain away from its source: minimum bars, and
+    its drain pin on its right (PR)."""
 
-    def __init__(self, d, nets=None, switch=False):
+    def __init__(self, d, nets=None, switch=False, ng=None):
         self.d, self.nets, self.switch = d, nets or d.nets, switch
-        self.cell = pcell(d.kind, w=f"{d.w:.4g}u", l=f"{d.l:.4g}u", ng=d.ng)
+        # ng < d.ng: a parallel piece of the device with that many of its fingers (folded(): LVS sums
+        # the pieces back into one device)
+        ng = ng or d.ng
+        self.cell = pcell(d.kind, w=f"{d.w * ng / d.ng:.6g}u", l=f"{d.l:.4g}u", ng=ng)
         self.strips = shapes_of(self.cell, "Metal1")
         self.gates = shapes_of(self.cell, "GatPoly")
         self.wf = self.strips[0][3]
+        # The bars sit as on a finger of at least 1 um: on a narrower one (0.15 to 0.5 um here) a
+        # quarter and three quarters of the finger are too close for two 0.26 um bars (M2.b, or a
+        # source-drain short), and its strips are carried up on Metal1 to them.
+        self.wb = max(self.wf, 1.0)
         b = self.cell.dbbox()
-        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right + (PR if switch else 0.0), max(b.top, self.wf + 0.31)
+        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right + (PR if switch else 0.0), max(b.top, self.wb + 0.31)
 
     def draw(self, x0, y0):
         if self.d.name == "dummy":
             return self.draw_dummy(x0, y0)
         dn, gn, sn = self.nets[:3]
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + PF, y0))))
-        ys, yd = y0 + 0.25 * self.wf, y0 + 0.75 * self.wf
+        ys, yd = y0 + 0.25 * self.wb, y0 + 0.75 * self.wb
         h = 0.26 if self.wf < 2 or self.switch else min(0.3 * self.wf, 2.0)   # bar height: wider fingers carry more
         for i, s in enumerate(self.strips):
             x, y = x0 + PF + (s[0] + s[2]) / 2, ys if i % 2 == 0 else yd
-            box("Metal1", x - 0.125, y - max(h, 0.29) / 2, x + 0.125, y + max(h, 0.29) / 2)   # V1.c1: 0.05 endcap
+            # the pad (V1.c1: 0.05 endcap); below a 1 um finger it runs down to the strip's foot, which
+            # also gives a 0.16 x 0.26 um strip the 0.09 um2 of M1.d
+            foot = min(y - max(h, 0.29) / 2, y0 + s[1]) if self.wf < 1.0 else y - max(h, 0.29) / 2
+            box("Metal1", x - 0.125, foot, x + 0.125, y + max(h, 0.29) / 2)
             n = max(1, int((h - 0.1 + 0.22) / 0.41))              # Via1 0.19 um, 0.22 apart, 0.05 inside
             for k in range(n):
                 square("Via1", x, y + (k - (n - 1) / 2) * 0.41, 0.095)
@@ -405,7 +425,9 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5, pitch=None):
     tracks = {}
     nets = shielded(p[2] for p in pins)
     last = [n for n in TRACK_ORDER if n in nets]
-    for net in sorted(nets - set(last)) + last:
+    rest = sorted(nets - set(last) - PLATES - NODES)
+    half = (len(rest) + 1) // 2   # the nodes with other nets on both sides: neither a plate nor IN beside them
+    for net in sorted(nets & PLATES) + rest[:half] + sorted(nets & NODES) + rest[half:] + last:
         w = WIDTH.get(net, 0.3)
         xs = sorted(p[0] for p in pins if p[2] == net) or sorted(p[0] for p in pins if p[2] in TRACK_ORDER)
         tracks[net] = (y - w / 2, xs, w)   # a shield with no drop of its own runs along the others
@@ -459,6 +481,20 @@ def wrap(elements):
     return rows + ([row] if row else [])
 
 
+def folded(d, switch=False):
+    """A MOS wider than a row as the fewest parallel pieces that each fit in one, its fingers shared out
+    as evenly as whole fingers go (240: 120 + 120; 241: 121 + 120): still one device in the netlist,
+    since LVS sums parallel pieces. The general rows then stack the pieces (the preamp's 240-finger
+    sink, about 580 um in one PCell, made the core twice as wide as its rows)."""
+    whole = Mos(d, switch=switch)
+    if whole.width() <= ROW_WIDTH:
+        return [whole]
+    for k in range(2, d.ng + 1):
+        if Mos(d, switch=switch, ng=-(-d.ng // k)).width() <= ROW_WIDTH:
+            return [Mos(d, switch=switch, ng=d.ng // k + (1 if i < d.ng % k else 0)) for i in range(k)]
+    raise LayoutError(f"layout: one finger of {d.name} is wider than a row of {ROW_WIDTH} um")
+
+
 def order_chain(devs):
     """The devices of one unit in series order, or None if they are not a plain string."""
     sd = [(d.nets[0], d.nets[2]) for d in devs]
@@ -503,6 +539,14 @@ def main():
     # The cap array: dummies round the common-centroid block.
     units = [[left.pop(n, None) for n in row] for row in CAP_ARRAY]
     plates = {n for row in units for u in row if u for n in u.nets[:2]}
+    PLATES.update(plates - set(ports))
+    joined = {}
+    for d in devices:
+        if d.kind in ("nmos", "pmos"):
+            for a, b in ((d.nets[0], d.nets[2]), (d.nets[2], d.nets[0])):
+                if b in plates and a not in plates:
+                    joined.setdefault(a, set()).add(b)
+    NODES.update(n for n, ends in joined.items() if len(ends) > 1)
     if any(u for row in units for u in row):
         side = next(u.w for row in units for u in row if u)
         ncol = len(CAP_ARRAY[0]) + 2
@@ -562,7 +606,8 @@ def main():
             if kind == "nmos" and body != "VSS":
                 raise LayoutError(f"layout: NMOS bodies are the substrate (VSS); {body} cannot be drawn")
             # a MOS between two plates of the cap array (a range switch) is drawn as a switch
-            group = [Mos(d, switch=d.nets[0] in plates and d.nets[2] in plates) for d in rest if d.kind == kind and d.nets[3] == body]
+            group = [m for d in rest if d.kind == kind and d.nets[3] == body
+                     for m in folded(d, switch=d.nets[0] in plates and d.nets[2] in plates)]
             for i, row in enumerate(wrap(group)):
                 y = place_row(f"{kind}_{body}{i}", row, y, ring=(ring, body), well=kind == "pmos")
     passives = [Res(d) for d in rest if d.kind == "rppd"]
@@ -584,7 +629,7 @@ def main():
     if missing:
         raise LayoutError(f"layout: the ports {missing} reach no device")
     colnets = [n for n in COLUMN_ORDER if n in spans] + [p for p in ports if p not in COLUMN_ORDER]
-    colnets += sorted(n for n, ys in spans.items() if len(ys) > 1 and n not in colnets)
+    colnets += sorted((n for n, ys in spans.items() if len(ys) > 1 and n not in colnets), key=lambda n: (0 if n in PLATES else 2 if n in NODES else 1, n))
     colx, x = {}, -2.0
     for net in colnets:
         w = WIDTH.get(net, 0.3)

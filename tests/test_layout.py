@@ -4,7 +4,9 @@ unit.spice holds one of each group: a cap-array unit (Xfb_XCF0, with the dummy r
 five-device FET unit (Xfb_XMF0a..e, one strip of shared diffusion), a cap over MIM.g's 5625 um2
 (split in two parallel units), a bent and a straight rppd, and PMOS in two wells. The GDS is read
 back by tests/cases/layout/inspect.py, which lists the top cell's texts and PCell instances; the
-answers below are counted from the netlist and the script's tables by hand. A netlist that the
+answers below are counted from the netlist and the script's tables by hand. narrow.spice holds MOS
+fingers of 0.15 to 0.5 um and a dummy switch (its Metal1 and Metal2 read back by metals.py), and
+fold.spice MOS wider than a row (folded into pieces). A netlist that the
 script cannot draw must stop it with a non-zero exit and no GDS. klayout runs from the PATH with
 the kit's KLAYOUT_PATH; a missing klayout or kit fails these tests. The judge of the kit's antenna
 deck (layout/antenna_check.py, make antenna) is tested on reports written here in the deck's form.
@@ -25,8 +27,8 @@ CASES = ROOT / "tests/cases/layout"
 ENV = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
 
 
-def draw(netlist, gds):
-    return subprocess.run(["klayout", "-zz", "-r", "layout/csa_core.py", "-rd", f"netlist={netlist}", "-rd", "top=unit",
+def draw(netlist, gds, top="unit"):
+    return subprocess.run(["klayout", "-zz", "-r", "layout/csa_core.py", "-rd", f"netlist={netlist}", "-rd", f"top={top}",
                            "-rd", f"gds={gds}"], cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
 
 
@@ -73,9 +75,36 @@ def test_wells(unit):
     assert sum(n for line, n in unit.items() if line.startswith("inst ptap1")) == 8
 
 
+def test_narrow_fingers(tmp_path):
+    # Fingers of 0.15 to 0.5 um keep their source and drain bars apart (the bars sit as on a 1 um
+    # finger, the strips carried up on Metal1): 4 MOS x 3 + 2 tap rings = 14 Metal2 islands (a source
+    # bar on its drain bar leaves 11 or fewer), no Metal1 island under 0.09 um2, no Metal2 space under 0.21 um
+    gds = tmp_path / "narrow.gds"
+    run = draw(CASES / "narrow.spice", gds, top="narrow")
+    assert run.returncode == 0, run.stdout + run.stderr
+    seen = subprocess.run(["klayout", "-zz", "-r", str(CASES / "metals.py"), "-rd", f"gds={gds}", "-rd", "top=narrow"],
+                          cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
+    assert seen.returncode == 0, seen.stderr
+    assert seen.stdout.split() == ["metal2_islands", "14", "metal1_small", "0", "metal2_space", "0"], seen.stdout
+
+
+def test_fold(tmp_path):
+    # A MOS wider than a 300 um row is drawn as parallel pieces of whole fingers, shared out evenly:
+    # 240 fingers as 120 + 120, 241 as 121 + 120; a 10-finger device stays one PCell
+    gds = tmp_path / "fold.gds"
+    run = draw(CASES / "fold.spice", gds, top="fold")
+    assert run.returncode == 0, run.stdout + run.stderr
+    seen = subprocess.run(["klayout", "-zz", "-r", str(CASES / "inspect.py"), "-rd", f"gds={gds}", "-rd", "top=fold"],
+                          cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
+    assert seen.returncode == 0, seen.stderr
+    mos = collections.Counter(line for line in seen.stdout.splitlines() if line.startswith("inst nmos"))
+    assert mos == {"inst nmos l=2u ng=120 w=1200u": 3, "inst nmos l=2u ng=121 w=1210u": 1, "inst nmos l=2u ng=10 w=100u": 1}
+
+
 @pytest.mark.parametrize("case, says", [("unknown_model.spice", "no drawing for XQ1's model npn13G2"),
                                         ("multiplier.spice", "has m=2"),
                                         ("garbled.spice", "cannot read the number two"),
+                                        ("wide_finger.spice", "one finger of XML is wider than a row"),
                                         ("missing.spice", "No such file")])
 def test_refuses(tmp_path, case, says):
     gds = tmp_path / "bad.gds"
