@@ -11,9 +11,9 @@ is the least of |vds| - |vdss| over the rest point (1.9 us) and that window, fro
 operating-point outputs saved through the run. The core is flat (benches/netlist.py), so a device is
 found by its nets and the bench runs unchanged on the extracted core.
 
-Not meant to be saturated, so left out: devices whose gate is on the feedback units' gate lines or
-the range logic (VG, the idle units' gate line, RANGE and its inverted copies: triode resistors,
-switches and inverters), diode-connected devices (saturated by their connection; in weak inversion
+Not meant to be saturated, so left out: devices whose gate is on VG, on RANGE or on a net of the
+feedback array (the idle units' gate line and the range logic's lines: triode resistors, switches,
+logic gates and the delay), the replica servo's enable switch (by its nets), diode-connected devices (saturated by their connection; in weak inversion
 their vgs can sit under the model's vdss floor of 4 to 5 Ut, which reads as a false negative
 margin), and the bias block's start-up devices (off once it has started). The
 model's vdss is already 4 to 5 Ut in weak inversion, so a margin of zero there is still a working
@@ -33,14 +33,20 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from netlist import CORE, ERROR, MOS, NetlistError, blocks, cards, channel_deck, instance_paths, nodes  # noqa: E402
+from netlist import CORE, ERROR, MOS, NetlistError, blocks, cards, channel_deck, instance_paths, nodes, same_device  # noqa: E402
 
 HIT = 2e-6
 WINDOW = 1e-6
 REST = 1.9e-6
 FULL_SCALE = {0: 100e-15, 1: 400e-15}
-# gate nets (lower case, in the flat core) of devices that are not meant to be saturated
-TRIODE_GATES = {"vg", "range", "xfb_vgl", "xfb_r", "xfb_rb"}
+# devices of the flat core that are not meant to be saturated, by their gate net (lower case): on VG
+# (the feedback and replica units, triode resistors), on RANGE, or on any net of the feedback array
+# (xfb_*: the idle units' gate line vgl and the range logic's lines; its switches, gates and delay)
+TRIODE_GATES = {"vg", "range"}
+LOGIC_PREFIX = "xfb_"
+# and one by its nets (drain, gate, source; drain and source either way round): the replica servo's
+# enable switch MEN, in triode by design (it feeds the second stage once the pull-up's bias is up)
+SWITCHES = [("xrep_s2", "xrep_vbpr", "vdd")]
 # devices of blocks that stay schematic and are off in normal operation: the bias block's start-up
 OFF = {("bias", "xms1"), ("bias", "xms2"), ("bias", "xms3")}
 
@@ -68,7 +74,8 @@ def saturated_devices(text):
             if not model or model.lower() not in MOS:
                 continue
             d, g, s = (t.lower() for t in terms[:3])
-            if sub == CORE and g in TRIODE_GATES:
+            if sub == CORE and (g in TRIODE_GATES or g.startswith(LOGIC_PREFIX)
+                                or any(same_device(terms, nets) for nets in SWITCHES)):
                 continue
             if d == g:
                 continue        # a diode: saturated by its connection (its vds is its vgs)

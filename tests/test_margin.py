@@ -19,6 +19,8 @@ XM1_xpre xpre_x IN VSS VSS sg13_lv_nmos w=10u l=0.13u
 XMC_xpre PA xpre_vbc xpre_x VDD sg13_lv_pmos w=10u l=0.5u
 XMF0a_xfb PA VG IN VSS sg13_lv_nmos w=2u l=10u
 XSA1_xfb xfb_b1 xfb_r PA VSS sg13_lv_nmos w=40u l=0.13u
+XMO3N_xfb xfb_von xfb_vonb VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMEN_xrep VDD xrep_vbpr xrep_s2 VDD sg13_lv_pmos w=10u l=1u
 XMSD_xpre VBN VBN VSS VSS sg13_lv_nmos w=80u l=2u
 .ends csa_core
 .subckt opamp VDD VSS INP INN OUT

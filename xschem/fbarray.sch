@@ -1,13 +1,16 @@
 v {xschem version=3.4.5 file_version=1.2
-* groupstrip fbarray: eight equal cells, each a 2 pF cmim unit in parallel with a triode
+* groupstrip fbarray: six equal cells, each a 2 pF cmim unit in parallel with a triode
 * LV NMOS unit (2u/50u) whose gate is VG from the replica.
 * F0 is always between IN and PA. F1..F3's capacitors are between IN and PA when RANGE=1 (low
 * range, Cf = 8 pF); when RANGE=0 their far end Bk is held at IN, so both plates sit at IN and a
 * range change stores no charge. F1..F3's FET units run from PA to nk: nk is joined to IN in the
 * low range and held at PA otherwise, and their gate line vgl is sequenced (a delay rd) so that
-* the units' channel charge never reaches IN when the range changes. P0..P3 are always between
-* PA and SVG (Cpz = 8 pF and the compensation FETs), so the charge gain Cpz/Cf is 4 (high range)
-* or 1 (low range).
+* the units' channel charge never reaches IN when the range changes. P0 and P1 are always between
+* PA and SVG (Cpz = 4 pF and the compensation FETs), so the charge gain Cpz/Cf is 2 (high range)
+* or 0.5 (low range). Two units, not four: Cpz is most of PA's load, and the high range's loop
+* (feedback factor 2/55 at 50 pF) crosses at gm1/(2 pi Cin (Cpz + Cf + 3 pF)/Cf); with 4 pF it is
+* about 1.4 times faster, and the range ratio at 50 pF rose from 3.90 to 3.95 (nominal, tt and
+* fast_hot). Stage 1's C1 is halved with it (shaper), so S1's swing is unchanged.
 * The cmim's bottom plate (c1) is on the driven side (PA, or Bk) in every cell.
 }
 G {}
@@ -15,7 +18,7 @@ K {}
 V {}
 S {}
 E {}
-T {groupstrip fbarray (first cut): Cf and Rf units, Cpz and compensation FETs, range switches} 0 -200 0 0 0.4 0.4 {}
+T {groupstrip fbarray: Cf and Rf units, Cpz and compensation FETs, range switches} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -120 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -90 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 0 -60 0 0 {name=p3 lab=IN}
@@ -242,65 +245,6 @@ C {lab_pin.sym} 920 1630 0 1 {name=lMP1es lab=SVG}
 C {lab_pin.sym} 920 1600 0 1 {name=lMP1eb lab=VSS}
 T {P1: as P0} 1100 1560 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 0 1900 0 0 {name=CP2 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1870 0 1 {name=lcp2a lab=SVG}
-C {lab_pin.sym} 0 1930 0 1 {name=lcp2b lab=PA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 1900 0 0 {name=MP2a l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 1870 0 1 {name=lMP2ad lab=PA}
-C {lab_pin.sym} 280 1900 0 0 {name=lMP2ag lab=VG}
-C {lab_pin.sym} 320 1930 0 1 {name=lMP2as lab=mp2_1}
-C {lab_pin.sym} 320 1900 0 1 {name=lMP2ab lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 1900 0 0 {name=MP2b l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 1870 0 1 {name=lMP2bd lab=mp2_1}
-C {lab_pin.sym} 430 1900 0 0 {name=lMP2bg lab=VG}
-C {lab_pin.sym} 470 1930 0 1 {name=lMP2bs lab=mp2_2}
-C {lab_pin.sym} 470 1900 0 1 {name=lMP2bb lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=MP2c l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 1870 0 1 {name=lMP2cd lab=mp2_2}
-C {lab_pin.sym} 580 1900 0 0 {name=lMP2cg lab=VG}
-C {lab_pin.sym} 620 1930 0 1 {name=lMP2cs lab=mp2_3}
-C {lab_pin.sym} 620 1900 0 1 {name=lMP2cb lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 1900 0 0 {name=MP2d l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 1870 0 1 {name=lMP2dd lab=mp2_3}
-C {lab_pin.sym} 730 1900 0 0 {name=lMP2dg lab=VG}
-C {lab_pin.sym} 770 1930 0 1 {name=lMP2ds lab=mp2_4}
-C {lab_pin.sym} 770 1900 0 1 {name=lMP2db lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1900 0 0 {name=MP2e l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1870 0 1 {name=lMP2ed lab=mp2_4}
-C {lab_pin.sym} 880 1900 0 0 {name=lMP2eg lab=VG}
-C {lab_pin.sym} 920 1930 0 1 {name=lMP2es lab=SVG}
-C {lab_pin.sym} 920 1900 0 1 {name=lMP2eb lab=VSS}
-T {P2: as P0} 1100 1860 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cmim.sym} 0 2200 0 0 {name=CP3 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 1 {name=lcp3a lab=SVG}
-C {lab_pin.sym} 0 2230 0 1 {name=lcp3b lab=PA}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 2200 0 0 {name=MP3a l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 2170 0 1 {name=lMP3ad lab=PA}
-C {lab_pin.sym} 280 2200 0 0 {name=lMP3ag lab=VG}
-C {lab_pin.sym} 320 2230 0 1 {name=lMP3as lab=mp3_1}
-C {lab_pin.sym} 320 2200 0 1 {name=lMP3ab lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 450 2200 0 0 {name=MP3b l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 470 2170 0 1 {name=lMP3bd lab=mp3_1}
-C {lab_pin.sym} 430 2200 0 0 {name=lMP3bg lab=VG}
-C {lab_pin.sym} 470 2230 0 1 {name=lMP3bs lab=mp3_2}
-C {lab_pin.sym} 470 2200 0 1 {name=lMP3bb lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MP3c l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 2170 0 1 {name=lMP3cd lab=mp3_2}
-C {lab_pin.sym} 580 2200 0 0 {name=lMP3cg lab=VG}
-C {lab_pin.sym} 620 2230 0 1 {name=lMP3cs lab=mp3_3}
-C {lab_pin.sym} 620 2200 0 1 {name=lMP3cb lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 2200 0 0 {name=MP3d l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 2170 0 1 {name=lMP3dd lab=mp3_3}
-C {lab_pin.sym} 730 2200 0 0 {name=lMP3dg lab=VG}
-C {lab_pin.sym} 770 2230 0 1 {name=lMP3ds lab=mp3_4}
-C {lab_pin.sym} 770 2200 0 1 {name=lMP3db lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 2200 0 0 {name=MP3e l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 2170 0 1 {name=lMP3ed lab=mp3_4}
-C {lab_pin.sym} 880 2200 0 0 {name=lMP3eg lab=VG}
-C {lab_pin.sym} 920 2230 0 1 {name=lMP3es lab=SVG}
-C {lab_pin.sym} 920 2200 0 1 {name=lMP3eb lab=VSS}
-T {P3: as P0} 1100 2160 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1300 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 1270 0 1 {name=li1nd lab=rb}

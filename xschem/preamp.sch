@@ -10,7 +10,7 @@ K {}
 V {}
 S {}
 E {}
-T {groupstrip preamp: 3.45 mA in the input device, 0.3 mA in the cascode branch, both cascodes regulated} 0 -200 0 0 0.4 0.4 {}
+T {groupstrip preamp: 4.37 mA in the input device, 0.3 mA in the cascode branch, both cascodes regulated} 0 -200 0 0 0.4 0.4 {}
 C {iopin.sym} 0 -120 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 0 -90 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 0 -60 0 0 {name=p3 lab=IN}
@@ -26,16 +26,17 @@ C {lab_pin.sym} 120 130 0 1 {name=l1s lab=VSS}
 C {lab_pin.sym} 120 100 0 1 {name=l1b lab=VSS}
 T {M1 input: 750u/0.13u, 75 fingers of 10u. 4.6 uA/um puts IN at 0.43 V (tt), 0.35 (fast_hot),
 0.50 (slow_cold): the short L has the highest threshold, which keeps PA above the sink floor.
-gm about 55 mS at 3.45 mA (gm/ID 16): for the white noise, and for the high range's closed loop at
+4.37 mA (MP's 4.67 less the 0.3 mA sink): for the white noise, and for the high range's closed loop at
 50 pF, whose speed sets the range ratio's ballistic deficit (at 2.2 mA the ratio was 3 % lower).} 160 60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 0 {name=MP l=1u w=1125u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 0 {name=MP l=1u w=1400u ng=140 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=lpS lab=VDD}
 C {lab_pin.sym} 80 400 0 0 {name=lpG lab=vbpf}
 C {lab_pin.sym} 120 430 0 1 {name=lpD lab=X}
 C {lab_pin.sym} 120 400 0 1 {name=lpB lab=VDD}
-T {MP source of X: 1125u/1u, 375 x MPD, 3.75 mA. gm/ID about 7 (strong inversion) keeps its noise
-current small against M1 (gm 25 mS against 55 mS); Vdsat about 0.28 V inside VDD - X = 0.4..0.5 V.} 160 360 0 0 0.2 0.2 {}
+T {MP source of X: 1400u/1u, 467 x MPD, 4.67 mA. gm/ID about 7 (strong inversion) keeps its noise
+current small against M1's; Vdsat about 0.28 V inside VDD - X = 0.4..0.5 V. At 1125u (3.45 mA in M1)
+the range ratio at 50 pF sat 0.25 % lower (fast_hot, nominal): the high range's loop is the slower.} 160 360 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 700 0 0 {name=MPD l=1u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 670 0 1 {name=lpdS lab=VDD}

@@ -36,12 +36,12 @@ C {lab_pin.sym} 120 130 0 1 {name=l1s lab=VSS}
 C {lab_pin.sym} 120 100 0 1 {name=l1b lab=VSS}
 T {M1R: three of M1's 75 fingers (1:25), same 4.6 uA/um; sigma(VT) 2.2 mV sets VREF's spread against IN.} 160 60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 0 {name=MPR l=1u w=45u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 400 0 0 {name=MPR l=1u w=56u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=lprs lab=VDD}
 C {lab_pin.sym} 80 400 0 0 {name=lprg lab=VBP}
 C {lab_pin.sym} 120 430 0 1 {name=lprd lab=Xr}
 C {lab_pin.sym} 120 400 0 1 {name=lprb lab=VDD}
-T {MPR: MP / 25 (45u/1u), 0.15 mA.} 160 360 0 0 0.2 0.2 {}
+T {MPR: MP / 25 (56u/1u, 7 fingers of 8u), 0.19 mA.} 160 360 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 700 0 0 {name=MCR l=0.5u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 670 0 1 {name=lcrs lab=Xr}
