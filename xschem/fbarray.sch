@@ -26,7 +26,7 @@ C {iopin.sym} 200 -120 0 0 {name=p4 lab=PA}
 C {iopin.sym} 200 -90 0 0 {name=p5 lab=SVG}
 C {ipin.sym} 200 -60 0 0 {name=p6 lab=VG}
 C {ipin.sym} 400 -120 0 0 {name=p7 lab=RANGE}
-T {Cell unit, the same in all eight cells:
+T {Cell unit, the same in all six cells:
 cmim 36.46u x 36.46u = 2.0 pF (1.5 fF/um2 and 40 aF/um of edge); its mismatch, 1 %/sqrt(1329 um2) = 0.03 %, is far
 under the range-ratio budget. FET unit 2u/50u (100 um2) near moderate inversion (0.13 V over threshold at tt), as five 2u/10u devices in series (the model's length range ends at 10 um): about 610 kOhm small-signal at rest at VG = 0.80 V (tt; 670 kOhm at slow_cold, 550 kOhm at fast_hot; operating-point runs);
 sigma(VT) 0.39 mV times the unit's gm/I (7 to 13 /V over the corners and crossings, replica operating points) gives 0.28 to 0.51 % a unit, inside the 0.75 % that the
