@@ -340,7 +340,7 @@ No .noise, transient, mismatch or loop run; no run of a drawn block. The levels 
 ss_hot, ff_cold and ff_low_hot were run once and are not in `make sizing`; the gm/ID sweep was
 not run at the crossings.
 
-## 6. The circuit as built, against the planned stack
+## 6. The first cut as built, against the planned stack (superseded by section 10)
 
 The first-cut channel differs from the plan above where the plan failed (section 4 and the design
 failures below): the input device is L = 0.13 um (not 0.5 um), for VIN; the sink under PA is
@@ -374,7 +374,7 @@ channel; full scale is 100 fC in the high range and 400 fC in the low range):
 - Power at tt: 6.08 mW (startup bench, mean supply current 200 us after a 1 us ramp), against 8 mW;
   the preamp takes 4.0 mA of the 5.1 mA.
 
-## 7. Noise at 20 pF, high range
+## 7. Noise at 20 pF, high range (first cut)
 
 ENC from the noise bench (`.noise` 1 kHz to 1 GHz with IN's current source as input, gain from a
 50 fC transient at the same corner; `signoff run`): 956 e at tt, 888 e at slow_cold, 1049 e at
@@ -399,7 +399,7 @@ at 20 pF on the first channel (noise bench at 1, 20 and 50 pF, tt). A long triod
 distributed RC line whose admittance, and so whose current noise, rises as sqrt(f) above
 1/(2 pi R C) (about 0.3 MHz here), which is why the units matter so much.
 
-## 8. Design failures met, with cause and fix
+## 8. Design failures met in the first cut, with cause and fix
 
 Each in a few lines; the run that showed it is named.
 
@@ -479,27 +479,3 @@ gate); a nulling resistor too large (fix: 716 Ohm); the output stays linear only
    2/55), so its ballistic deficit is the largest. Fix (partial): 3.45 mA in the input device
    (power 6.1 mW at tt): 3.86 at fast_hot, 50 pF; still open (section 9).
 
-## 9. Open, with the figure
-
-- **Range ratio at 50 pF: 3.857** (mean - 3 sigma of 30 samples, fast_hot; 3.87 to 3.90 at tt and
-  slow_cold) against 3.92..4.08, in `signoff run`; met at 20 pF (3.948 to 3.973). The high range
-  loses more to ballistic deficit at 50 pF: its preamp loop crosses at 30 MHz, the low range's at
-  59 MHz (loop bench, tt, 50 pF). The recorded attempts (func bench's two peaks, hi / lo at 50 fC
-  and 200 fC, tt unless named):
-  1. A longer real pole in the shaper (R1 C1 from 50 to 70 ns, biquad unchanged; op-amps then a
-     behavioural stand-in): 50 pF ratio 0.949 to 0.954, with peaking up to 83 ns. Not kept.
-  2. 1.5 x the preamp's current (same stand-in): 0.949 to 0.970 at 50 pF, 0.974 to 0.982 at 20 pF.
-  3. On the transistor channel: the idle units switched off in the high range (0.929 to 0.947 at
-     50 pF), then 1.5 x the preamp's current (to 0.970 at 50 pF, 0.991 at 20 pF). Kept; this is the
-     design that CI runs.
-  4. A load switched onto PA in the low range (a kit NMOS switch and a cmim held at VREF in the high
-     range), so that the low range's loop is as slow as the high range's: 40 pF gave 0.975 to 0.995
-     over the three corners and both strips, 50 pF overshot at slow_cold (1.021 at 50 pF) while
-     fast_hot stayed at 0.984: the compensation does not track the corners, for 0.02 to 0.03 mm2
-     of capacitor. Not kept.
-  Analysis: the deficit goes as the square of the preamp's rise time against the shaping time
-  (about 3 % for a 12 ns rise against this shaper, by a state-space model of the ideal shaper), and
-  the rise time goes as Cpz x Cin / (gm x Cf), so the ratio at 50 pF needs the high range's loop
-  about twice as fast, or an equalisation that tracks process and temperature.
-- **ENC stretch (1000 e)**: 1049 e at fast_hot (noise bench).
-- **OUT's rest level**: 0.15 to 0.31 V under VDD (section 6), a budget line, not a row.
