@@ -31,21 +31,38 @@ NETLIST = globals().get("netlist", "build/csa_core_sch.spice")
 TOP = globals().get("top", "csa_core")
 GDS = globals().get("gds", "build/gds/csa_core.gds")
 
-# The eight 2 pF units of fbarray, common-centroid in a 2 x 4 block (both F and P centred at the
-# middle), inside a ring of dummy units (both plates on VSS: a plate on nothing floats at DC, and
-# the operating point of the extracted core is singular), so that every unit sees the same
-# neighbours: the F units take the middle columns, the P units the outer ones.
-CAP_ARRAY = [["Xfb_XCP0", "Xfb_XCF0", "Xfb_XCF1", "Xfb_XCP1"],
-             ["Xfb_XCP2", "Xfb_XCF3", "Xfb_XCF2", "Xfb_XCP3"]]
-# The long triode FET units (five 2u/10u in series, drawn as one strip of shared diffusion).
-# Columns 0 and 2 interleave the feedback (F) and compensation (P) units, common-centroid row by
-# row; the replica's units (U) run down the middle column, so VG's reference sees the same
-# gradient as the units it sets.
-FET_UNITS = [["Xfb_XMF0", "Xrep_XU0", "Xfb_XMP0"],
-             ["Xfb_XMP1", "Xrep_XU1", "Xfb_XMF1"],
-             ["Xfb_XMF2", "Xrep_XU2", "Xfb_XMP2"],
-             ["Xfb_XMP3", "Xrep_XU3", "Xfb_XMF3"],
+# The six 2 pF units of fbarray (F0..F3: Cf; P0, P1: Cpz) in a 3 x 3 block with F0 at its centre
+# and three dummy units (None) in it, so that each ratio that the array sets is common-centroid:
+# the range ratio (F0..F3 against F0) and the pole-zero gain Cpz/Cf in both ranges (P0 + P1 against
+# F0, and against F0..F3). F0 is the centre, P0 and P1 lie on a diagonal through it, F1..F3 round it
+# with their mean on it: F1 (0, -1), F2 (+1, 0), F3 (-1, +1) in columns and rows from F0 sum to
+# zero. A 2 x 3 block of the six (P0 F1 F2 / F3 F0 P1) leaves F0 2/3 of a row from F1..F3's mean,
+# as no unit of an even block sits at its centre. The block lies inside a ring of dummy units
+# (both plates on VSS: a plate on nothing floats at DC, and the operating point of the extracted
+# core is singular), so that every unit sees the same neighbours.
+CAP_ARRAY = [["Xfb_XCP0", "Xfb_XCF1", None],
+             [None, "Xfb_XCF0", "Xfb_XCF2"],
+             ["Xfb_XCF3", None, "Xfb_XCP1"]]
+# The long triode FET units (five 2u/10u in series, drawn as one strip of shared diffusion), in a
+# 3 x 5 grid at one column and one row pitch (None: an empty slot): F0 at the centre, and the
+# means of F1..F3, of P0 and P1 and of the replica's five units (U) on it too, so that F0 against
+# P0 + P1 (the high range's cancellation), F0..F3 against P0 + P1 (the low range's) and VG's
+# reference against the units it sets are common-centroid. Three of the replica's units run down
+# the middle column as before; the other two sit beside F0 and F3 (five units with their mean on
+# an occupied centre cannot all share one column).
+FET_UNITS = [[None, "Xrep_XU0", None],
+             ["Xfb_XMP0", "Xrep_XU1", "Xfb_XMF1"],
+             ["Xfb_XMF2", "Xfb_XMF0", "Xrep_XU2"],
+             ["Xrep_XU3", "Xfb_XMF3", "Xfb_XMP1"],
              [None, "Xrep_XU4", None]]
+# The groups whose centroids the script reports (layout: centroid ...): the name of each unit's
+# capacitor or FET unit, as in the tables above.
+CENTROIDS = {"caps": {"F0": ["Xfb_XCF0"], "F0..F3": ["Xfb_XCF0", "Xfb_XCF1", "Xfb_XCF2", "Xfb_XCF3"],
+                      "P0+P1": ["Xfb_XCP0", "Xfb_XCP1"]},
+             "units": {"F0": ["Xfb_XMF0"], "F0..F3": ["Xfb_XMF0", "Xfb_XMF1", "Xfb_XMF2", "Xfb_XMF3"],
+                       "P0+P1": ["Xfb_XMP0", "Xfb_XMP1"],
+                       "U0..U4": ["Xrep_XU0", "Xrep_XU1", "Xrep_XU2", "Xrep_XU3", "Xrep_XU4"]}}
+POS = {}   # where each unit was drawn: the centre of its MIM or of its strip of diffusion
 # The input device in its fingers, with the replica's input device (same finger, same L) beside
 # it, so that VREF tracks IN's DC level; dummy fingers at both ends (tied to the substrate by taps of
 # their own, Mos.draw_dummy) and a substrate ring round them.
@@ -294,8 +311,8 @@ class Chain(Element):
     """A series string of equal single-finger MOS as one strip of shared diffusion: each PCell's
     drain contact lies on the next one's source contact; the inner nodes need no wire."""
 
-    def __init__(self, devs, ends, gate):
-        self.devs, self.ends, self.gate = devs, ends, gate
+    def __init__(self, devs, ends, gate, name=None):
+        self.devs, self.ends, self.gate, self.name = devs, ends, gate, name
         d = devs[0]
         self.cell = pcell(d.kind, w=f"{d.w:.4g}u", l=f"{d.l:.4g}u", ng=1)
         self.strips = shapes_of(self.cell, "Metal1")
@@ -317,6 +334,7 @@ class Chain(Element):
         stack(xa, y, "Metal1")
         stack(x0 + 1.0, y0 - 0.42, "Metal1")
         stack(xb, y, "Metal1")
+        POS[self.name] = ((xa + xb) / 2, y)
         return [(xa, y, self.ends[0]), (x0 + 1.0, y0 - 0.42, self.gate), (xb, y, self.ends[1])]
 
 
@@ -331,6 +349,7 @@ class Cap(Element):
 
     def draw(self, x0, y0):
         mx, my = x0 + 0.6, y0 + 3.5            # the MIM's lower left corner
+        POS[self.name] = (mx + self.side / 2, my + self.side / 2)
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(mx, my))))
         yp = my - 2.5
         xt, xb = snap(mx + 0.3 * self.side), snap(mx + 0.7 * self.side)
@@ -342,6 +361,16 @@ class Cap(Element):
             square("Via4", x, yp, 0.095)
             box("Metal4", x - 0.15, yp - 0.2, x + 0.15, yp + 0.2)
         return [(xt, yp, self.nets[0]), (xb, yp, self.nets[1])]
+
+
+class Slot(Element):
+    """An empty place of a grid (the FET units'): as wide as the units, draws nothing."""
+
+    def __init__(self, like):
+        self.x1, self.y1, self.x2, self.y2 = like.x1, like.y1, like.x2, like.y2
+
+    def draw(self, x0, y0):
+        return []
 
 
 class Res(Element):
@@ -531,7 +560,7 @@ def main():
     # A group entry that the netlist no longer holds is drawn as a dummy (cap array) or left out,
     # and said here, so that a renamed device never leaves its group unseen.
     unit_names = {n[:-1] for n in left if re.fullmatch(r".*[a-z]", n)}
-    absent = [n for n in sum(CAP_ARRAY, []) + INPUT_ROW if n not in left]
+    absent = [n for n in sum(CAP_ARRAY, []) + INPUT_ROW if n and n not in left]
     absent += [u for u in sum(FET_UNITS, []) if u and u not in unit_names]
     if absent:
         print(f"layout: note: not in {NETLIST}, so not drawn in their groups: {' '.join(absent)}")
@@ -576,8 +605,10 @@ def main():
                     vias("Via3", xg - 0.5, ty - w / 2, xg + 0.5, ty + w / 2)
                     vias("Via4", xg - 0.5, ty - w / 2, xg + 0.5, ty + w / 2)
 
-    # The FET units, each a chain of five.
-    for i, r in enumerate(FET_UNITS):
+    # The FET units, each a chain of five, in a grid: every row the same slots (an empty one as
+    # wide as a unit) and one pitch, which holds the busiest row's channel.
+    grid = []
+    for r in FET_UNITS:
         row = []
         for unit in r:
             devs = sorted((d for n, d in left.items() if unit and re.fullmatch(re.escape(unit) + "[a-z]", n)), key=lambda d: d.name)
@@ -585,9 +616,18 @@ def main():
             if found:
                 for d in devs:
                     del left[d.name]
-                row.append(Chain(found[0], found[1], devs[0].nets[1]))
-        if row:
-            y = place_row(f"units{i}", row, y, ring=("ptap1", "VSS"), gap=3.0)
+            row.append(Chain(found[0], found[1], devs[0].nets[1], unit) if found else None)
+        grid.append(row)
+    drawn = [c for r in grid for c in r if c]
+    if drawn:
+        channel = max(sum(WIDTH.get(n, 0.3) + GAP for n in shielded([c.ends[0] for c in r if c] + [c.ends[1] for c in r if c]
+                                                                       + [c.gate for c in r if c] + ["VSS"])) for r in grid)
+        pitch = snap(drawn[0].y2 - drawn[0].y1 + 2 * 1.8 + 2 * MARGIN + 0.5 + channel)
+        for i, r in enumerate(grid):
+            if any(r):
+                y = place_row(f"units{i}", [c or Slot(drawn[0]) for c in r], y, ring=("ptap1", "VSS"), gap=3.0, pitch=pitch)
+            else:
+                y -= pitch
 
     # The input row: dummy, input device, dummy, replica's input device, dummy.
     inputs = [left.pop(n) for n in INPUT_ROW if n in left]
@@ -649,6 +689,13 @@ def main():
             supply_strap(x, w, min(ys) - w / 2, max(ys) + w / 2)
     for p in ports:
         top.shapes(L["label"]).insert(pya.DText(p, pya.DTrans(pya.DVector(colx[p], max(spans[p])))))
+    for block, groups in CENTROIDS.items():
+        for group, names in groups.items():
+            at = [POS[n] for n in names if n in POS]
+            if len(at) == len(names):
+                print(f"layout: centroid {block} {group} x {sum(p[0] for p in at) / len(at):.3f} y {sum(p[1] for p in at) / len(at):.3f}")
+            else:
+                print(f"layout: note: no centroid of {block} {group}: {' '.join(n for n in names if n not in POS)} not drawn")
     b = top.dbbox()
     print(f"layout: {len(devices)} devices, {len(channels)} rows, {len(colnets)} columns; "
           f"{b.width():.1f} x {b.height():.1f} um ({b.width() * b.height():.0f} um2) -> {GDS}")

@@ -51,8 +51,8 @@ def test_port_labels(unit):
 
 
 def test_groups(unit):
-    # cap array: 2 x 4 block plus dummy ring = 4 x 6 units of 36.46 um, one of them the real XCF0
-    assert unit["inst cmim l=36.4600u w=36.4600u"] == 24
+    # cap array: 3 x 3 block plus dummy ring = 5 x 5 units of 36.46 um, one of them the real XCF0
+    assert unit["inst cmim l=36.4600u w=36.4600u"] == 25
     # XCFR, 81.5 um square = 6642 um2 > 5625 um2: two units of sqrt(6642 / 2) = 57.63 um
     assert unit["inst cmim l=57.6300u w=57.6300u"] == 2
     # the FET unit: five single-finger 2u/10u PCells; the other MOS one PCell each with its ng
@@ -99,6 +99,81 @@ def test_fold(tmp_path):
     assert seen.returncode == 0, seen.stderr
     mos = collections.Counter(line for line in seen.stdout.splitlines() if line.startswith("inst nmos"))
     assert mos == {"inst nmos l=2u ng=120 w=1200u": 3, "inst nmos l=2u ng=121 w=1210u": 1, "inst nmos l=2u ng=10 w=100u": 1}
+
+
+# The feedback array and the FET units with the core's instance names: six cells (F0..F3 between IN
+# and PA or Bk, P0 and P1 between PA and SVG) and the replica's five units, written here.
+def unit_lines(name, a, gate, b):
+    nets = [a] + [f"{name.lower()}_{i}" for i in range(1, 5)] + [b]
+    return [f"X{name}{c} {nets[i]} {gate} {nets[i + 1]} VSS sg13_lv_nmos w=2u l=10u ng=1 m=1" for i, c in enumerate("abcde")]
+
+
+def array_netlist(leave_out=()):
+    fb = [".subckt fbarray VSS IN PA SVG VG"]
+    for k in range(4):
+        plate = "PA" if k == 0 else f"B{k}"
+        fb += [f"XCF{k} IN {plate} cap_cmim w=36.46e-6 l=36.46e-6 m=1"] + unit_lines(f"MF{k}", "PA", "VG", "IN" if k == 0 else f"n{k}")
+    for k in range(2):
+        fb += [f"XCP{k} SVG PA cap_cmim w=36.46e-6 l=36.46e-6 m=1"] + unit_lines(f"MP{k}", "PA", "VG", "SVG")
+    rep = [".subckt replica VSS VREF VG B"] + sum((unit_lines(f"U{k}", "B", "VG", "VREF") for k in range(5)), [])
+    fb = [line for line in fb if not any(line.startswith(f"X{n}") for n in leave_out)]
+    return "\n".join(fb + [".ends"] + rep + [".ends", ".subckt array VSS IN PA SVG VREF VG B",
+                                             "Xfb VSS IN PA SVG VG fbarray", "Xrep VSS VREF VG B replica", ".ends"]) + "\n"
+
+
+def centroids(text):
+    """{(block, group): (x, y)} from the script's 'layout: centroid BLOCK GROUP x X y Y' lines."""
+    found = {}
+    for line in text.splitlines():
+        w = line.split()
+        if w[:2] == ["layout:", "centroid"]:
+            assert w[4] == "x" and w[6] == "y", line
+            found[(w[2], w[3])] = (float(w[5]), float(w[7]))
+    return found
+
+
+def test_common_centroid(tmp_path):
+    # Every group of the cap array (F0, F0..F3, P0+P1) and of the FET units (those and the replica's
+    # U0..U4) has its mean on one point, F0's. Known answer for the caps: F0 is the middle of the 5 x 5
+    # units (3 x 3 and the dummy ring), two pitches of 36.46 + 1.2 + 3 um in, plus the MIM's 0.6 um
+    # offset and half its side: x = 2 x 40.66 + 0.6 + 18.23 = 100.15 um. Read back from the GDS on its
+    # own: the mean of all 25 cmim centres is that point (the block is symmetric about F0), and the
+    # mean of the 55 FET PCells' centres lies on the units' point in x.
+    (tmp_path / "array.spice").write_text(array_netlist())
+    gds = tmp_path / "array.gds"
+    run = draw(tmp_path / "array.spice", gds, top="array")
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = centroids(run.stdout)
+    caps = {g: found[("caps", g)] for g in ("F0", "F0..F3", "P0+P1")}
+    units = {g: found[("units", g)] for g in ("F0", "F0..F3", "P0+P1", "U0..U4")}
+    for groups in (caps, units):
+        for g, (x, y) in groups.items():
+            assert abs(x - groups["F0"][0]) < 0.005 and abs(y - groups["F0"][1]) < 0.005, (g, x, y, groups["F0"])
+    assert abs(caps["F0"][0] - 100.15) < 0.005
+    seen = subprocess.run(["klayout", "-zz", "-r", str(CASES / "inspect.py"), "-rd", f"gds={gds}", "-rd", "top=array",
+                           "-rd", "where=1"], cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
+    assert seen.returncode == 0, seen.stderr
+    at = collections.defaultdict(list)
+    for line in seen.stdout.splitlines():
+        if " at " in line:
+            kind, xy = line.split(" at ")
+            at[kind].append(tuple(map(float, xy.split())))
+    mims, fets = at["inst cmim l=36.4600u w=36.4600u"], at["inst nmos l=10u ng=1 w=2u"]
+    assert len(mims) == 25 and len(fets) == 55
+    assert abs(sum(p[0] for p in mims) / 25 - caps["F0"][0]) < 0.005
+    assert abs(sum(p[1] for p in mims) / 25 - caps["F0"][1]) < 0.005
+    assert abs(sum(p[0] for p in fets) / 55 - units["F0"][0]) < 0.005
+
+
+def test_centroid_of_a_missing_unit(tmp_path):
+    # With P1's capacitor and FET unit left out, no centroid of P0+P1 is printed, and the note names P1
+    (tmp_path / "array.spice").write_text(array_netlist(leave_out=("CP1", "MP1")))
+    run = draw(tmp_path / "array.spice", tmp_path / "array.gds", top="array")
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = centroids(run.stdout)
+    assert ("caps", "P0+P1") not in found and ("units", "P0+P1") not in found and ("caps", "F0") in found
+    assert "no centroid of caps P0+P1: Xfb_XCP1 not drawn" in run.stdout
+    assert "no centroid of units P0+P1: Xfb_XMP1 not drawn" in run.stdout
 
 
 @pytest.mark.parametrize("case, says", [("unknown_model.spice", "no drawing for XQ1's model npn13G2"),

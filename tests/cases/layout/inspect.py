@@ -1,6 +1,7 @@
 # Prints what a GDS written by layout/csa_core.py holds, for tests/test_layout.py: the texts of the
-# top cell (layer/datatype) and each kit PCell instance with its parameters. Run with
-#   klayout -zz -r tests/cases/layout/inspect.py -rd gds=FILE -rd top=CELL
+# top cell (layer/datatype) and each kit PCell instance with its parameters; with -rd where=1, each
+# instance's line ends in the centre of its bounding box (x y, um). Run with
+#   klayout -zz -r tests/cases/layout/inspect.py -rd gds=FILE -rd top=CELL [-rd where=1]
 import pya
 
 ly = pya.Layout()
@@ -15,4 +16,8 @@ for inst in cell.each_inst():
     child = ly.cell(inst.cell_index)
     name = child.basic_name()
     params = {k: v for k, v in inst.pcell_parameters_by_name().items() if k in ("w", "l", "ng", "b")} if inst.is_pcell() else {}
-    print(f"inst {name} " + " ".join(f"{k}={v}" for k, v in sorted(params.items())))
+    line = f"inst {name} " + " ".join(f"{k}={v}" for k, v in sorted(params.items()))
+    if globals().get("where"):
+        c = inst.dbbox().center()
+        line += f" at {c.x:.3f} {c.y:.3f}"
+    print(line)
