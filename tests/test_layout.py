@@ -6,7 +6,9 @@ five-device FET unit (Xfb_XMF0a..e, one strip of shared diffusion), a cap over M
 back by tests/cases/layout/inspect.py, which lists the top cell's texts and PCell instances; the
 answers below are counted from the netlist and the script's tables by hand. narrow.spice holds MOS
 fingers of 0.15 to 0.5 um and a dummy switch (its Metal1 and Metal2 read back by metals.py), and
-fold.spice MOS wider than a row (folded into pieces). A netlist that the
+fold.spice MOS wider than a row (folded into pieces). The feedback array's six cells and the
+replica's five units, written by the test itself, are drawn to check the centroids that the script
+prints (one point for every group, F0's) against the GDS read back. A netlist that the
 script cannot draw must stop it with a non-zero exit and no GDS. klayout runs from the PATH with
 the kit's KLAYOUT_PATH; a missing klayout or kit fails these tests. The judge of the kit's antenna
 deck (layout/antenna_check.py, make antenna) is tested on reports written here in the deck's form.

@@ -20,15 +20,32 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
    Xrep_n, as the extraction names it. A device it cannot draw (another model, m other than 1, a
    number it cannot read, a port that reaches no device) stops it with exit code 1 and no GDS.
 2. Places hand-chosen groups, each a row or rows:
-   - the eight 2 pF units of fbarray, common-centroid in 2 x 4 (P0 F0 F1 P1 / P2 F3 F2 P3: the
-     F and the P units both centred in the middle), in a ring of dummy units with both plates
-     on VSS; every row of the array, the dummy rows too, at one vertical pitch; a 1 um VSS strip
-     on Metal5 in each gap between two columns (1 um clear of either bottom plate), joined to
-     the VSS track of every row's channel;
-   - the 13 long FET units (eight of fbarray, five of the replica), each five 2u/10u PCells in one
-     strip of shared diffusion (each drain contact lies on the next source contact), in five rows:
-     F and P units interleaved common-centroid in the outer columns, the replica's units down the
-     middle; a substrate ring round each row;
+   - the six 2 pF units of fbarray (F0..F3: Cf; P0, P1: Cpz) in a 3 x 3 block with F0 at its
+     centre and three dummy units inside it (P0 F1 D / D F0 F2 / F3 D P1): F1..F3's mean and
+     P0 + P1's mean lie on F0, so the range ratio (F0..F3 against F0) and Cpz/Cf in both ranges
+     (P0 + P1 against F0, and against F0..F3) are common-centroid. A 2 x 3 block of the six has
+     no unit at its centre and leaves F0 2/3 of a row from F1..F3's mean; the 3 x 3 block costs
+     one row of the array (56.9 um of the core's height). The block lies in a ring of dummy units
+     with both plates on VSS; every row of the array, the dummy rows too, at one vertical pitch;
+     a 1 um VSS strip on Metal5 in each gap between two columns (1 um clear of either bottom
+     plate), joined to the VSS track of every row's channel;
+   - the 11 long FET units (six of fbarray, five of the replica), each five 2u/10u PCells in one
+     strip of shared diffusion (each drain contact lies on the next source contact), in a grid of
+     three columns and five rows at one column and one row pitch (an empty slot as wide as a
+     unit), a substrate ring round each row:
+
+         .   U0  .
+         P0  U1  F1
+         F2  F0  U2
+         U3  F3  P1
+         .   U4  .
+
+     F0 at the centre; F1..F3, P0 + P1 and U0..U4 each have their mean on it, so F0 against
+     P0 + P1 (the high range's cancellation), F0..F3 against P0 + P1 (the low range's) and the
+     replica's units (VG's reference) against the units they set are common-centroid. Three of
+     the replica's units run down the middle column as before; five units with their mean on an
+     occupied centre cannot all share one column, so U2 and U3 sit beside F0 and F3. The script
+     prints each group's centroid (`layout: centroid ...`);
    - the input device (75 fingers) and the replica's input device (same finger, same L) side by
      side, with dummy fingers at the ends, in a substrate ring; each dummy finger's gate, source
      and drain are joined on Metal1 to a ptap1 of its own in its pin field and reach no higher
@@ -66,27 +83,47 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
 
 ## Results
 
-All from runs on 2026-12-21 on build/gds/csa_core.gds made by `make gds` from this branch's
-schematics (the range switching without charge at IN, with its dummy switches and delay; the
-preamp's sink MS 2400u/2u, MCN 1200u/0.5u, MBN); nothing here is simulated unless it says so.
+All from runs on 2026-12-22 on build/gds/csa_core.gds made by `make netlist gds` from this
+branch's schematics (six cells in fbarray: Cpz = 4 pF, G = Cpz/Cf = 2 in the high range; the
+range switching without charge at IN; the preamp's sink MS 2400u/2u); nothing here is simulated
+unless it says so.
 
 | check | command | result | time |
 |---|---|---|---|
-| GDS | `make gds` | 165 devices, 25 rows, 41 columns; 340.7 x 1134.5 um | 3.4 s |
+| GDS | `make gds` | 153 devices, 26 rows, 42 columns; 341.4 x 1202.4 um | 3.4 s |
 | DRC | `signoff run signoff/csa_core.toml --only drc` | 0 violations (kit deck main and maximal, latch-up included; density and antenna not run by signoff) | 12 s |
-| LVS | `signoff run signoff/csa_core.toml --only lvs` | "165 devices and 10 ports match" | 7 s |
-| extraction | `signoff extract signoff/csa_core.toml csa_core` | 952 devices (each finger apart; the dummies too), 837 wiring capacitors, 7.88 pF in all | 5.5 s |
-| no DC path | `python3 layout/dc_paths.py build/extracted/csa_core.spice` | "0 of 103 nets with no DC path"; 4 nets noted as held only by the extraction's 1e15 Ohm ties (below) | 0.1 s |
-| antenna | `make antenna` | 0 violations of 31 rules | 8.5 s |
-| layout fault | `signoff run signoff/csa_core.toml --only faults` | caught by LVS: "cap_cmim: 15 in the layout, 14 in the schematic ...; unmatched nets of the layout: net@(41.26,-152.18)c1 (1 cap_cmim top plate)" | 9 s |
-| all but spec | `signoff run signoff/csa_core.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults` | lock, drc, lvs, pex, faults pass; lef, rebuilt, goals N/A | 21 s |
-| spec (core_pm) | `signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p` | see below | 2 min a corner |
+| LVS | `signoff run signoff/csa_core.toml --only lvs` | "153 devices and 10 ports match" | 8 s |
+| extraction | `signoff extract signoff/csa_core.toml csa_core` | 973 devices (each finger apart; the dummies too), 809 wiring capacitors, 7.84 pF in all | 6 s |
+| no DC path | `python3 layout/dc_paths.py build/extracted/csa_core.spice` | "0 of 95 nets with no DC path"; 4 nets noted as held only by the extraction's 1e15 Ohm ties (below) | 0.1 s |
+| antenna | `make antenna` | 0 violations of 31 rules | 9.7 s |
+| layout fault | `signoff run signoff/csa_core.toml --only faults` | caught by LVS: "cap_cmim: 15 in the layout, 14 in the schematic ...; in the layout, port PA also has 1 cap_cmim bottom plate; unmatched nets of the layout: net@(41.26,-93.92)c1 (1 cap_cmim top plate)" (P0's top plate, SVG, open) | 18 s |
+| all but spec | `signoff run signoff/csa_core.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults` | lock, drc, lvs, pex, faults pass; lef, rebuilt, goals N/A | 26 s |
+| centroids | `make gds` (the script's `layout: centroid` lines) | table below | |
+| spec (core_pm) | `signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p` | see below | 50 s a corner |
 
-Area (signoff's csa_core.area_um2): 386,475 um2, the bounding box, 340.7 x 1134.5 um. Before
-the folding of wide MOS, the same schematics drew 621.2 x 1109.7 um (689,351 um2): XMS was one
-PCell about 580 um long in a general row of its own (the layout before these schematics, with the
-sink at 612.3 x 999.6 um, was 612,014 um2). The core is now 40 um wider than its 300 um rows,
-which is the 41 Metal4 columns on its left.
+Centroids that `make gds` prints (x, y in um, the core's origin at the top left of the cap array;
+a unit's position is the centre of its MIM, or of its strip of diffusion):
+
+| group | cap array | FET units |
+|---|---|---|
+| F0 (the high range's Cf and Rf) | 100.150, -132.550 | 87.500, -339.440 |
+| F0..F3 (the low range's) | 100.150, -132.550 | 87.500, -339.440 |
+| P0 + P1 (Cpz and the compensation FETs) | 100.150, -132.550 | 87.500, -339.440 |
+| U0..U4 (the replica's units) | | 87.500, -339.440 |
+
+tests/test_layout.py (test_common_centroid) draws the six cells and the replica's units alone and
+checks these lines against the known centre and against the cmim and FET PCells read back from
+the GDS. On that test's netlist, a scratch copy of the script with F0 swapped with a dummy in the
+cap table and with U2 in the unit table printed F0's centroids 40.7 um and 57.4 um from the
+others' (one run; not kept as a case).
+
+Area (signoff's csa_core.area_um2): 410,455 um2, the bounding box, 341.4 x 1202.4 um. The same
+schematics on the layout before this one (the 2 x 4 array with P2, P3 drawn as dummies, the FET
+units in rows of their own heights) drew 341.4 x 1124.2 um (383,773 um2): the 3 x 3 block adds one
+row to the cap array (56.9 um) and the FET units' one row pitch (26.1 um, the busiest row's)
+21.3 um. Before the folding of wide MOS, the eight-cell schematics drew 621.2 x 1109.7 um
+(689,351 um2). The core is 41 um wider than its 300 um rows, which is the 42 Metal4 columns on
+its left.
 
 The row core_pm (`signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p`, on this
 layout's extraction, one run each): tt 73.9 deg (high and low range 73.9 and 88.9), fast_hot 70.8
@@ -96,7 +133,7 @@ same way in the high range (|T| = 2.5e-05). Both runs' operating points fail gmi
 stepping and take the transient operating point, which leaves the core in a state with no loop
 gain in one range; the layout does not cause it. core_pm at slow_cold is not met.
 
-The extraction has four nets named at y = -746.88 (net_0_2_n746_88 and three more): the bodies of
+The extraction has four nets named at y = -814.8 (net_0_2_n814_8 and three more): the bodies of
 the four rppd, which Magic gives a node of their own carrying their area capacitance (23 to 66 fF
 to VSS) apart from the resistors' ends; signoff ties each to ground by 1e15 Ohm (Rfloat0..3).
 layout/dc_paths.py notes them and does not fail them; the layout cannot change them.
@@ -149,19 +186,27 @@ summed over the Cw elements between the nets by a scratch script (not in the pro
 n1..n3 found in the extraction by their devices (the cmim from IN, the SU switch), since the match
 names them by place:
 
-| | plates and nodes side by side (folded layout, tracks by name) | kept apart (this layout) |
-|---|---|---|
-| B to PA, each | 5.07, 4.74, 5.17 fF | 5.02, 4.73, 5.17 fF |
-| n to IN, each | 1.01, 0.79, 0.96 fF | 1.09, 0.84, 1.06 fF |
-| B to n, all nine pairs | 22.49 fF (22.23 of it one B beside one n: adjacent Metal4 columns over about 130 um) | 0.30 fF |
-| sum in the high range (B to PA, n to IN, B to n) | 40.24 fF (2.01 % of Cf) | 18.21 fF (0.91 %) |
-| B to IN, summed (low range) | 39.26 fF | 39.04 fF |
-| IN to PA directly | 5.27 fF | 5.28 fF |
+The first two columns are from the eight-cell schematics; the last two from these (six cells),
+on the layout before this one (the 2 x 4 array, P2 and P3 drawn as dummies) and on this one. The
+three values of a row are the three B (or n) nets in the order of their place names, not B1..B3.
+
+| | eight cells: plates and nodes side by side (folded layout, tracks by name) | eight cells: kept apart | six cells: 2 x 4 array | six cells: 3 x 3 block (this layout) |
+|---|---|---|---|---|
+| B to PA, each | 5.07, 4.74, 5.17 fF | 5.02, 4.73, 5.17 fF | 4.84, 4.68, 5.17 fF | 5.06, 4.74, 4.98 fF |
+| n to IN, each | 1.01, 0.79, 0.96 fF | 1.09, 0.84, 1.06 fF | 0.84, 1.09, 1.06 fF | 0.84, 1.09, 1.12 fF |
+| B to n, all nine pairs | 22.49 fF (22.23 of it one B beside one n: adjacent Metal4 columns over about 130 um) | 0.30 fF | 0.30 fF | 0.30 fF |
+| sum in the high range (B to PA, n to IN, B to n) | 40.24 fF (2.01 % of Cf) | 18.21 fF (0.91 %) | 17.98 fF (0.90 %) | 18.12 fF (0.91 %) |
+| B to IN, summed (low range) | 39.26 fF | 39.04 fF | 39.04 fF | 42.13 fF |
+| n to PA, summed (low range) | | | 2.96 fF | 3.32 fF |
+| IN to PA directly | 5.27 fF | 5.28 fF | 4.95 fF | 5.52 fF |
+| PA to SVG | | | 7.25 fF | 7.30 fF |
+| IN to SVG | | | 2.95 fF | 1.56 fF |
 
 No simulation has been run on this layout's extraction but the core_pm bench above; the effect on
 range_ratio is estimated only, as 4 x high / low going with (8 pF + low-range sum) / (2 pF +
-high-range sum): with IN to PA directly, 23.5 fF on 2 pF and 47.6 fF (B to IN, n to PA, B to n, IN
-to PA) on 8 pF take about 0.6 % off it, where the side-by-side layout's 45.5 and 69.8 fF took 1.4 %.
+high-range sum): on this layout, 23.6 fF on 2 pF (B to PA, n to IN, B to n, IN to PA) and 51.3 fF
+(B to IN, n to PA, B to n, IN to PA) on 8 pF take 0.53 % off it (0.55 % on the 2 x 4 array with
+the same schematics), where the side-by-side layout's 45.5 and 69.8 fF took 1.4 %.
 
 The earlier layout, before the range switching without charge at IN:
 
@@ -226,6 +271,16 @@ func at tt, 50 pF: 4 x high / low 3.890 before, 3.898 after (schematic core 3.91
   own. Fix: a MOS wider than a row is folded into parallel pieces (340.7 um).
 - B to n 22.5 fF (1.1 % of the high range's Cf), with the tracks and columns in name order: the
   column of B3 beside n1's. Fix: plates and nodes kept apart (0.3 fF).
+- The array after Cpz was halved (six cells): the 2 x 4 block drew P2 and P3 as dummies, so Cpz
+  (P0, P1 in the top row) sat half a row above Cf's F0..F3, and the FET table drew P0 and P1 both
+  in the upper rows. Fix: the 3 x 3 block and the 3 x 5 grid of this layout (centroids above).
+- The FET table's empty slots were skipped, not kept: the last row [None, U4, None] drew U4 at the
+  row's left end, off the replica's middle column, and the rows' own heights put the rows at
+  unequal pitch. Fix: an empty slot is drawn as a place as wide as a unit (Slot), and the unit rows
+  share one pitch, so the printed y centroids are those of a true grid.
+- The planted fault named the pole-zero unit Xfb_XCP2, which the six-cell array no longer has: it
+  left every plate connected, and LVS would have matched the faulty copy. Fix: it opens P0's top
+  plate (Xfb_XCP0), and faults catches it (table above).
 
 ## Not checked, or estimated
 
@@ -243,6 +298,10 @@ func at tt, 50 pF: 4 x high / low 3.890 before, 3.898 after (schematic core 3.91
 - The switches that join a node n1..n3 to IN or PA (XSU1..3, XSV1..3) are drawn as every MOS,
   not in the switch style (n is no plate of the cap array); their n to IN and n to PA are 0.8 to
   1.1 fF each (table above).
+- Gradients beyond the linear: the centroids coincide, but the groups' spreads do not (in units of
+  the pitch from F0, F0..F3 have mean squares 0.5 in x and in y, P0 + P1 1 and 1, in both the cap
+  block and the FET grid), so a quadratic gradient is not cancelled. No gradient or mismatch figure
+  was simulated on this layout; the cmim's random mismatch is 0.03 % a unit (fbarray's note).
 - Density (signoff runs it only on a finished tile) and the antenna rules inside signoff; the
   kit's antenna deck is run by `make antenna` instead.
 - The layout of a schematic change is made by the same script: the groups take the devices that
