@@ -99,7 +99,7 @@ unless it says so.
 | layout fault | `signoff run signoff/csa_core.toml --only faults` | caught by LVS: "cap_cmim: 15 in the layout, 14 in the schematic ...; in the layout, port PA also has 1 cap_cmim bottom plate; unmatched nets of the layout: net@(41.26,-93.92)c1 (1 cap_cmim top plate)" (P0's top plate, SVG, open) | 18 s |
 | all but spec | `signoff run signoff/csa_core.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults` | lock, drc, lvs, pex, faults pass; lef, rebuilt, goals N/A | 26 s |
 | centroids | `make gds` (the script's `layout: centroid` lines) | table below | |
-| spec (core_pm) | `signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p` | see below | 50 s a corner |
+| spec (core_pm) | `signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p` | see below | 50 s (tt, fast_hot), about 8 min (slow_cold) |
 
 Centroids that `make gds` prints (x, y in um, the core's origin at the top left of the cap array;
 a unit's position is the centre of its MIM, or of its strip of diffusion):
@@ -126,12 +126,14 @@ row to the cap array (56.9 um) and the FET units' one row pitch (26.1 um, the bu
 its left.
 
 The row core_pm (`signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p`, on this
-layout's extraction, one run each): tt 73.9 deg (high and low range 73.9 and 88.9), fast_hot 70.8
-deg (70.8 and 85.7); the limit is at least 55. At slow_cold the bench exits 1: "coreloop low: |T| =
-1.24e-05 at 10 Hz: no loop gain"; the same bench on the schematic core (`--schematic`) exits 1 the
-same way in the high range (|T| = 2.5e-05). Both runs' operating points fail gmin and source
-stepping and take the transient operating point, which leaves the core in a state with no loop
-gain in one range; the layout does not cause it. core_pm at slow_cold is not met.
+layout's extraction, one run each, exit 0): tt 67.96 deg (high and low range 75.03 and 67.96;
+crossings 37.4 and 63.0 MHz), fast_hot 64.59 deg (71.79 and 64.59; 39.8 and 67.0 MHz), slow_cold
+69.46 deg (79.00 and 69.46; 33.3 and 56.2 MHz); the limit is at least 55. On the eight-cell
+schematics and their layout the bench exited 1 at slow_cold ("coreloop low: |T| = 1.24e-05 at 10
+Hz: no loop gain", the schematic core as well in the high range); on these schematics and this
+layout it runs at all three corners. Whether its operating point converged or was the transient
+one was not read. The crossings (ss_hot, ff_cold, ff_low_hot, ss_fastpass, ff_slowpass) were not
+run on this layout.
 
 The extraction has four nets named at y = -814.8 (net_0_2_n814_8 and three more): the bodies of
 the four rppd, which Magic gives a node of their own carrying their area capacitance (23 to 66 fF
