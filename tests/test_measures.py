@@ -168,7 +168,7 @@ def test_sweep_missing_input_fails(tmp_path, old, new, missing):
 
 # Nominal hit times of each bench (its header; each of its pulses starts 1 ns later).
 HITS = {"hi": [1e-6 + 1.5e-6 * k for k in range(8)], "lo": [1e-6 + 1.5e-6 * k for k in range(8)],
-        "mm": [0.3e-6, 1.8e-6], "pileup": [0.5e-6, 0.9e-6, 3.5e-6], "noise": [1e-6],
+        "mm": [0.3e-6, 1.8e-6, 6.8e-6, 8.3e-6], "pileup": [0.5e-6, 0.9e-6, 3.5e-6], "noise": [1e-6],
         "func": [2e-6, 4e-6, 8e-6, 10e-6], "startup": ["{thit}"], "overload": [0.5e-6, 2.5e-6, 12e-6]}
 CHANNEL = dict(vdd=1.2, g_hi=3.0, g_lo=0.75, base_hi=0.55, base_lo=0.50, u_hi=0, u_lo=0, w=0, pol=1,
                rn="1meg", cn="20f", rsup=240, svg0=0.45, ksvg=0.1)
