@@ -43,12 +43,12 @@ C {lab_pin.sym} 680 600 0 0 {name=l16 lab=n1}
 C {lab_pin.sym} 720 630 0 1 {name=l17 lab=nr}
 C {lab_pin.sym} 720 600 0 1 {name=l18 lab=VSS}
 T {MN2: w=80u l=2u ng=16: K = 4 units of MN1 (same fingers); dVGS = I*R1 = 49 mV at tt} 770 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MNC2 w=16u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MNC2 w=32u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 1 {name=l19 lab=p}
 C {lab_pin.sym} 680 300 0 0 {name=l20 lab=vcn}
 C {lab_pin.sym} 720 330 0 1 {name=l21 lab=n2}
 C {lab_pin.sym} 720 300 0 1 {name=l22 lab=VSS}
-T {MNC2: w=16u l=2u ng=2: cascode of MN2; LV NMOS DIBL moved I by 2.3 % per 50 mV of VDD without it, 0.2 % with} 770 240 0 0 0.2 0.2 {}
+T {MNC2: w=32u l=2u ng=4: cascode of MN2; LV NMOS DIBL moved I by 2.3 % per 50 mV of VDD without it, 0.2 % with; twice the width of the first cut so that its lower VGS makes up for vcn, 15..38 mV lower since RCN was cut: MN2's VDS, and so the outputs, stay within 0.8 % of before at all eight corners} 770 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 900 0 0 {name=R1 w=1e-6 l=37.7e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 870 0 1 {name=l23 lab=nr}
 C {lab_pin.sym} 700 930 0 1 {name=l24 lab=VSS}
@@ -81,22 +81,22 @@ C {lab_pin.sym} 3480 0 0 0 {name=l40 lab=p}
 C {lab_pin.sym} 3520 30 0 1 {name=l41 lab=vcn}
 C {lab_pin.sym} 3520 0 0 1 {name=l42 lab=VDD}
 T {MP3: w=8u l=4u ng=2: copy of the core current (5 uA) into the NMOS master} 3570 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3500 300 0 0 {name=RCN w=0.5e-6 l=58e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 3500 300 0 0 {name=RCN w=0.5e-6 l=17e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 3500 270 0 1 {name=l43 lab=vcn}
 C {lab_pin.sym} 3500 330 0 1 {name=l44 lab=nb}
-T {RCN: rppd 0.5u x 58u (~30 kOhm): 0.15 V between cascode and mirror gates; bottoms sit at VDS 0.20..0.32 V} 3570 240 0 0 0.2 0.2 {}
+T {RCN: rppd 0.5u x 17u (~9 kOhm): I*RCN 33..60 mV (slow_cold..fast_hot); MNCM's VDS = VGS(MNCM) - I*RCN must lie between Vdsat(MNCM) and VGS(MNBM) - Vdsat(MNBM), a window only 12..21 mV wide at ff 85 C; at 58u (0.11..0.20 V) MNCM was 110 mV into triode at fast_hot. Least: MNCM 2.9 mV (ff_slowpass), MNBM 5.9 mV (slow_cold)} 3570 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 600 0 0 {name=MNCM w=16u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 570 0 1 {name=l45 lab=nb}
 C {lab_pin.sym} 3480 600 0 0 {name=l46 lab=vcn}
 C {lab_pin.sym} 3520 630 0 1 {name=l47 lab=xm}
 C {lab_pin.sym} 3520 600 0 1 {name=l48 lab=VSS}
-T {MNCM: w=16u l=2u ng=2: master cascode, unit of the output cascodes} 3570 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 900 0 0 {name=MNBM w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNCM: w=16u l=2u ng=2: master cascode, unit of the output cascodes; weak inversion at every corner (Vdsat 4-5 Ut), VGS 0.21..0.32 V} 3570 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 900 0 0 {name=MNBM w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 870 0 1 {name=l49 lab=xm}
 C {lab_pin.sym} 3480 900 0 0 {name=l50 lab=nb}
 C {lab_pin.sym} 3520 930 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 3520 900 0 1 {name=l52 lab=VSS}
-T {MNBM: w=4u l=4u ng=2 (2u fingers): master mirror unit, W/L 1 for VGS 0.35..0.42 V and sigma(VT) 1 mV} 3570 840 0 0 0.2 0.2 {}
+T {MNBM: w=2u l=4u ng=1: master mirror unit, W/L 0.5: VGS - Vdsat 172 mV at fast_hot (134 at W/L 1) clears MNCM's weak-inversion Vdsat (4-5 Ut, 0.15 V at 85 C); Vdsat 0.18..0.31 V, so the sinks stay within 1 % from 0.37 V (at W/L 0.4 they did not); sigma(VT) ~1.4 mV (scaled from the first cut's 1 mV at twice the area)} 3570 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4200 900 0 0 {name=CN w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 4200 870 0 1 {name=l53 lab=nb}
 C {lab_pin.sym} 4200 930 0 1 {name=l54 lab=VSS}
@@ -107,45 +107,45 @@ C {lab_pin.sym} 4880 600 0 0 {name=l56 lab=vcn}
 C {lab_pin.sym} 4920 630 0 1 {name=l57 lab=xs}
 C {lab_pin.sym} 4920 600 0 1 {name=l58 lab=VSS}
 T {MNCS: w=16u l=2u ng=2: cascode of the 5 uA copy that feeds the PMOS master, as MNCM} 4970 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 900 0 0 {name=MNBS w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 900 0 0 {name=MNBS w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4920 870 0 1 {name=l59 lab=xs}
 C {lab_pin.sym} 4880 900 0 0 {name=l60 lab=nb}
 C {lab_pin.sym} 4920 930 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 4920 900 0 1 {name=l62 lab=VSS}
-T {MNBS: w=4u l=4u ng=2: 5 uA copy of MNBM at the same VDS} 4970 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4900 300 0 0 {name=RCP w=0.5e-6 l=48e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
+T {MNBS: w=2u l=4u ng=1: 5 uA copy of MNBM at the same VDS} 4970 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4900 300 0 0 {name=RCP w=0.5e-6 l=34e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 4900 270 0 1 {name=l63 lab=pb}
 C {lab_pin.sym} 4900 330 0 1 {name=l64 lab=vcp}
-T {RCP: rppd 0.5u x 48u (~25 kOhm): PMOS bottoms at VSD 0.14..0.25 V while MNCS keeps 0.12 V of VDS at ss_hot} 4970 240 0 0 0.2 0.2 {}
+T {RCP: rppd 0.5u x 34u (~18 kOhm): I*RCP 65..119 mV; with MPCM's low VSG, MPBM keeps 19 mV over its Vdsat at slow_cold while MNCS keeps 39 mV at ss_hot (VDD 1.14 V); at 48u with the narrow MPCM, MPBM was 4 mV into triode at slow_cold} 4970 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 0 0 0 {name=MPBM w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 -30 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 5580 0 0 0 {name=l66 lab=pb}
 C {lab_pin.sym} 5620 30 0 1 {name=l67 lab=yp}
 C {lab_pin.sym} 5620 0 0 1 {name=l68 lab=VDD}
 T {MPBM: w=16u l=4u ng=2 (8u fingers): PMOS master unit; W/L 4 keeps VSG low enough for the cascode copy under it} 5670 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 300 0 0 {name=MPCM w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 300 0 0 {name=MPCM w=64u l=1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 270 0 1 {name=l69 lab=yp}
 C {lab_pin.sym} 5580 300 0 0 {name=l70 lab=vcp}
 C {lab_pin.sym} 5620 330 0 1 {name=l71 lab=pb}
 C {lab_pin.sym} 5620 300 0 1 {name=l72 lab=VDD}
-T {MPCM: w=16u l=1u ng=2: PMOS master cascode, wide so that its VSG is below MPBM's} 5670 240 0 0 0.2 0.2 {}
+T {MPCM: w=64u l=1u ng=8: PMOS master cascode, four times the first cut's width: VSG 49..80 mV lower, which MPBM's VSD gains without a larger RCP (a larger RCP put MNCS in triode at ss_hot); MPCM itself keeps 65 mV at ff_slowpass} 5670 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 6300 300 0 0 {name=CPB w=18e-6 l=18e-6 model=cap_cmim m=1 spiceprefix=X}
 C {lab_pin.sym} 6300 270 0 1 {name=l73 lab=VDD}
 C {lab_pin.sym} 6300 330 0 1 {name=l74 lab=pb}
 T {CPB: 0.5 pF: holds the PMOS gate line pb to VDD} 6370 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MB1 w=8u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MB1 w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l75 lab=x1}
 C {lab_pin.sym} -20 1800 0 0 {name=l76 lab=nb}
 C {lab_pin.sym} 20 1830 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 20 1800 0 1 {name=l78 lab=VSS}
-T {MB1: w=8u l=4u ng=4: 2 units of MNBM -> 10 uA} 70 1740 0 0 0.2 0.2 {}
+T {MB1: w=4u l=4u ng=2: 2 units of MNBM -> 10 uA} 70 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MC1 w=32u l=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l79 lab=isnk_pa}
 C {lab_pin.sym} -20 1500 0 0 {name=l80 lab=vcn}
 C {lab_pin.sym} 20 1530 0 1 {name=l81 lab=x1}
 C {lab_pin.sym} 20 1500 0 1 {name=l82 lab=VSS}
-T {MC1: w=32u l=2u ng=4: 2 units of MNCM; within 1 % from 0.37 V up (all corners), Rout 9..15 MOhm} 70 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MB3 w=8u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MC1: w=32u l=2u ng=4: 2 units of MNCM; within 1 % from 0.37 V up (-0.92 % at fast_hot, the worst of eight corners), Rout 6.3..12.9 MOhm} 70 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1800 0 0 {name=MB3 w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 1 {name=l91 lab=x3}
 C {lab_pin.sym} 1380 1800 0 0 {name=l92 lab=nb}
 C {lab_pin.sym} 1420 1830 0 1 {name=l93 lab=VSS}
@@ -157,7 +157,7 @@ C {lab_pin.sym} 1380 1500 0 0 {name=l96 lab=vcn}
 C {lab_pin.sym} 1420 1530 0 1 {name=l97 lab=x3}
 C {lab_pin.sym} 1420 1500 0 1 {name=l98 lab=VSS}
 T {MC3: as MC1} 1470 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MB4 w=8u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1800 0 0 {name=MB4 w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 1 {name=l99 lab=x4}
 C {lab_pin.sym} 2080 1800 0 0 {name=l100 lab=nb}
 C {lab_pin.sym} 2120 1830 0 1 {name=l101 lab=VSS}
@@ -169,7 +169,7 @@ C {lab_pin.sym} 2080 1500 0 0 {name=l104 lab=vcn}
 C {lab_pin.sym} 2120 1530 0 1 {name=l105 lab=x4}
 C {lab_pin.sym} 2120 1500 0 1 {name=l106 lab=VSS}
 T {MC4: as MC1} 2170 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MB5 w=8u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MB5 w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1770 0 1 {name=l107 lab=x5}
 C {lab_pin.sym} 2780 1800 0 0 {name=l108 lab=nb}
 C {lab_pin.sym} 2820 1830 0 1 {name=l109 lab=VSS}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 2780 1500 0 0 {name=l112 lab=vcn}
 C {lab_pin.sym} 2820 1530 0 1 {name=l113 lab=x5}
 C {lab_pin.sym} 2820 1500 0 1 {name=l114 lab=VSS}
 T {MC5: as MC1} 2870 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1800 0 0 {name=MB6 w=8u l=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 1800 0 0 {name=MB6 w=4u l=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 1770 0 1 {name=l115 lab=x6}
 C {lab_pin.sym} 3480 1800 0 0 {name=l116 lab=nb}
 C {lab_pin.sym} 3520 1830 0 1 {name=l117 lab=VSS}
@@ -199,21 +199,22 @@ C {lab_pin.sym} 4880 1500 0 0 {name=l124 lab=pb}
 C {lab_pin.sym} 4920 1530 0 1 {name=l125 lab=y1}
 C {lab_pin.sym} 4920 1500 0 1 {name=l126 lab=VDD}
 T {MPB1: w=32u l=4u ng=4: 2 units of MPBM -> 10 uA} 4970 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1800 0 0 {name=MPC1 w=32u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4900 1800 0 0 {name=MPC1 w=128u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4920 1770 0 1 {name=l127 lab=y1}
 C {lab_pin.sym} 4880 1800 0 0 {name=l128 lab=vcp}
 C {lab_pin.sym} 4920 1830 0 1 {name=l129 lab=isrc_pa}
 C {lab_pin.sym} 4920 1800 0 1 {name=l130 lab=VDD}
-T {MPC1: w=32u l=1u ng=4: 2 units of MPCM; within 1 % up to VDD - 0.30 V (all corners), Rout 35..75 MOhm} 4970 1740 0 0 0.2 0.2 {}
+T {MPC1: w=128u l=1u ng=16: 2 units of MPCM; within 1 % up to VDD - 0.30 V (-0.46 % at fast_hot, the worst of eight corners), Rout 96..186 MOhm} 4970 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1500 0 0 {name=MPB2 w=32u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 1470 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} 5580 1500 0 0 {name=l132 lab=pb}
 C {lab_pin.sym} 5620 1530 0 1 {name=l133 lab=y2}
 C {lab_pin.sym} 5620 1500 0 1 {name=l134 lab=VDD}
 T {MPB2: as MPB1} 5670 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1800 0 0 {name=MPC2 w=32u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5600 1800 0 0 {name=MPC2 w=128u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5620 1770 0 1 {name=l135 lab=y2}
 C {lab_pin.sym} 5580 1800 0 0 {name=l136 lab=vcp}
 C {lab_pin.sym} 5620 1830 0 1 {name=l137 lab=isrc_out}
 C {lab_pin.sym} 5620 1800 0 1 {name=l138 lab=VDD}
 T {MPC2: as MPC1} 5670 1740 0 0 0.2 0.2 {}
+T {Design failures of the cascode masters (margin bench, bias bench; cause, fix): 1. MNCM 110 mV into triode at fast_hot: I*RCN is PTAT while VGS(MNCM) falls with heat, and with MNBM at W/L 1 the window VGS(MNBM) - Vdsat(MNBM) - Vdsat(MNCM) was -19 mV at fast_hot, so no RCN could fix it; fix: MNBM W/L 0.5 and RCN 58u -> 17u. 2. MNBM at W/L 0.4 (l=5u) gave a wider window but 90 mV more Vdsat in the sinks: isnk 1.5 % low at 0.37 V and MC1 15 mV into triode at ss_hot; fix: W/L 0.5. 3. The smaller RCN lowered vcn and MN2's VDS with it: outputs -1.8 % at fast_hot, -2.2 % at ff_slowpass; fix: MNC2 twice as wide. 4. RCP 56u for MPBM at slow_cold put MNCS 60 mV into triode at ss_hot; fix: MPCM four times wider and RCP 34u.} -200 2100 0 0 0.3 0.3 {}

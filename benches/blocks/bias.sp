@@ -4,13 +4,17 @@ bias: start-up ramps, output currents, own current, settling, supply step, outpu
 * Three copies of the block, every node at 0 V at t = 0 (tran ... uic):
 *   A: supply ramp 0 -> vdd in 1 us; at 40 us a +50 mV supply step (10 ns edge), back at 70 us.
 *   B: supply ramp 0 -> vdd in 100 us; read at 239 us.
-*   D: supply ramp 0 -> vdd in 1 us; each output pin held by a source at the low end of its range,
-*      then swept to the high end between 120 and 220 us (isnk 0.55 -> 0.85 V, isrc 0.30 -> 0.60 V).
+*   D: supply ramp 0 -> vdd in 1 us; each output pin held by a source at the edge of its stated
+*      range until 100 us (isnk 0.37 V, isrc VDD - 0.30 V), then at the low end of its working range
+*      from 101 us, then swept to the high end between 120 and 220 us (isnk 0.55 -> 0.85 V, isrc
+*      0.30 -> 0.60 V).
 * A and B load each isnk pin with a PMOS diode w=4u l=1u from the supply and each isrc pin with an
 * NMOS diode w=2u l=1u to ground, as at the far end of each bias line.
 * Printed (name = value): each output current after each ramp (uA), the block's own current
 * (supply current less the two isrc outputs, uA), the time from t = 0 after which every output stays
 * within 2 % of its read value (us), the start-up branch currents once running, the pin sweep, the
+* current at the edge of each pin's stated range against the working range's low end (isnk at 0.37 V
+* against 0.55 V, isrc at VDD - 0.30 V against 0.30 V; percent, within 1 % is the claim), the
 * supply-step response of the reference (v(nr) = I_ref * R1) and the loop gain at DC.
 .include $ROOT/build/bias.spice
 .option method=gear reltol=1e-4
@@ -44,13 +48,13 @@ XLB sb b1 b3 b4 b5 b6 b7 b8 bias_loads
 
 VD sd 0 pwl(0 0 1u {vdd})
 XD sd 0 dk1 dc3 dk4 dk5 dk6 dk7 dc8 bias
-VK dk 0 pwl(0 0 1u 0.55 120u 0.55 220u 0.85)
+VK dk 0 pwl(0 0 1u 0.37 100u 0.37 101u 0.55 120u 0.55 220u 0.85)
 VK1 dk dk1 0
 VK4 dk dk4 0
 VK5 dk dk5 0
 VK6 dk dk6 0
 VK7 dk dk7 0
-VC dc 0 pwl(0 0 1u 0.30 120u 0.30 220u 0.60)
+VC dc 0 pwl(0 0 1u {vdd-0.30} 100u {vdd-0.30} 101u 0.30 120u 0.30 220u 0.60)
 VC3 dc3 dc 0
 VC8 dc8 dc 0
 
@@ -143,6 +147,11 @@ let isnk_pin_sweep_pct = (dk_hi/dk_lo-1)*100
 let isnk_rout_mohm = 0.30/abs(dk_hi-dk_lo)*1e-6
 let isrc_pin_sweep_pct = (dc_hi/dc_lo-1)*100
 let isrc_rout_mohm = 0.30/abs(dc_hi-dc_lo)*1e-6
+* --- the edge of each pin's stated range (copy D before 100 us) against the working range's low end ---
+meas tran dk_edge find i(vk1) at=99u
+meas tran dc_edge find i(vc3) at=99u
+let isnk_at_037_pct = (dk_edge/dk_lo-1)*100
+let isrc_at_vdd030_pct = (dc_edge/dc_lo-1)*100
 
 * --- supply step of +50 mV at 40 us, back at 70 us (copy A) ---
 * output isnk_pa: DC shift per step; reference v(xa.nr): settling to 0.05 % and any ringing
@@ -171,6 +180,7 @@ print ramp100u_isnk_pa_ua ramp100u_isrc_pa_ua ramp100u_isnk_rep_ua ramp100u_isnk
 print ramp100u_own_ua ramp100u_settle_us ramp100u_startup_node_mv ramp100u_startup_pullup_na ramp100u_startup_inject_na
 print out_min_ua out_max_ua startup_ok
 print isnk_pin_sweep_pct isnk_rout_mohm isrc_pin_sweep_pct isrc_rout_mohm
+print isnk_at_037_pct isrc_at_vdd030_pct
 print step_out_shift_pct step_ref_shift_pct step_up_settle_ns step_dn_settle_ns step_up_ring_pct step_dn_ring_pct
 
 * --- loop gain of the core at DC, from the small-signal values of copy A at 39 us (a positive
