@@ -190,10 +190,18 @@ def strip_includes(text, path):
     return re.sub(r"(?im)^\.inc\w*\s+(\S+)[ \t]*$", one, text)
 
 
+# The command benches (loop, coreloop, margin) integrate with gear, not the harness's trapezoidal
+# rule: their figures come from operating points and AC runs, and where ngspice's operating point
+# fails (the slow and cold corners) its transient fallback with the trapezoidal rule stopped on a
+# too small timestep (loop bench, vg loop, ss_fastpass), with gear it settles.
+METHOD = "gear"
+
+
 def channel_deck(rng, netlist_text=None, extra=()):
     """The channel in its harness, RANGE at rng (0 or 1), as a deck body: signoff's header, its
     netlist (csa_core from there when it is extracted, else the level joins the leaves), the levels
-    and the harness, with csa_core made flat. `extra` lines go before the end."""
+    and the harness (its integration method set to METHOD), with csa_core made flat. `extra` lines
+    go before the end."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = netlist_text if netlist_text is not None else Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     drawn = CORE in blocks(cards(netlist))
@@ -203,6 +211,9 @@ def channel_deck(rng, netlist_text=None, extra=()):
     parts.append(netlist)
     parts += [strip_includes(Path(name).read_text(), name) for name in LEVELS + [HARNESS]
               if not (drawn and name == LEVELS[0])]
+    if not re.search(r"(?im)^\.option.*\bmethod=\w+", parts[-1]):
+        raise NetlistError(f"{HARNESS}: no .option method= line to set")
+    parts[-1] = re.sub(r"(?im)^(\.option.*\bmethod=)\w+", rf"\g<1>{METHOD}", parts[-1])
     parts += ["vdd vdd 0 {vdd}", f"vrng rsrc 0 {'{vdd}' if rng else 0}", *extra]
     text = re.sub(r"(?im)^\.end[ \t]*$", "", "\n".join(parts))
     return flatten(text, CORE)

@@ -11,7 +11,7 @@
 * stage 1's own loop and the preamp's rise take their share); R1*C1 = 45 ns, the shaper's real pole.
 * (Cpz was 8 pF and C1 1 pF: halving both keeps S1's swing and lightens PA, which speeds the high
 * range's preamp loop; see fbarray.)
-* Biquad: DC gain -RF/RIN = -1.97, f0 = 1/(2*pi*sqrt(RF*RB*CA*CB)) = 4.95 MHz, Q = 0.51 as designed.
+* Biquad: DC gain -RF/RIN = -1.925, f0 = 1/(2*pi*sqrt(RF*RB*CA*CB)) = 4.95 MHz, Q = 0.51 as designed.
 * With ideal op-amps, 50 ns, 4.5 MHz and Q = 0.7 gave 72 ns of 5-100 % peaking and no lobe; the real
 * op-amps and the preamp's rise added about 16 ns (hi bench, tt, 20 pF: 88 ns), and the op-amps' finite
 * bandwidth raised the biquad's Q, which left a 7 % negative lobe 240 ns after the peak (mm bench,
@@ -21,8 +21,10 @@
 * mirror (R13) the 50 fC / 200 fC peaks rose 2 % at fast_hot only (func bench, 20 pF: 172.6 mV against
 * 172.5); RIN was raised to RF / 2.05 (RIN is not in f0; Q 0.5 to 0.51): 133.4 mV at slow_cold, 50 pF,
 * and 168.8 mV at fast_hot, 20 pF. With Cpz and C1 halved the peaks rose 3.5 % (the faster preamp
-* loses less to ballistic deficit): RIN to RF / 1.97 centres them again.
-* DC: SH = VREF2 - 1.97 * (S1 - VREF2) with S1 resting at VREF. VREF2 is the divider
+* loses less to ballistic deficit): RIN to RF / 1.97 centred them at the locked corners, and to
+* RF / 1.925 over the crossings too (tools/crossings.py: at 1.97 the 20 pF peaks read 134.6 mV at
+* ff_slowpass and 173.4 mV at ss_fastpass, against 127.5..172.5).
+* DC: SH = VREF2 - 1.925 * (S1 - VREF2) with S1 resting at VREF. VREF2 is the divider
 * (VSH0 * RDB + VREF * RDA) / (RDA + RDB) with RDA/RDB = RF/RIN, so SH rests at VSH0.
 .include ../build/opamp.spice
 
@@ -36,9 +38,9 @@ XCVF vreff VSS cap_cmim w=115.4e-6 l=115.4e-6 m=1
 X1 VDD VSS vreff SVG S1 ISNK_OP1 opamp
 XR1 S1 SVG VSS rppd w=0.5e-6 l=173e-6 m=1 b=0
 XC1 S1 SVG cap_cmim w=18.26e-6 l=18.26e-6 m=1
-* biquad: RIN 7.15 kOhm, CA 4 pF, RF 14.08 kOhm, RB 36.71 kOhm, CB 0.5 pF (rppd 1 um wide, so the
+* biquad: RIN 7.32 kOhm, CA 4 pF, RF 14.08 kOhm, RB 36.71 kOhm, CB 0.5 pF (rppd 1 um wide, so the
 * gain RF/RIN is a ratio of lengths)
-XRIN S1 na VSS rppd w=1e-6 l=27.51e-6 m=1 b=0
+XRIN S1 na VSS rppd w=1e-6 l=28.16e-6 m=1 b=0
 XCA na VSS cap_cmim w=51.6e-6 l=51.6e-6 m=1
 XRF na SH VSS rppd w=1e-6 l=54.2e-6 m=1 b=0
 XRB na nb VSS rppd w=1e-6 l=141.2e-6 m=1 b=0
@@ -50,9 +52,9 @@ X2 VDD VSS vref2 nb SH ISNK_OP2 opamp
 * the divider lets leak during the saturation and must then restore (design review, finding R18). The
 * residue goes as 1/CD squared while the leak is slow: at 20 pF a 50 fC hit 2 us after 1 pC read 2.98 %
 * high (overload bench, tt, 20 pF; VREF2 moved 44 mV), at 40 pF 1.75 % (25 mV).
-* VREF2 = (VSH0 + 1.97 VREF) / 2.97: RDA 197 kOhm from VSH0, RDB 100 kOhm from VREF itself (a DC
+* VREF2 = (VSH0 + 1.925 VREF) / 2.925: RDA 193 kOhm from VSH0, RDB 100 kOhm from VREF itself (a DC
 * current through the filter RVF would move stage 1's reference away from IN's level)
-XRDA VSH0 vref2 VSS rppd w=0.5e-6 l=378.8e-6 m=1 b=0
+XRDA VSH0 vref2 VSS rppd w=0.5e-6 l=370.2e-6 m=1 b=0
 XRDB VREF vref2 VSS rppd w=0.5e-6 l=192.3e-6 m=1 b=0
 XCD vref2 VSS cap_cmim w=163e-6 l=163e-6 m=1
 .ends shaper

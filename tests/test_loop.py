@@ -2,6 +2,7 @@
 injection on loops whose answer is known."""
 
 import os
+import re
 import tomllib
 import subprocess
 import sys
@@ -286,6 +287,7 @@ def test_channel_deck_takes_a_drawn_core_from_the_netlist_alone(tmp_path, monkey
     deck = netlist.channel_deck(1, netlist_text=leaves)
     assert deck.lower().count(".subckt csa_core") == 1 and "XM1_xpre IN" not in deck
     assert "XM1_xpre xpre_x IN VSS VSS" in deck and "vrng rsrc 0 {vdd}" in deck
+    assert re.search(r"(?m)^\.option method=gear\b", deck) and "method=trap" not in deck
 
 
 # --- the least loop gain (finding R11): a loop of gain 1.3 has a phase margin, and must fail ----------
