@@ -479,3 +479,275 @@ gate); a nulling resistor too large (fix: 716 Ohm); the output stays linear only
    2/55), so its ballistic deficit is the largest. Fix (partial): 3.45 mA in the input device
    (power 6.1 mW at tt): 3.86 at fast_hot, 50 pF; still open (section 9).
 
+Sections 6 to 8 describe the first cut; its figures there are that circuit's. The first cut's failures
+5, 6 and 11 (the one-stage VG servo, its follower, its current source on the VBP line) were
+replaced by the servo of section 10.2.
+
+## 9. What changed after the first cut
+
+The circuit review of the first cut (design review, findings R9 to R13 and R17 to R19) and the
+plan's later cases (R14 to R16, R20 to R24) were worked through; each is a row of
+doc/design_review.rst with the run that covers it. In short:
+
+- preamp: the sink cascode's gate is regulated by MBN (a gain-boosted cascode), the sink and cascode
+  widened into deep weak inversion, the input device at 4.37 mA (R9);
+- replica: a two-stage Miller servo for VG; A and B brought out as ports for the startup bench's
+  servo-error figure (R10, R12, R15);
+- feedback array: six cells (Cpz halved to 4 pF, G = 2 and 0.5) and range switching that puts no
+  charge into IN (R17);
+- shaper: C1 0.5 pF and R1 90 kOhm (with Cpz), biquad gain 1.97, VREF2 held by 40 pF (R18);
+  op-amps with a level-shifted cascode mirror (R13);
+- output buffer: the replica's NMOS sink cascoded; bias block: its unused line removed;
+- benches: a 1 ns step with trapezoidal integration and interpolated extrema (R19); a loop bench
+  that finds the core's devices by their nets, prints every loop's gain at 10 Hz and the preamp's
+  gain with PA held at the bottom of a full-scale pulse (R11, R20); a saturation-margin bench (R22);
+  benches for the replica's state after start-up, a range change, an overload and the low range's
+  pile-up (R15, R17, R18, R24);
+- the core (preamp, fbarray, replica) drawn by layout/csa_core.py and every channel row run on its
+  extraction (R16, R21; layout/README.md).
+
+## 10. Corners closed and the core drawn: the circuit as built
+
+Figures below are from the runs named beside them. "Schematic" runs use the leaves that `make
+netlist` writes (tools/run-deck, or `tools/crossings.py` for the corners and crossings table);
+"extracted" runs are `signoff sim signoff/groupstrip.toml BENCH --corner C`, which simulates the
+drawn core's extraction (Magic, capacitance only, its fingers joined by tools/merge_fingers.py)
+inside the schematic channel. The README's results table is CI's `signoff run`.
+
+### 10.1 Level stack at the corners and crossings
+
+func bench at 20 pF, schematic leaves, final design (tools/run-deck benches/func.sp CORNER
+cdet=20p; the same runs as `make crossings`). Full scale is 100 fC (high range) and 400 fC (low).
+
+| level (V) | tt | slow_cold | fast_hot | ss_hot | ff_low_hot | ff_cold | ss_fastpass | ff_slowpass |
+|---|---|---|---|---|---|---|---|---|
+| VDD | 1.200 | 1.140 | 1.260 | 1.140 | 1.140 | 1.260 | 1.140 | 1.260 |
+| VIN (IN at rest) | 0.445 | 0.515 | 0.370 | 0.477 | 0.375 | 0.413 | 0.529 | 0.352 |
+| VREF | 0.447 | 0.516 | 0.374 | 0.478 | 0.379 | 0.415 | 0.529 | 0.356 |
+| VG | 0.819 | 0.925 | 0.719 | 0.878 | 0.724 | 0.759 | 0.957 | 0.670 |
+| PA at rest | 0.445 | 0.515 | 0.369 | 0.477 | 0.374 | 0.412 | 0.529 | 0.350 |
+| PA at full scale, high / low | 0.389 / 0.386 | 0.464 / 0.459 | 0.307 / 0.305 | 0.424 / 0.421 | 0.313 / 0.310 | 0.352 / 0.348 | 0.469 / 0.463 | 0.297 / 0.296 |
+| S1 at rest | 0.447 | 0.515 | 0.376 | 0.477 | 0.381 | 0.415 | 0.528 | 0.359 |
+| S1 at full scale, high / low | 0.719 / 0.721 | 0.761 / 0.764 | 0.679 / 0.681 | 0.727 / 0.729 | 0.683 / 0.686 | 0.714 / 0.717 | 0.823 / 0.827 | 0.610 / 0.612 |
+| VREF2 | 0.511 | 0.533 | 0.484 | 0.498 | 0.450 | 0.523 | 0.537 | 0.479 |
+| VSH0 | 0.634 | 0.565 | 0.696 | 0.536 | 0.586 | 0.732 | 0.552 | 0.717 |
+| SH at rest | 0.631 | 0.564 | 0.690 | 0.534 | 0.581 | 0.728 | 0.551 | 0.710 |
+| SH at full scale, high / low | 0.324 / 0.323 | 0.285 / 0.283 | 0.347 / 0.347 | 0.261 / 0.260 | 0.238 / 0.237 | 0.378 / 0.377 | 0.200 / 0.197 | 0.438 / 0.438 |
+| OUT at rest | 1.026 | 1.016 | 1.017 | 0.943 | 0.909 | 1.098 | 1.012 | 1.024 |
+| VDD - VG | 0.381 | 0.215 | 0.541 | 0.262 | 0.416 | 0.501 | 0.183 | 0.590 |
+| VDD - OUT | 0.174 | 0.124 | 0.243 | 0.197 | 0.231 | 0.162 | 0.128 | 0.236 |
+| func peaks, 50 fC high / 200 fC low (mV) | 149.4 / 149.9 | 135.2 / 135.8 | 166.8 / 167.2 | 133.0 / 133.4 | 166.8 / 167.3 | 169.7 / 170.4 | 169.8 / 170.9 | 132.7 / 133.0 |
+
+
+- PA's lowest point is 0.296 V (ff_slowpass, low range): S, which MBN holds at its own VGS, sits
+  about 0.15 V under it at the fast and hot corners; the sink and its cascode keep at least 2 mV
+  over the model's Vdsat there (margin bench, 10.3).
+- VG keeps 0.183 V under VDD at ss_fastpass, its tightest point (the follower's pull-up keeps
+  63 mV of margin there, op run of the replica); 0.215 V at slow_cold.
+- SH rests within 7 mV of VSH0 everywhere (the biquad's reference is the divider of VSH0 and
+  VREF in its own ratio, finding R14); its lowest point, 0.192 V at ss_fastpass, is where the
+  op-amp's output device keeps its margin (margin bench).
+- OUT rests 0.12 to 0.24 V under VDD (the follower replica's sink is cascoded; 0.15 to 0.31 V in
+  the first cut); the rest of the spread is the bias current through RO.
+
+### 10.2 Corners and crossings table
+
+`make crossings` (tools/crossings.py --jobs 8, schematic leaves, 2026-12-22, 8 min on 8 cores),
+from build/crossings/crossings.md, the rows that bear on the findings (the whole table has every
+printed figure of each bench). The func rows were rerun after the biquad's gain went to 1.925
+(10.1's table); the others are from the run with the gain at 1.97, which moves none of them but the
+amplitudes. The loop bench at ss_fastpass failed its VG loop in that run (the operating point's
+transient fallback stopped with the trapezoidal rule): rerun after the command benches moved to
+gear, it gives 53.5 dB and 78.4 deg (tools/run-deck --command "python3 benches/loop.py" ss_fastpass
+cdet=50p).
+
+| bench | figure | tt | slow_cold | fast_hot | ss_hot | ff_low_hot | ff_cold | ss_fastpass | ff_slowpass |
+|---|---|---|---|---|---|---|---|---|---|
+| opamp block | tail_margin_mv | 90.13 | -5.238 | 184.2 | -4.583 | 66.6 | 192.4 | -20.17 | 202.9 |
+| opamp block | m3c_margin_mv | 184.1 | 275.5 | 87.22 | 177 | 86.39 | 182.9 | 283.1 | 75.5 |
+| opamp block | m4c_margin_mv | 102.9 | 331.6 | 58.8 | 96.56 | 56.62 | 106 | 347.5 | 60.3 |
+| margin | margin_min_mv | 7.3 | 5.88 | 2.28 | 4.95 | 1.96 | 6.65 | -6.37 | -6.19 |
+| margin | margin_rest_mv | 7.39 | 5.95 | 8.4 | 5.02 | 7.88 | 6.74 | -5.83 | -0.67 |
+| loop | pm_high_deg | 75.63 | 79.46 | 72.21 | 77.26 | 72.99 | 75.17 | 80.36 | 73.5 |
+| loop | pm_low_deg | 67.72 | 69.59 | 63.99 | 69.25 | 64.45 | 66.13 | 68.13 | 66.77 |
+| loop | lf_stage1_db | 58.26 | 61.88 | 53.93 | 58.34 | 54.12 | 57.94 | 61.3 | 53.91 |
+| loop | pm_stage1_deg | 70.58 | 69.34 | 71.46 | 72.32 | 71.01 | 68.95 | 66.38 | 74.26 |
+| loop | lf_biquad_db | 55.34 | 57.54 | 53.52 | 53.52 | 52.14 | 56.93 | 56.68 | 54.44 |
+| loop | pm_biquad_deg | 84.56 | 85.11 | 83.83 | 86.46 | 83.86 | 82.62 | 82.8 | 86.47 |
+| loop | pm_vref_deg | 64.11 | 67.26 | 58.29 | 63.83 | 58.14 | 64.24 | 66.27 | 61.26 |
+| loop | lf_vg_db | 53.41 | 52.68 | 52.3 | 50.14 | 51.47 | 56.06 | - | 52.51 |
+| loop | pm_vg_deg | 79.05 | 78.11 | 79 | 79.52 | 79.18 | 78.48 | - | 79.1 |
+| loop | pm_boost_deg | 80 | 78.94 | 81.64 | 80.16 | 81.9 | 79.68 | 79.19 | 81.43 |
+| loop | pa_gain_fs_db | 81.93 | 81.26 | 81.52 | 80.03 | 80.42 | 82.4 | 79.72 | 82.17 |
+| loop | pa_gain_deep_db | 82.99 | 82.8 | 81.78 | 82.02 | 81.2 | 82.95 | 81.85 | 82.12 |
+| mm 50p, nominal | baseline_mv | 1026 | 1016 | 1018 | 942.7 | 909.1 | 1099 | 1012 | 1024 |
+| mm 50p, nominal | undershoot_high_pct | 0.2446 | 0.2673 | 0.3106 | 0.006745 | 0.3829 | 1.129 | 1.791 | 0.007194 |
+| mm 50p, nominal | undershoot_low_pct | 0.1077 | 0.04745 | 0.2363 | 0.01919 | 0.2833 | 1.041 | 0.4671 | 0.01105 |
+| mm 50p, nominal | ratio | 3.96 | 3.952 | 3.962 | 3.967 | 3.959 | 3.948 | 3.927 | 3.974 |
+| pileup 50p | err_pct | 0.462 | 0.488 | 0.4204 | 0.4723 | 0.2572 | 0.3286 | 0.4269 | 0.4552 |
+| pileup_low 50p | err_pct | 0.5879 | 1.48 | 0.4335 | 0.7755 | 0.459 | 0.4237 | 1.513 | 0.4059 |
+| pileup_low 50p | pa_drop_mv | 62.42 | 58.86 | 67.28 | 60.1 | 67.38 | 64.12 | 66.47 | 59.69 |
+
+What the crossings show:
+- undershoot at nominal, 50 pF, high range: 1.13 % at ff_cold and 1.79 % at ss_fastpass, over the
+  rows' 1 % (the rows hold only the locked corners, at mean + 3 sigma; there they are met): cold,
+  fast passives and units at their least overdrive (VG 0.18 V under VDD at ss_fastpass). Not
+  mended; on signoff/pending (crossing_undershoot).
+- saturation margin: -6.4 mV at ss_fastpass (the replica's MASR) and -6.2 mV at ff_slowpass (the
+  sink MS, through the pulse); at least +2 mV at the locked corners and the other crossings. On
+  signoff/pending (crossing_saturation).
+- the func peaks reached 173.4 mV at ss_fastpass, 20 pF, with the biquad's gain at 1.97: the gain
+  went to 1.925, and the 20 pF peaks now lie within 132.7 to 170.9 mV at every corner and crossing
+  (10.1).
+- the op-amp block bench reads a tail margin of -5 mV at slow_cold and ss_hot and -20 mV at
+  ss_fastpass with its inputs at 0.6 V; in the channel the op-amps' inputs sit at VREF and VREF2,
+  at most 0.54 V, where the margin bench reads every op-amp device saturated.
+
+### 10.3 Saturation margins
+
+benches/margin.py (a command bench: it finds the core's devices by their nets): the least margin
+over every device meant to be saturated, at rest and through a full-scale pulse in each range, 50 pF.
+Schematic leaves, `make crossings`: 7.3 mV (tt), 5.9 (slow_cold), 2.3 (fast_hot), 5.0 (ss_hot),
+2.0 (ff_low_hot), 6.7 (ff_cold), -6.4 (ss_fastpass), -6.2 (ff_slowpass). The row (saturation, every
+locked corner) is in CI on the extracted core. The aim of 50 mV in strong inversion is not reached
+by the bias block's mirrors (5 to 9 mV: its cascode master and mirror share VGS(MNBM), whose room is
+12 to 21 mV at ff and 85 C) nor by the op-amps' cascodes at the hot corners (13 to 18 mV).
+
+### 10.4 Design failures met, with cause and fix
+
+Preamp and range ratio:
+1. **The sink cascode's gate did not track** (finding R9; op runs, schematic): VBNC was a diode's
+   VGS plus 5 uA x 24 kOhm, whose product grows 1.35 times from tt to fast_hot, so S sat at 0.185 V
+   there and MCN kept 19 mV; 66 dB. Fix: MBN holds S at its own VGS (gain-boosted cascode), sink
+   and cascode widened into deep weak inversion; 79.7 to 82.4 dB with PA at its full-scale bottom
+   (loop bench, schematic, every corner and crossing; 10.2).
+2. **The range ratio's loss was in the high range's preamp loop, not in VG or the gain.** Runs at
+   50 pF, nominal, ratio at OUT (scratch deck on the schematic channel, tt / fast_hot): first cut
+   3.888 / 3.870. VG held by an ideal source: 3.870 at fast_hot (VG's disturbance cancels between
+   the units at IN and at SVG). Stage 1 an ideal amplifier: 3.914. The sink cascode with an ideal
+   booster: 3.921; with MBN: 3.916 / 3.918. Stage 1's op-amp at twice its current: +0.4 %. Cpz and
+   C1 halved (G = 2 and 0.5): 3.901 -> 3.953 at fast_hot (3.899 -> 3.951 at tt), because Cpz is
+   most of PA's load and the high range's loop crosses at about gm1 / (2 pi Cin (Cpz + Cf + 3 pF)
+   / Cf). The input device at 4.37 mA instead of 3.45: 3.953 -> 3.963. Kept: MBN, Cpz halved, 4.37
+   mA (power 7.2 mW at tt). On the extracted core, 30 samples, 50 pF: 3.934 (fast_hot), 3.933 (tt),
+   3.925 (slow_cold) at mean - 3 sigma, against 3.92. The margin at slow_cold is thin.
+3. **The extraction's dummy capacitors floated** and every channel run on the extracted core failed
+   its operating point (singular at DC). Fix: dummies on VSS; layout/dc_paths.py checks every net
+   for a DC path (tests/test_layout.py).
+4. **The extraction writes each finger as a device** (a channel run took 38 s instead of 5.5 s).
+   Fix: tools/merge_fingers.py joins parallel pieces (same model, length, gate, bulk and drain and
+   source either way round) and keeps every wire capacitor; signoff checks the joined netlist
+   against the schematic (cell key `extracted`).
+5. **The loop bench found only some of the input device's fingers** on the extraction (|T| = 0.04
+   at 10 Hz): the extraction writes drain and source either way round. Fix: devices are matched
+   with drain and source as a pair.
+6. **coreloop read no loop gain at slow_cold**: signoff/csa_core.toml had no `optran` line, so the
+   operating point's transient fallback ran the default 10 us. Fix: the same init line as the
+   channel's configuration.
+7. **A second operating point after `reset` failed for 2 of 30 mismatch samples at slow_cold** (mm
+   bench; gmin and source stepping, then the transient fallback stopped on a too small timestep
+   with the trapezoidal rule, and also with gear). Fix: the mm bench runs both ranges in one
+   transient with RANGE rising between them. The command benches (loop, coreloop, margin), whose
+   figures come from operating points and AC runs, integrate with gear, with which the fallback
+   settled where the trapezoidal rule stopped (loop bench, VG loop, ss_fastpass).
+8. **The margin bench read weak-inversion diodes as negative** (the model's Vdsat floor of 4 to 5
+   Ut exceeds a diode's VGS at 85 C). Fix: diode-connected devices are left out (saturated by
+   connection).
+
+Replica and range switching (findings R10, R12, R15, R17; runs named in 10.5):
+9. **One-stage servo, no loop gain**: its output sat on its input pair and tail (MN2 in triode at
+   the hot fast corners), and VG moves B by only about a quarter of its own change, so one LV
+   stage (gm/gds 40 to 50) cannot reach 40 dB. Fix: a two-stage Miller amplifier.
+10. **The first two-stage sizing had 55.6 deg at 29 kHz**: above about 100 kHz the units' gate
+    coupling turns the VG loop positive. Fix: a 52 nA tail, crossing at 13.5 kHz, 76 deg (tt).
+11. **The pull-up in triode at ss_hot** (Vdsat 0.29 V on the VBP line). Fix: its gate from the
+    replica's own diode line (MRD 40 fingers) through RFR/CFR: Vdsat 0.19 V.
+12. **The servo wound up at start-up** (slow_cold, 1 us ramp: VG at VDD for 100 us, A - B 1.9 mV at
+    200 us). Fix: the Miller capacitor from VG, and a switch MEN that feeds the second stage only
+    once the pull-up's bias is up: within 0.6 mV by 40 us.
+13. **A RANGE change put 110 to 170 fC into IN**: the switches alone gave +66/-156 mV at OUT, the
+    idle units' channel charge -114/+373 mV (tt, 50 pF). Fix: the idle units run from PA to nk,
+    held at PA while vgl moves and joined to IN after (a delay and a NOR/NAND); SB 1u, dummy
+    switches of half size.
+14. **A slow SA gate made it worse** (-77/+121 mV): the charge reached PA, where the slow high-range
+    loop passed it on. Not kept. **Dummy DSA gated by rb** left +58 mV; gated one inverter after SA
+    it leaves about -8 mV. **vgl's fast fall** dipped OUT by 12 mV at fast_hot: weak pull-down
+    MGD, 6.6 mV.
+
+Shaper, output and bias (findings R13, R18, R19):
+15. **Op-amp cascodes in triode at the hot corners**: the mirror diode fixed D1 at about 0.35 V,
+    under its own Vdsat plus the cascode's. Fix: the level-shifted mirror (MLS, MLX). A 0.13 um
+    mirror tried first gave 22 mV sigma of baseline offset (mm, tt, 8 samples) and about 95 e more.
+16. **The new op-amp raised the 50 fC peaks 2 %** at fast_hot (172.6 mV at 20 pF): biquad gain to
+    2.05; with Cpz halved to 1.97; over the crossings to 1.925 (10.2).
+17. **The biquad's output device in triode at ff_low_hot** (-15 mV at the full-scale low point):
+    OUT rested 0.28 V under VDD from the replica copy's output conductance. Fix: its sink cascoded.
+18. **Overload**: VREF2 moved 77 mV while the biquad's op-amp saturated. Fix: CD 40 pF; residue
+    1.1 to 1.6 % (overload bench; it was 4.8 to 5.1 %).
+19. **Time step**: with gear at 1 ns amplitudes moved 0.16 % against 0.5 ns. Fix: the trapezoidal
+    rule at 1 ns: halving the step moves amplitudes by 0.054 % at most and peaking times by 0.019 ns
+    (tt, 20 pF; func, hi, lo, mm, pileup, noise, overload, each against a copy at 0.5 ns).
+20. **The bias block's cascode master in triode at the hot corners** (MNCM -110 mV at fast_hot):
+    MNCM's drain is MNBM's gate, so the two share VGS(MNBM), and at W/L 1 there was no room. Fix:
+    MNBM at W/L 0.5, RCN 17 um, MNC2 twice as wide (vcn is lower), and on the PMOS side MPCM four
+    times wider with RCP 34 um. A W/L of 0.4 raised the sinks' Vdsat by 90 mV (isnk -1.48 % at
+    0.37 V); RCP at 56 um starved MNCS at ss_hot. Outputs within 0.8 % of before at every corner.
+
+Layout (layout/README.md has each with its figures): M1.b notches where tap-ring strips met;
+TM1.b and open top plates (the cmim PCell insets its top plate); V1.c1 pads on 1 um fingers; MIM.g
+(caps over 5625 um2 split into parallel units); Ant.e (dummy fingers' gates on VSS's metal: tied to
+taps of their own on Metal1); narrow fingers (0.15 to 0.5 um) shorted source to drain on Metal2;
+a 240-finger device wider than a row (folded); 22.5 fF between an idle unit's plate and node (kept
+apart: 0.3 fF).
+
+### 10.5 Figures of the blocks
+
+VG servo (replica op runs and the loop bench's vg loop, schematic):
+
+| corner | VG (V) | VDD - VG (V) | A - B (mV) | pull-up margin (mV) | servo gain at 10 Hz (dB) | VG loop PM (deg) |
+|---|---|---|---|---|---|---|
+| tt | 0.801 | 0.399 | -0.16 | 240 | 54.1 | 76.1 |
+| slow_cold | 0.911 | 0.229 | +0.12 | 102 | 54.6 | 76.2 |
+| fast_hot | 0.697 | 0.563 | -0.49 | 364 | 52.4 | 74.9 |
+| ss_hot | 0.859 | 0.282 | -0.22 | 92 | 50.3 | 76.9 |
+| ff_low_hot | 0.702 | 0.438 | -0.56 | 240 | 51.4 | 75.2 |
+| ff_cold | 0.743 | 0.517 | -0.15 | 382 | 57.2 | 75.0 |
+| ss_fastpass | 0.941 | 0.199 | +0.08 | 63 | 54.0 | 75.9 |
+| ff_slowpass | 0.651 | 0.609 | -0.40 | 423 | 53.4 | 75.7 |
+
+(Before the input device's current rose to 4.37 mA; the crossings table of 10.2 has the servo's
+gain and margin after it: 50.1 to 56.1 dB and 78 to 80 deg.) A replica stuck with VG at VDD (the
+follower's gate tied to VDD in a copy) reads A - B = +30.4 mV at tt (+21.8 slow_cold, +38.3
+fast_hot) while the startup gain row still passes: the startup_state row (within 1 mV) catches it.
+
+Range change (rangestep bench, jump at OUT rising / falling in mV, settling within 3 mV in us;
+signoff sim at the locked corners, tools/run-deck at the crossings, 50 pF, before Cpz was halved):
+tt -2.6 / -6.2, 0 / 0.74; slow_cold -1.6 / -6.9, 0 / 0.85; fast_hot +8.0 / -6.6, 0.41 / 0.66;
+crossings at most 9.2 mV and 1.1 us (first cut: up to +305 mV, OUT pinned, 1.9 us).
+
+Op-amps (schematic): least saturation margin through full-scale pulses 13 mV (ff_low_hot) to 69 mV
+(slow_cold); loop gain at 10 Hz in the channel 52 to 61 dB (stage 1) and 52 to 58 dB (biquad) over
+the corners and crossings (10.2); block bench: GBW 119 / 160 / 157 MHz at tt / fast_hot / ff_low_hot,
+white noise 6.75 nV/rtHz (tt). The block bench's open-loop figures are not read at slow_cold (its
+operating point fails there; signoff/pending, opamp_bench_slow_cold).
+
+Bias block (benches/blocks/bias.sp): outputs 10.06 / 6.85 / 15.03 uA at tt / slow_cold / fast_hot
+(8.72 to 14.91 uA at the crossings); start-up on the 1 us and 100 us ramps at every corner and
+crossing.
+
+### 10.6 Noise
+
+ENC at 20 pF, high range (noise bench, extracted core, `signoff sim ... noise --corner fast_hot`):
+1138 e at fast_hot. Halving Cpz raised R1's and the compensation units' share (both go as 1/G in
+charge); the changed-plan review (case D3) puts the budget lines at R1 354 e and the units 318 e.
+The 1500 e row is met at every corner in CI (README); the 1000 e stretch row is missed.
+
+## 11. Open, with the figure
+
+All on signoff/pending, which CI prints:
+- the Verilog-A model, its fit, the hit trains, model_agreement and the second circuit fault;
+- the crossings' misses: undershoot at ff_cold and ss_fastpass (1.13 % and 1.79 % at nominal),
+  saturation at ss_fastpass and ff_slowpass (-6.4 and -6.2 mV);
+- the op-amp block bench's open-loop figures at slow_cold;
+- a resistance extraction of the core (parasitics "rc"): not run.
+Stretch rows (printed, gating nothing): ENC 1000 e and undershoot 0.3 % are missed.
