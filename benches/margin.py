@@ -77,8 +77,9 @@ def saturated_devices(text):
             if sub == CORE and (g in TRIODE_GATES or g.startswith(LOGIC_PREFIX)
                                 or any(same_device(terms, nets) for nets in SWITCHES)):
                 continue
-            if d == g:
-                continue        # a diode: saturated by its connection (its vds is its vgs)
+            if g in (d, s):
+                continue        # a diode (drain or, as an extraction may write it, source on the gate):
+                                # saturated by its connection (its vds is its vgs)
             if (sub, words[0].lower()) in OFF:
                 continue
             # every instance (the op-amp is used twice); none for the leaves under a flat core

@@ -22,6 +22,7 @@ XSA1_xfb xfb_b1 xfb_r PA VSS sg13_lv_nmos w=40u l=0.13u
 XMO3N_xfb xfb_von xfb_vonb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMEN_xrep VDD xrep_vbpr xrep_s2 VDD sg13_lv_pmos w=10u l=1u
 XMSD_xpre VBN VBN VSS VSS sg13_lv_nmos w=80u l=2u
+XMSD2_xpre VSS VBN2 VBN2 VSS sg13_lv_nmos w=80u l=2u
 .ends csa_core
 .subckt opamp VDD VSS INP INN OUT
 XM6 OUT INN VSS VSS sg13_lv_nmos w=8u l=0.13u
