@@ -7,6 +7,15 @@
 * a 50 fC peak moved 0.16 % from a 1 ns to a 0.5 ns step, and again from 5 ns to 1 ns (func bench, tt,
 * 20 pF: 151.0, 150.76, 150.52 mV; 150.52 at 0.25 ns); trapezoidal reads 150.57 at 1 ns, 150.52 at 0.5 ns.
 .option method=trap reltol=1e-4
+* The operating point first with gear, then the benches' transients with the trapezoidal rule. Where
+* ngspice's operating point fails (slow and cold corners, some mismatch samples) its transient
+* fallback with the trapezoidal rule stopped on a too small timestep (mm bench, slow_cold, 20 pF,
+* sample 23), with gear it settles, and the transient's own operating point then starts from it.
+.control
+option method=gear
+op
+option method=trap
+.endc
 xdut vdd 0 in rng out channel
 cdet in 0 {cdet}
 rrng rsrc rng 1k

@@ -213,7 +213,7 @@ def channel_deck(rng, netlist_text=None, extra=()):
               if not (drawn and name == LEVELS[0])]
     if not re.search(r"(?im)^\.option.*\bmethod=\w+", parts[-1]):
         raise NetlistError(f"{HARNESS}: no .option method= line to set")
-    parts[-1] = re.sub(r"(?im)^(\.option.*\bmethod=)\w+", rf"\g<1>{METHOD}", parts[-1])
+    parts[-1] = re.sub(r"(?im)^(\.?option\b.*\bmethod=)\w+", rf"\g<1>{METHOD}", parts[-1])
     parts += ["vdd vdd 0 {vdd}", f"vrng rsrc 0 {'{vdd}' if rng else 0}", *extra]
     text = re.sub(r"(?im)^\.end[ \t]*$", "", "\n".join(parts))
     return flatten(text, CORE)
