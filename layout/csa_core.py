@@ -435,6 +435,44 @@ def shielded(nets):
     return nets
 
 
+# IN, PA and SVG have a supply on both sides in every channel and column: a track or column that
+# is no supply of TRACK_ORDER gets a GUARD um VSS track (or VDD column) between it and them. The
+# range logic's nets swing the whole supply when RANGE changes: 1 fF to IN is 1.2 fC.
+GUARD = 0.5
+QUIET = {"VSS", "VDD"}
+SENSITIVE = {"IN", "PA", "SVG"}
+
+
+def base(key):
+    """The net of a track or column key: a guard is keyed net@k."""
+    return key.split("@")[0]
+
+
+def guarded(order, shield):
+    """order with a shield key put between each of IN, PA, SVG and a neighbour that is no supply,
+    the ends included (a row or a column that is not ours lies beyond them)."""
+    out = []
+    for i, net in enumerate(order):
+        prev = out[-1] if out else None
+        if (net in SENSITIVE and (prev is None or base(prev) not in QUIET)) or \
+                (prev in SENSITIVE and base(net) not in QUIET):
+            out.append(f"{shield}@{len(out)}")
+        out.append(net)
+    if out and out[-1] in SENSITIVE:
+        out.append(f"{shield}@{len(out)}")
+    return out
+
+
+def track_order(nets):
+    """The tracks of a channel, top to bottom: the plates, half the other nets, the nodes, the
+    other half, then IN, VSS, PA, VDD, SVG, with guards (VSS@k) where SENSITIVE needs them."""
+    nets = shielded(nets)
+    last = [n for n in TRACK_ORDER if n in nets]
+    rest = sorted(nets - set(last) - PLATES - NODES)
+    half = (len(rest) + 1) // 2   # the nodes with other nets on both sides: neither a plate nor IN beside them
+    return guarded(sorted(nets & PLATES) + rest[:half] + sorted(nets & NODES) + rest[half:] + last, "VSS")
+
+
 def place_row(name, elements, y_top, ring=None, well=None, gap=1.5, pitch=None):
     """Elements side by side under y_top, a tap ring round them (ring = (PCell, net)), an NWell
     over it all (well), then the channel below: one Metal3 track a net, the drops landing on it.
@@ -452,12 +490,8 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5, pitch=None):
         box("NWell", -0.5, y1 - 0.5, x2 + 0.5, y_top + 0.5)
     y = y1 - MARGIN - (0.5 if well else 0.0)
     tracks = {}
-    nets = shielded(p[2] for p in pins)
-    last = [n for n in TRACK_ORDER if n in nets]
-    rest = sorted(nets - set(last) - PLATES - NODES)
-    half = (len(rest) + 1) // 2   # the nodes with other nets on both sides: neither a plate nor IN beside them
-    for net in sorted(nets & PLATES) + rest[:half] + sorted(nets & NODES) + rest[half:] + last:
-        w = WIDTH.get(net, 0.3)
+    for net in track_order(p[2] for p in pins):
+        w = WIDTH.get(base(net), 0.3) if net == base(net) else GUARD
         xs = sorted(p[0] for p in pins if p[2] == net) or sorted(p[0] for p in pins if p[2] in TRACK_ORDER)
         tracks[net] = (y - w / 2, xs, w)   # a shield with no drop of its own runs along the others
         y -= w + GAP
@@ -582,7 +616,7 @@ def main():
         grid = [[None] * ncol] + [[None] + r + [None] for r in units] + [[None] * ncol]
         # One vertical pitch for every row of the array, the dummy rows too: each unit sees the
         # same neighbours at the same distances. It holds the busiest row's channel.
-        channel = max(sum(WIDTH.get(n, 0.3) + GAP for n in shielded(n for u in r if u for n in u.nets[:2])) for r in grid)
+        channel = max(sum((WIDTH.get(n, 0.3) if n == base(n) else GUARD) + GAP for n in track_order(n for u in r if u for n in u.nets[:2])) for r in grid)
         pitch = snap(Cap("dummy", side, "VSS", "VSS").y2 + 2 * MARGIN + 0.5 + channel)
         y_array = y
         for i, r in enumerate(grid):
@@ -620,8 +654,9 @@ def main():
         grid.append(row)
     drawn = [c for r in grid for c in r if c]
     if drawn:
-        channel = max(sum(WIDTH.get(n, 0.3) + GAP for n in shielded([c.ends[0] for c in r if c] + [c.ends[1] for c in r if c]
-                                                                       + [c.gate for c in r if c] + ["VSS"])) for r in grid)
+        channel = max(sum((WIDTH.get(n, 0.3) if n == base(n) else GUARD) + GAP
+                          for n in track_order([c.ends[0] for c in r if c] + [c.ends[1] for c in r if c]
+                                               + [c.gate for c in r if c] + ["VSS"])) for r in grid)
         pitch = snap(drawn[0].y2 - drawn[0].y1 + 2 * 1.8 + 2 * MARGIN + 0.5 + channel)
         for i, r in enumerate(grid):
             if any(r):
@@ -664,27 +699,32 @@ def main():
     spans = {}
     for _, tracks in channels:
         for net, (ty, _, _) in tracks.items():
-            spans.setdefault(net, []).append(ty)
+            spans.setdefault(base(net), []).append(ty)
     missing = [p for p in ports if p not in spans]
     if missing:
         raise LayoutError(f"layout: the ports {missing} reach no device")
     colnets = [n for n in COLUMN_ORDER if n in spans] + [p for p in ports if p not in COLUMN_ORDER]
     colnets += sorted((n for n, ys in spans.items() if len(ys) > 1 and n not in colnets), key=lambda n: (0 if n in PLATES else 2 if n in NODES else 1, n))
+    colnets = guarded(colnets, "VSS")   # a VSS guard column beside IN, PA or SVG where no supply is
+    near = [y for n in SENSITIVE & set(spans) for y in spans[n]]
     colx, x = {}, -2.0
     for net in colnets:
-        w = WIDTH.get(net, 0.3)
+        w = WIDTH.get(net, 0.3) if net == base(net) else GUARD
         colx[net] = x - w / 2
         x -= w + GAP
     for _, tracks in channels:
         for net, (ty, xs, w) in tracks.items():
-            x1, x2 = min(xs + [colx.get(net, xs[0])]), max(xs)
+            cols = [k for k in colx if base(k) == base(net)]
+            x1, x2 = min(xs + [colx[k] for k in cols]), max(xs)
             box("Metal3", x1 - max(0.3, w / 2), ty - w / 2, x2 + 0.3, ty + w / 2)
-            if net in colx:
-                cw = WIDTH.get(net, 0.3)
-                vias("Via3", colx[net] - cw / 2, ty - w / 2, colx[net] + cw / 2, ty + w / 2)
+            for k in cols:
+                cw = WIDTH.get(k, 0.3) if k == base(k) else GUARD
+                vias("Via3", colx[k] - cw / 2, ty - w / 2, colx[k] + cw / 2, ty + w / 2)
     for net, x in colx.items():
-        ys, w = spans[net], WIDTH.get(net, 0.3)
-        box("Metal4", x - w / 2, min(ys) - max(0.4, w / 2), x + w / 2, max(ys) + max(0.4, w / 2))
+        # a guard column runs along IN, PA and SVG's columns as well as its own net's tracks
+        ys, w = (spans[net], WIDTH.get(net, 0.3)) if net == base(net) else (spans[base(net)] + near, GUARD)
+        end = max(0.4, WIDTH.get(base(net), 0.3) / 2 + 0.4 if net != base(net) else w / 2)   # M4.c1: past its net's widest via
+        box("Metal4", x - w / 2, min(ys) - end, x + w / 2, max(ys) + end)
         if net in ("VDD", "VSS") and max(ys) - min(ys) > 2 * w:
             supply_strap(x, w, min(ys) - w / 2, max(ys) + w / 2)
     for p in ports:
