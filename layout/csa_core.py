@@ -245,18 +245,26 @@ class Mos(Element):
         # quarter and three quarters of the finger are too close for two 0.26 um bars (M2.b, or a
         # source-drain short), and its strips are carried up on Metal1 to them.
         self.wb = max(self.wf, 1.0)
+        # A gate that is no supply, beside a source or drain on IN, PA or SVG: a VSS drop between their
+        # pins (the gate line of a switch swings the whole supply when RANGE changes, and its drop ran
+        # 0.4 um from the source's down the channel); each guard widens the pin field by 0.7 um.
+        dn, gn, sn = self.nets[:3]
+        noisy = gn not in QUIET
+        self.guard_s = noisy and sn in SENSITIVE
+        self.guard_d = noisy and dn in SENSITIVE and not switch
+        self.pf = PF + 0.7 * (self.guard_s + self.guard_d)
         b = self.cell.dbbox()
-        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right + (PR if switch else 0.0), max(b.top, self.wb + 0.31)
+        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, self.pf + b.right + (PR if switch else 0.0), max(b.top, self.wb + 0.31)
 
     def draw(self, x0, y0):
         if self.d.name == "dummy":
             return self.draw_dummy(x0, y0)
         dn, gn, sn = self.nets[:3]
-        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + PF, y0))))
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + self.pf, y0))))
         ys, yd = y0 + 0.25 * self.wb, y0 + 0.75 * self.wb
         h = 0.26 if self.wf < 2 or self.switch else min(0.3 * self.wf, 2.0)   # bar height: wider fingers carry more
         for i, s in enumerate(self.strips):
-            x, y = x0 + PF + (s[0] + s[2]) / 2, ys if i % 2 == 0 else yd
+            x, y = x0 + self.pf + (s[0] + s[2]) / 2, ys if i % 2 == 0 else yd
             # the pad (V1.c1: 0.05 endcap); below a 1 um finger it runs down to the strip's foot, which
             # also gives a 0.16 x 0.26 um strip the 0.09 um2 of M1.d
             foot = min(y - max(h, 0.29) / 2, y0 + s[1]) if self.wf < 1.0 else y - max(h, 0.29) / 2
@@ -264,23 +272,25 @@ class Mos(Element):
             n = max(1, int((h - 0.1 + 0.22) / 0.41))              # Via1 0.19 um, 0.22 apart, 0.05 inside
             for k in range(n):
                 square("Via1", x, y + (k - (n - 1) / 2) * 0.41, 0.095)
-        centres = [x0 + PF + (s[0] + s[2]) / 2 for s in self.strips]
+        centres = [x0 + self.pf + (s[0] + s[2]) / 2 for s in self.strips]
         last_s, last_d = centres[0::2][-1], centres[1::2][-1]
         box("Metal2", x0 + 0.15, ys - h / 2, last_s + 0.145, ys + h / 2)
-        gate_bar(x0 + PF, y0, self.gates, x0 + 1.0)
+        xg = x0 + 1.0 + 0.7 * self.guard_s    # the gate's pin, after the source's guard
+        xd = xg + 0.7 * (1 + self.guard_d)    # the drain's pin, after the drain's guard
+        gate_bar(x0 + self.pf, y0, self.gates, xg)
         if self.switch:
             # the drain bar runs right, from the first drain strip to a pin right of the device: no
             # drain metal in the pin field beside the source's, and the two drops on opposite sides
             xr = x0 + self.x2 - PR / 2
             box("Metal2", centres[1] - 0.145, yd - h / 2, xr + 0.15, yd + h / 2)
-            pins = [(x0 + 0.3, ys, sn), (x0 + 1.0, y0 - 0.42, gn), (xr, yd, dn)]
+            pins = [(x0 + 0.3, ys, sn), (xg, y0 - 0.42, gn), (xr, yd, dn)]
             for px, py, net in pins:
                 stack(px, py, "Metal1" if net is gn and py < y0 else "Metal2")
-            return pins
-        box("Metal2", x0 + 1.55, yd - h / 2, last_d + 0.145, yd + h / 2)
-        pins = [(x0 + 0.3, ys, sn), (x0 + 1.0, y0 - 0.42, gn), (x0 + 1.7, yd, dn)]
+            return pins + self.guards(x0, y0, ys, yd)
+        box("Metal2", xd - 0.15, yd - h / 2, last_d + 0.145, yd + h / 2)
+        pins = [(x0 + 0.3, ys, sn), (xg, y0 - 0.42, gn), (xd, yd, dn)]
         # A wide device also drops its source and drain every 10 um along its bars, 5 um apart.
-        x = x0 + PF + 10.0
+        x = x0 + self.pf + 10.0
         while x < last_s - 2.0:
             pins.append((x, ys, sn))
             if x + 5.0 < last_d - 2.0:
@@ -288,7 +298,13 @@ class Mos(Element):
             x += 10.0
         for px, py, net in pins:
             stack(px, py, "Metal1" if net is gn and py < y0 else "Metal2")
-        return pins
+        return pins + self.guards(x0, y0, ys, yd)
+
+    def guards(self, x0, y0, ys, yd):
+        """The VSS drops between the gate's pin and a sensitive source's or drain's: Metal4 alone,
+        from level with the pin above them down to the channel's VSS track (place_row draws the drop)."""
+        xg = x0 + 1.0 + 0.7 * self.guard_s
+        return ([(xg - 0.7, ys, "VSS")] if self.guard_s else []) + ([(xg + 0.7, yd, "VSS")] if self.guard_d else [])
 
     def draw_dummy(self, x0, y0):
         """A dummy finger: gate, sources and drains joined on Metal1 to a ptap1 of its own in the pin
