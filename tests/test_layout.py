@@ -295,3 +295,53 @@ def test_dc_paths_core():
         assert run.returncode == 0 and extracted.exists(), run.stdout + run.stderr
     run = dc_paths(extracted, "csa_core")
     assert run.returncode == 0 and "csa_core: 0 of " in run.stdout, run.stdout + run.stderr
+
+
+def coupling(path, *limit):
+    return subprocess.run(["python3", "layout/coupling.py", str(path), *limit], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+
+
+def test_coupling_known():
+    # coupling.spice's comments give the sums; a pair written in either order adds to one sum
+    run = coupling(CASES / "coupling.spice")
+    lines = run.stdout.splitlines()
+    assert "coupling: xfb_r IN 1.20 fF PA 0.20 fF SVG 0.05 fF" in lines
+    assert "coupling: xfb_su IN 0.40 fF PA 0.70 fF SVG 0.00 fF" in lines
+    assert "coupling: xfb_vonb IN 0.49 fF PA 0.00 fF SVG 0.00 fF" in lines
+    assert "coupling: xfb_sub IN 0.00 fF PA 0.00 fF SVG 0.00 fF" in lines
+    assert not any("xfb_vgl" in l or "xfb_mf0_1" in l for l in lines)   # the units' nets are no logic
+    assert run.returncode == 1 and lines[-1].endswith("xfb_r to IN 1.20 fF, xfb_su to PA 0.70 fF"), run.stdout
+    # the limit is read: at 1.5 fF none is over; at 0.45 vonb's 0.49 is
+    assert coupling(CASES / "coupling.spice", "1.5").returncode == 0
+    low = coupling(CASES / "coupling.spice", "0.45")
+    assert low.returncode == 1 and "xfb_vonb to IN 0.49 fF" in low.stdout
+
+
+@pytest.mark.parametrize("text,says", [
+    (None, "cannot read"),
+    ("Cw0 IN xfb_r 3e-16\nCw1 IN xfb_r\n", "cannot read the line"),
+    ("Cw0 IN xfb_r three\n", "cannot read the capacitance"),
+    ("Cw0 IN PA 3e-16\n", "no logic net"),
+    ("Cw0 SVG xfb_r 3e-16\nCw1 IN xfb_r 1e-16\n", "PA is on no C element"),
+])
+def test_coupling_cannot_judge(tmp_path, text, says):
+    path = tmp_path / "x.spice"
+    if text is not None:
+        path.write_text(text)
+    run = coupling(path)
+    assert run.returncode == 2 and says in run.stderr, run.stdout + run.stderr
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: on the drawn core xfb_r (IN 1.28, PA 1.43 fF), xfb_rb (IN 0.87), "
+                   "xfb_su (IN 0.86) and xfb_sub (IN 0.56, PA 0.83) are still at 0.5 fF or more (layout/README.md)")
+def test_coupling_core():
+    # The drawn core's extraction: every logic net of the feedback array under 0.5 fF to IN and to PA
+    gds, extracted = ROOT / "build/gds/csa_core.gds", ROOT / "build/extracted/csa_core.spice"
+    assert gds.exists(), "no build/gds/csa_core.gds: run make gds"
+    if not extracted.exists() or extracted.stat().st_mtime < gds.stat().st_mtime:
+        run = subprocess.run(["signoff", "extract", "signoff/csa_core.toml", "csa_core"], cwd=ROOT,
+                             capture_output=True, text=True, timeout=600)
+        assert run.returncode == 0 and extracted.exists(), run.stdout + run.stderr
+    run = coupling(extracted)
+    assert run.returncode == 0, run.stdout + run.stderr
