@@ -83,6 +83,13 @@ WIDTH = {}
 TRACK_ORDER = ["IN", "VSS", "PA", "VDD", "SVG"]
 SHIELDS = {("IN", "PA"): "VSS", ("PA", "SVG"): "VDD"}
 COLUMN_ORDER = TRACK_ORDER
+# IN, PA and SVG have a supply on both sides in every channel and column: where a neighbour of
+# theirs is no supply, a GUARD um VSS track or column goes between (guarded()); in a MOS's pin field,
+# a VSS drop between their pin and a gate's that is no supply (Mos). The range logic's nets swing the
+# whole supply when RANGE changes: 1 fF to IN puts 1.2 fC on it.
+GUARD = 0.5
+QUIET = {"VSS", "VDD"}
+SENSITIVE = {"IN", "PA", "SVG"}
 # An idle unit of the array holds its plate (B1..B3: a plate of the cap array that is no port) at one
 # end of the feedback and its node (n1..n3: a net that MOS join to two plates, not itself a plate) at
 # the other: the plate at IN and the node at PA in the high range, the other way round in the low one.
@@ -449,14 +456,6 @@ def shielded(nets):
         if set(pair) <= nets:
             nets.add(shield)
     return nets
-
-
-# IN, PA and SVG have a supply on both sides in every channel and column: a track or column that
-# is no supply of TRACK_ORDER gets a GUARD um VSS track (or VDD column) between it and them. The
-# range logic's nets swing the whole supply when RANGE changes: 1 fF to IN is 1.2 fC.
-GUARD = 0.5
-QUIET = {"VSS", "VDD"}
-SENSITIVE = {"IN", "PA", "SVG"}
 
 
 def base(key):
