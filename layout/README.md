@@ -73,7 +73,14 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
    of the rows. Metal5 and TopMetal1 are the MIM plates. VDD and VSS tracks and columns are 4 um
    wide; nets on 300 um or more of MOS channel width (the preamp's main branch) 1.5 um; the rest
    0.3 um. IN, PA and SVG come last in every channel, with VSS between IN and PA and VDD between PA
-   and SVG, and the columns go the same way. The idle units' plates (B1..B3: plates of the cap
+   and SVG, and the columns go the same way. Each of IN, PA and SVG has a supply on both sides in
+   every channel and column: where its neighbour is no supply (another net, or the channel's end),
+   a 0.5 um VSS guard track or Metal4 column goes between (the guard column runs the length of
+   the IN, PA and SVG columns and of VSS's tracks, joined to each VSS track by Via3). In a MOS's pin
+   field, a gate that is no supply beside a source or drain on IN, PA or SVG gets a VSS Metal4 drop
+   between their pins, down to the channel's VSS track (the pin field grows by 0.7 um for each).
+   The range logic's nets (xfb_r, rb, su, sub, vonb, ...) swing the whole supply when RANGE
+   changes; the rule goes by nets, so it holds for any net that is no supply. The idle units' plates (B1..B3: plates of the cap
    array that are no ports) and nodes (n1..n3: nets that MOS join to two plates) are kept apart,
    since an idle unit holds its plate at one end of the feedback and its node at the other: in
    a channel the plates' tracks come first, the nodes' in the middle of the other nets; the
@@ -84,19 +91,21 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
 ## Results
 
 All from runs on 2026-12-22 on build/gds/csa_core.gds made by `make netlist gds` from this
-branch's schematics (six cells in fbarray: Cpz = 4 pF, G = Cpz/Cf = 2 in the high range; the
+branch's schematics, the table's first rows and the guards' section on the layout with the guards
+round IN, PA and SVG; the rest, where it says so, on the layout before them (341.4 x 1202.4 um) (six cells in fbarray: Cpz = 4 pF, G = Cpz/Cf = 2 in the high range; the
 range switching without charge at IN; the preamp's sink MS 2400u/2u); nothing here is simulated
 unless it says so.
 
 | check | command | result | time |
 |---|---|---|---|
-| GDS | `make gds` | 153 devices, 26 rows, 42 columns; 341.4 x 1202.4 um | 3.4 s |
-| DRC | `signoff run signoff/csa_core.toml --only drc` | 0 violations (kit deck main and maximal, latch-up included; density and antenna not run by signoff) | 12 s |
-| LVS | `signoff run signoff/csa_core.toml --only lvs` | "153 devices and 10 ports match" | 8 s |
-| extraction | `signoff extract signoff/csa_core.toml csa_core` | 973 devices (each finger apart; the dummies too), 809 wiring capacitors, 7.84 pF in all | 6 s |
-| no DC path | `python3 layout/dc_paths.py build/extracted/csa_core.spice` | "0 of 95 nets with no DC path"; 4 nets noted as held only by the extraction's 1e15 Ohm ties (below) | 0.1 s |
+| GDS | `make gds` | 153 devices, 26 rows, 44 columns; 343.2 x 1223.9 um | 3.4 s |
+| DRC | `signoff run signoff/csa_core.toml --only drc,lvs,faults` | 0 violations (kit deck main and maximal, latch-up included; density and antenna not run by signoff) | 15 s |
+| LVS | the same run | pass (1 of 1 items) | 10 s |
+| extraction | `signoff extract signoff/csa_core.toml csa_core` | 973 devices (each finger apart; the dummies too), 797 wiring capacitors, 8.39 pF in all (7.84 pF before the guards) | 6 s |
+| no DC path | `python3 layout/dc_paths.py build/extracted/csa_core.spice` | "0 of 95 nets with no DC path" | 0.1 s |
 | antenna | `make antenna` | 0 violations of 31 rules | 9.7 s |
-| layout fault | `signoff run signoff/csa_core.toml --only faults` | caught by LVS: "cap_cmim: 15 in the layout, 14 in the schematic ...; in the layout, port PA also has 1 cap_cmim bottom plate; unmatched nets of the layout: net@(41.26,-93.92)c1 (1 cap_cmim top plate)" (P0's top plate, SVG, open) | 18 s |
+| layout fault | the run of the DRC row | faults pass: LVS fails on the copy with P0's top plate (SVG) open (the message was not read on this layout; on the layout before the guards: "cap_cmim: 15 in the layout, 14 in the schematic ...") | 10 s |
+| logic nets to IN, PA, SVG | `python3 layout/coupling.py build/extracted/csa_core.spice` | 6 of 22 couplings to IN or PA at 0.5 fF or more (table below); exit 1 | 0.1 s |
 | all but spec | `signoff run signoff/csa_core.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults` | lock, drc, lvs, pex, faults pass; lef, rebuilt, goals N/A | 26 s |
 | centroids | `make gds` (the script's `layout: centroid` lines) | table below | |
 | spec (core_pm) | `signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p` | see below | 50 s (tt, fast_hot), about 8 min (slow_cold) |
@@ -106,10 +115,10 @@ a unit's position is the centre of its MIM, or of its strip of diffusion):
 
 | group | cap array | FET units |
 |---|---|---|
-| F0 (the high range's Cf and Rf) | 100.150, -132.550 | 87.500, -339.440 |
-| F0..F3 (the low range's) | 100.150, -132.550 | 87.500, -339.440 |
-| P0 + P1 (Cpz and the compensation FETs) | 100.150, -132.550 | 87.500, -339.440 |
-| U0..U4 (the replica's units) | | 87.500, -339.440 |
+| F0 (the high range's Cf and Rf) | 100.150, -136.150 | 87.500, -350.240 |
+| F0..F3 (the low range's) | 100.150, -136.150 | 87.500, -350.240 |
+| P0 + P1 (Cpz and the compensation FETs) | 100.150, -136.150 | 87.500, -350.240 |
+| U0..U4 (the replica's units) | | 87.500, -350.240 |
 
 tests/test_layout.py (test_common_centroid) draws the six cells and the replica's units alone and
 checks these lines against the known centre and against the cmim and FET PCells read back from
@@ -117,16 +126,18 @@ the GDS. On that test's netlist, a scratch copy of the script with F0 swapped wi
 cap table and with U2 in the unit table printed F0's centroids 40.7 um and 57.4 um from the
 others' (one run; not kept as a case).
 
-Area (signoff's csa_core.area_um2): 410,455 um2, the bounding box, 341.4 x 1202.4 um. The same
+Area (signoff's csa_core.area_um2): 419,997 um2, the bounding box, 343.2 x 1223.9 um; the guards
+round IN, PA and SVG (two guard columns, guard tracks, the wider pin fields of the guarded MOS) add
+1.8 x 21.5 um to the 341.4 x 1202.4 um (410,455 um2) of the layout before them. The same
 schematics on the layout before this one (the 2 x 4 array with P2, P3 drawn as dummies, the FET
 units in rows of their own heights) drew 341.4 x 1124.2 um (383,773 um2): the 3 x 3 block adds one
 row to the cap array (56.9 um) and the FET units' one row pitch (26.1 um, the busiest row's)
 21.3 um. Before the folding of wide MOS, the eight-cell schematics drew 621.2 x 1109.7 um
-(689,351 um2). The core is 41 um wider than its 300 um rows, which is the 42 Metal4 columns on
+(689,351 um2). The core is 43 um wider than its 300 um rows, which is the 44 Metal4 columns on
 its left.
 
-The row core_pm (`signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p`, on this
-layout's extraction, one run each, exit 0): tt 67.96 deg (high and low range 75.03 and 67.96;
+The row core_pm (`signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p`, on the
+extraction of the layout before the guards, one run each, exit 0; not rerun on this one): tt 67.96 deg (high and low range 75.03 and 67.96;
 crossings 37.4 and 63.0 MHz), fast_hot 64.59 deg (71.79 and 64.59; 39.8 and 67.0 MHz), slow_cold
 69.46 deg (79.00 and 69.46; 33.3 and 56.2 MHz); the limit is at least 55. On the eight-cell
 schematics and their layout the bench exited 1 at slow_cold ("coreloop low: |T| = 1.24e-05 at 10
@@ -178,7 +189,58 @@ and ss_fastpass (the schematic core there by source stepping). With the dummy ca
 at tt, 50 pF, build/runs/op-orig-tt) the matrix was singular at the dummies' nets, gmin and source
 stepping failed and the transient operating point was taken.
 
+### The range logic beside IN, PA and SVG
+
+When RANGE changes, the feedback array's logic nets swing the whole supply, and every fF from one of
+them to IN puts about 1.2 fC on IN. On the layout before the guards, the rangestep bench on the
+extracted core moved OUT by -44 to -53 mV at a RANGE edge (limit 15 mV; -5 mV on the schematic).
+Wiring capacitance from `python3 layout/coupling.py build/extracted/csa_core.spice` (the sum of the
+C elements between the two nets; `signoff extract signoff/csa_core.toml csa_core`), in fF; the
+units' gate line xfb_vgl is no logic net and is listed apart:
+
+| net | IN before | IN after | PA before | PA after | SVG before | SVG after |
+|---|---|---|---|---|---|---|
+| xfb_a1n | 0.23 | 0.23 | 0.00 | 0.00 | 0.00 | 0.00 |
+| xfb_o1n | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| xfb_r | 4.84 | 1.28 | 4.99 | 1.43 | 0.00 | 0.00 |
+| xfb_rb | 4.71 | 0.87 | 0.29 | 0.27 | 0.00 | 0.00 |
+| xfb_rbb | 0.31 | 0.28 | 0.15 | 0.15 | 0.00 | 0.00 |
+| xfb_rd | 0.26 | 0.23 | 0.15 | 0.15 | 0.00 | 0.00 |
+| xfb_rdb | 0.26 | 0.23 | 0.15 | 0.15 | 0.00 | 0.00 |
+| xfb_su | 6.55 | 0.86 | 0.31 | 0.28 | 0.00 | 0.00 |
+| xfb_sub | 1.44 | 0.56 | 6.82 | 0.83 | 0.00 | 0.00 |
+| xfb_von | 0.29 | 0.23 | 0.49 | 0.49 | 0.00 | 0.00 |
+| xfb_vonb | 12.26 | 0.23 | 0.22 | 0.17 | 0.00 | 0.00 |
+| sum of the logic nets | 31.15 | 4.97 | 13.57 | 3.92 | 0.00 | 0.00 |
+| xfb_vgl (units' gate line) | 0.36 | 0.30 | 2.09 | 2.09 | 0.36 | 0.12 |
+
+The "before" column was read with a scratch script (the same sums) on the extraction of the layout
+before the guards (commit eafd160). Of the aim, every logic net under 0.5 fF to IN and to PA, six
+couplings are still over: xfb_r to IN 1.28 and to PA 1.43, xfb_rb to IN 0.87, xfb_su to IN 0.86,
+xfb_sub to IN 0.56 and to PA 0.83 fF (tests/test_layout.py test_coupling_core, a listed miss).
+These are the gates of the range switches (XSA: r, source PA; XSB: rb, source IN; XSU: su, source
+IN; XSV: sub, source PA), all in one channel (nmos_VSS0) with IN's 12 drops and PA's 6: what is left
+was not taken apart; it is thought to be the switch PCells' own Metal1 strips beside their gate poly
+and the crossings of the IN and PA drops (Metal4) over the logic tracks (Metal3), which no guard on
+one metal level shields. Not tried: a channel of their own for IN and PA in the switch row, or the
+logic tracks under a VSS plate.
+
+The rangestep bench on this layout's extraction (`make extract`, then `signoff sim
+signoff/groupstrip.toml rangestep --corner C --at cdet=X`, one run each, no mismatch; the other
+leaves schematics):
+
+| corner, cdet | jump_rise_mv | jump_fall_mv | limit |
+|---|---|---|---|
+| tt, 50 pF | -10.585 | -6.286 | -15 to 15 |
+| tt, 20 pF | -10.56 | -10.927 | -15 to 15 |
+
+The other corners and the crossings were not run on this layout.
+
 ### The range switches' drain-source coupling (finding R16)
+
+Read on the layout before the guards round IN, PA and SVG; not tabulated again on this one, where
+IN's coupling to the three place-named nets at the cap array's middle row (the idle plates) fell
+from 18.26, 9.95, 13.92 fF to 3.96, 4.17, 3.81 fF and PA's stayed at 4.98, 4.63, 4.93 fF (5.06, 4.74, 4.98 before).
 
 On this layout: in the high range an idle unit holds its plate Bk at IN (XSBk on) and its node nk
 at PA (SVk on); in the low range Bk is at PA (XSAk) and nk at IN (SUk). So B to PA, n to IN and B to
@@ -235,6 +297,13 @@ each B track crosses the 1.5 um PA column in its three channels.
 func at tt, 50 pF: 4 x high / low 3.890 before, 3.898 after (schematic core 3.912).
 
 ## Design failures (cause and fix)
+
+- A RANGE edge moved OUT by -44 to -53 mV on the extracted core (limit 15 mV, -5 mV on the
+  schematic): the logic nets of the feedback array lay beside IN and PA, 31 fF to IN in all
+  (xfb_vonb's track was the last before IN's in a channel, 12.3 fF; each switch's gate drop ran
+  0.4 um from its IN or PA source drop). Fix: a VSS guard track or column wherever IN, PA or SVG
+  has a neighbour that is no supply, and a VSS drop between such a gate's pin and theirs (31 ->
+  5 fF to IN; rangestep -10.6 mV at tt, 50 pF; the aim of 0.5 fF a net is not met, above).
 
 - M1.b at the tap rings' corners: the ptap1/ntap1 strips' own Metal1 stops short of their ends,
   leaving notches where two strips meet. Fix: one Metal1 loop over the ring.
