@@ -90,6 +90,11 @@ COLUMN_ORDER = TRACK_ORDER
 GUARD = 0.5
 QUIET = {"VSS", "VDD"}
 SENSITIVE = {"IN", "PA", "SVG"}
+
+
+def sensitive(net):
+    """IN, PA, SVG, and the plates and nodes of the cap array (an on switch joins each to IN or PA)."""
+    return net in SENSITIVE or net in PLATES or net in NODES
 # An idle unit of the array holds its plate (B1..B3: a plate of the cap array that is no port) at one
 # end of the feedback and its node (n1..n3: a net that MOS join to two plates, not itself a plate) at
 # the other: the plate at IN and the node at PA in the high range, the other way round in the low one.
@@ -257,8 +262,8 @@ class Mos(Element):
         # 0.4 um from the source's down the channel); each guard widens the pin field by 0.7 um.
         dn, gn, sn = self.nets[:3]
         noisy = gn not in QUIET
-        self.guard_s = noisy and sn in SENSITIVE
-        self.guard_d = noisy and dn in SENSITIVE and not switch
+        self.guard_s = noisy and sensitive(sn)
+        self.guard_d = noisy and sensitive(dn) and not switch
         self.pf = PF + 0.7 * (self.guard_s + self.guard_d)
         b = self.cell.dbbox()
         self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, self.pf + b.right + (PR if switch else 0.0), max(b.top, self.wb + 0.31)
@@ -469,11 +474,11 @@ def guarded(order, shield):
     out = []
     for i, net in enumerate(order):
         prev = out[-1] if out else None
-        if (net in SENSITIVE and (prev is None or base(prev) not in QUIET)) or \
-                (prev in SENSITIVE and base(net) not in QUIET):
+        if (sensitive(net) and (prev is None or base(prev) not in QUIET)) or \
+                (prev is not None and sensitive(prev) and base(net) not in QUIET):
             out.append(f"{shield}@{len(out)}")
         out.append(net)
-    if out and out[-1] in SENSITIVE:
+    if out and sensitive(out[-1]):
         out.append(f"{shield}@{len(out)}")
     return out
 
