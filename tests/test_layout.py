@@ -333,8 +333,9 @@ def test_coupling_cannot_judge(tmp_path, text, says):
     assert run.returncode == 2 and says in run.stderr, run.stdout + run.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: on the drawn core xfb_r (IN 1.28, PA 1.43 fF), xfb_rb (IN 0.87), "
-                   "xfb_su (IN 0.86) and xfb_sub (IN 0.56, PA 0.83) are still at 0.5 fF or more (layout/README.md)")
+@pytest.mark.xfail(strict=True, reason="listed miss: on the drawn core xfb_r (IN 1.51, PA 1.46 fF), xfb_rb (IN 0.92), "
+                   "xfb_su (IN 0.82), xfb_sub (IN 0.61, PA 0.77) and xfb_von (PA 0.62) are still at 0.5 fF or more "
+                   "(layout/README.md)")
 def test_coupling_core():
     # The drawn core's extraction: every logic net of the feedback array under 0.5 fF to IN and to PA
     gds, extracted = ROOT / "build/gds/csa_core.gds", ROOT / "build/extracted/csa_core.spice"

@@ -10,6 +10,7 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
     make netlist gds               # the same, spelled out: a slip in a leaf schematic reaches the layout
     make antenna                   # the kit's antenna deck, which signoff does not run
     python3 layout/dc_paths.py build/extracted/csa_core.spice   # nets with no DC path (exit 1 if any)
+    python3 layout/coupling.py build/extracted/csa_core.spice  # the range logic's nets to IN, PA, SVG (exit 1 at 0.5 fF)
     make layout-png                # doc/layout.png (layout/png.py)
     signoff run signoff/csa_core.toml --only drc,lvs
     signoff extract signoff/csa_core.toml csa_core   # build/extracted/csa_core.spice
@@ -79,8 +80,9 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
    the IN, PA and SVG columns and of VSS's tracks, joined to each VSS track by Via3). In a MOS's pin
    field, a gate that is no supply beside a source or drain on IN, PA or SVG gets a VSS Metal4 drop
    between their pins, down to the channel's VSS track (the pin field grows by 0.7 um for each).
-   The range logic's nets (xfb_r, rb, su, sub, vonb, ...) swing the whole supply when RANGE
-   changes; the rule goes by nets, so it holds for any net that is no supply. The idle units' plates (B1..B3: plates of the cap
+   The cap array's plates and nodes (B1..B3, n1..n3) are guarded the same way, since an on switch
+   joins each to IN or PA. The range logic's nets (xfb_r, rb, su, sub, vonb, ...) swing the whole
+   supply when RANGE changes; the rule goes by nets, so it holds for any net that is no supply. The idle units' plates (B1..B3: plates of the cap
    array that are no ports) and nodes (n1..n3: nets that MOS join to two plates) are kept apart,
    since an idle unit holds its plate at one end of the feedback and its node at the other: in
    a channel the plates' tracks come first, the nodes' in the middle of the other nets; the
@@ -98,14 +100,14 @@ unless it says so.
 
 | check | command | result | time |
 |---|---|---|---|
-| GDS | `make gds` | 153 devices, 26 rows, 44 columns; 343.2 x 1223.9 um | 3.4 s |
+| GDS | `make gds` | 153 devices, 26 rows, 52 columns; 352.0 x 1244.6 um | 3.4 s |
 | DRC | `signoff run signoff/csa_core.toml --only drc,lvs,faults` | 0 violations (kit deck main and maximal, latch-up included; density and antenna not run by signoff) | 15 s |
 | LVS | the same run | pass (1 of 1 items) | 10 s |
-| extraction | `signoff extract signoff/csa_core.toml csa_core` | 973 devices (each finger apart; the dummies too), 797 wiring capacitors, 8.39 pF in all (7.84 pF before the guards) | 6 s |
+| extraction | `signoff extract signoff/csa_core.toml csa_core` | 973 devices (each finger apart; the dummies too), 797 wiring capacitors, 9.33 pF in all (7.84 pF before the guards) | 6 s |
 | no DC path | `python3 layout/dc_paths.py build/extracted/csa_core.spice` | "0 of 95 nets with no DC path" | 0.1 s |
 | antenna | `make antenna` | 0 violations of 31 rules | 9.7 s |
 | layout fault | the run of the DRC row | faults pass: LVS fails on the copy with P0's top plate (SVG) open (the message was not read on this layout; on the layout before the guards: "cap_cmim: 15 in the layout, 14 in the schematic ...") | 10 s |
-| logic nets to IN, PA, SVG | `python3 layout/coupling.py build/extracted/csa_core.spice` | 6 of 22 couplings to IN or PA at 0.5 fF or more (table below); exit 1 | 0.1 s |
+| logic nets to IN, PA, SVG | `python3 layout/coupling.py build/extracted/csa_core.spice` | 7 of 22 couplings to IN or PA at 0.5 fF or more (table below); exit 1 | 0.1 s |
 | all but spec | `signoff run signoff/csa_core.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults` | lock, drc, lvs, pex, faults pass; lef, rebuilt, goals N/A | 26 s |
 | centroids | `make gds` (the script's `layout: centroid` lines) | table below | |
 | spec (core_pm) | `signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p` | see below | 50 s (tt, fast_hot), about 8 min (slow_cold) |
@@ -115,10 +117,10 @@ a unit's position is the centre of its MIM, or of its strip of diffusion):
 
 | group | cap array | FET units |
 |---|---|---|
-| F0 (the high range's Cf and Rf) | 100.150, -136.150 | 87.500, -350.240 |
-| F0..F3 (the low range's) | 100.150, -136.150 | 87.500, -350.240 |
-| P0 + P1 (Cpz and the compensation FETs) | 100.150, -136.150 | 87.500, -350.240 |
-| U0..U4 (the replica's units) | | 87.500, -350.240 |
+| F0 (the high range's Cf and Rf) | 100.150, -137.950 | 87.500, -358.340 |
+| F0..F3 (the low range's) | 100.150, -137.950 | 87.500, -358.340 |
+| P0 + P1 (Cpz and the compensation FETs) | 100.150, -137.950 | 87.500, -358.340 |
+| U0..U4 (the replica's units) | | 87.500, -358.340 |
 
 tests/test_layout.py (test_common_centroid) draws the six cells and the replica's units alone and
 checks these lines against the known centre and against the cmim and FET PCells read back from
@@ -126,14 +128,15 @@ the GDS. On that test's netlist, a scratch copy of the script with F0 swapped wi
 cap table and with U2 in the unit table printed F0's centroids 40.7 um and 57.4 um from the
 others' (one run; not kept as a case).
 
-Area (signoff's csa_core.area_um2): 419,997 um2, the bounding box, 343.2 x 1223.9 um; the guards
-round IN, PA and SVG (two guard columns, guard tracks, the wider pin fields of the guarded MOS) add
-1.8 x 21.5 um to the 341.4 x 1202.4 um (410,455 um2) of the layout before them. The same
+Area (signoff's csa_core.area_um2): 438,053 um2, the bounding box, 352.0 x 1244.6 um; the guards
+round IN, PA, SVG and the plates and nodes (ten guard columns, guard tracks, the wider pin fields of
+the guarded MOS) add 10.6 x 42.2 um to the 341.4 x 1202.4 um (410,455 um2) of the layout before
+them (guards round IN, PA and SVG alone: 343.2 x 1223.9 um). The same
 schematics on the layout before this one (the 2 x 4 array with P2, P3 drawn as dummies, the FET
 units in rows of their own heights) drew 341.4 x 1124.2 um (383,773 um2): the 3 x 3 block adds one
 row to the cap array (56.9 um) and the FET units' one row pitch (26.1 um, the busiest row's)
 21.3 um. Before the folding of wide MOS, the eight-cell schematics drew 621.2 x 1109.7 um
-(689,351 um2). The core is 43 um wider than its 300 um rows, which is the 44 Metal4 columns on
+(689,351 um2). The core is 52 um wider than its 300 um rows, which is the 52 Metal4 columns on
 its left.
 
 The row core_pm (`signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p`, on the
@@ -195,29 +198,39 @@ When RANGE changes, the feedback array's logic nets swing the whole supply, and 
 them to IN puts about 1.2 fC on IN. On the layout before the guards, the rangestep bench on the
 extracted core moved OUT by -44 to -53 mV at a RANGE edge (limit 15 mV; -5 mV on the schematic).
 Wiring capacitance from `python3 layout/coupling.py build/extracted/csa_core.spice` (the sum of the
-C elements between the two nets; `signoff extract signoff/csa_core.toml csa_core`), in fF; the
-units' gate line xfb_vgl is no logic net and is listed apart:
+C elements between the two nets; `signoff extract signoff/csa_core.toml csa_core`), in fF, on
+three layouts: before the guards (A), with guards round IN, PA and SVG only (B), and this one,
+with guards round the plates and nodes as well (C); the units' gate line xfb_vgl is no logic net
+and is listed apart:
 
-| net | IN before | IN after | PA before | PA after | SVG before | SVG after |
-|---|---|---|---|---|---|---|
-| xfb_a1n | 0.23 | 0.23 | 0.00 | 0.00 | 0.00 | 0.00 |
-| xfb_o1n | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
-| xfb_r | 4.84 | 1.28 | 4.99 | 1.43 | 0.00 | 0.00 |
-| xfb_rb | 4.71 | 0.87 | 0.29 | 0.27 | 0.00 | 0.00 |
-| xfb_rbb | 0.31 | 0.28 | 0.15 | 0.15 | 0.00 | 0.00 |
-| xfb_rd | 0.26 | 0.23 | 0.15 | 0.15 | 0.00 | 0.00 |
-| xfb_rdb | 0.26 | 0.23 | 0.15 | 0.15 | 0.00 | 0.00 |
-| xfb_su | 6.55 | 0.86 | 0.31 | 0.28 | 0.00 | 0.00 |
-| xfb_sub | 1.44 | 0.56 | 6.82 | 0.83 | 0.00 | 0.00 |
-| xfb_von | 0.29 | 0.23 | 0.49 | 0.49 | 0.00 | 0.00 |
-| xfb_vonb | 12.26 | 0.23 | 0.22 | 0.17 | 0.00 | 0.00 |
-| sum of the logic nets | 31.15 | 4.97 | 13.57 | 3.92 | 0.00 | 0.00 |
-| xfb_vgl (units' gate line) | 0.36 | 0.30 | 2.09 | 2.09 | 0.36 | 0.12 |
+| net | IN A | IN B | IN C | PA A | PA B | PA C | SVG A | SVG B | SVG C |
+|---|---|---|---|---|---|---|---|---|---|
+| xfb_a1n | 0.23 | 0.23 | 0.31 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| xfb_o1n | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| xfb_r | 4.84 | 1.28 | 1.51 | 4.99 | 1.43 | 1.46 | 0.00 | 0.00 | 0.00 |
+| xfb_rb | 4.71 | 0.87 | 0.92 | 0.29 | 0.27 | 0.27 | 0.00 | 0.00 | 0.00 |
+| xfb_rbb | 0.31 | 0.28 | 0.29 | 0.15 | 0.15 | 0.15 | 0.00 | 0.00 | 0.00 |
+| xfb_rd | 0.26 | 0.23 | 0.23 | 0.15 | 0.15 | 0.15 | 0.00 | 0.00 | 0.00 |
+| xfb_rdb | 0.26 | 0.23 | 0.23 | 0.15 | 0.15 | 0.15 | 0.00 | 0.00 | 0.00 |
+| xfb_su | 6.55 | 0.86 | 0.82 | 0.31 | 0.28 | 0.26 | 0.00 | 0.00 | 0.00 |
+| xfb_sub | 1.44 | 0.56 | 0.61 | 6.82 | 0.83 | 0.77 | 0.00 | 0.00 | 0.00 |
+| xfb_von | 0.29 | 0.23 | 0.23 | 0.49 | 0.49 | 0.62 | 0.00 | 0.00 | 0.00 |
+| xfb_vonb | 12.26 | 0.23 | 0.23 | 0.22 | 0.17 | 0.17 | 0.00 | 0.00 | 0.00 |
+| sum of the logic nets | 31.15 | 4.97 | 5.38 | 13.57 | 3.92 | 4.15 | 0.00 | 0.00 | 0.00 |
+| xfb_vgl (units' gate line) | 0.36 | 0.30 | 0.30 | 2.09 | 2.09 | 2.34 | 0.36 | 0.12 | 0.12 |
 
-The "before" column was read with a scratch script (the same sums) on the extraction of the layout
-before the guards (commit eafd160). Of the aim, every logic net under 0.5 fF to IN and to PA, six
-couplings are still over: xfb_r to IN 1.28 and to PA 1.43, xfb_rb to IN 0.87, xfb_su to IN 0.86,
-xfb_sub to IN 0.56 and to PA 0.83 fF (tests/test_layout.py test_coupling_core, a listed miss).
+An on switch joins each plate B1..B3 and node n1..n3 to IN or PA, so the logic nets' capacitance to
+them acts on IN or PA as well: summed over the logic nets and the six nets (found by their place
+names; in B, the pairs over 0.3 fF), about 46 fF in B (xfb_rd to one node 14.2 fF, xfb_rdb to
+another 9.2 fF, xfb_su 5.9 fF: tracks side by side; A was not read), 7.9 fF in C (no pair over
+0.8 fF). C costs up to 0.23 fF more from xfb_r and xfb_von to IN and PA (more crossings) and 4 %
+of area.
+
+The A columns were read with a scratch script (the same sums) on the extraction of the layout
+before the guards (commit eafd160), B on commit ac52ae7. Of the aim, every logic net under 0.5 fF
+to IN and to PA, seven couplings are still over on this layout: xfb_r to IN 1.51 and to PA 1.46,
+xfb_rb to IN 0.92, xfb_su to IN 0.82, xfb_sub to IN 0.61 and to PA 0.77, xfb_von to PA 0.62 fF
+(tests/test_layout.py test_coupling_core, a listed miss).
 These are the gates of the range switches (XSA: r, source PA; XSB: rb, source IN; XSU: su, source
 IN; XSV: sub, source PA), all in one channel (nmos_VSS0) with IN's 12 drops and PA's 6: what is left
 was not taken apart; it is thought to be the switch PCells' own Metal1 strips beside their gate poly
@@ -225,14 +238,16 @@ and the crossings of the IN and PA drops (Metal4) over the logic tracks (Metal3)
 one metal level shields. Not tried: a channel of their own for IN and PA in the switch row, or the
 logic tracks under a VSS plate.
 
-The rangestep bench on this layout's extraction (`make extract`, then `signoff sim
-signoff/groupstrip.toml rangestep --corner C --at cdet=X`, one run each, no mismatch; the other
-leaves schematics):
+The rangestep bench on the extraction (`make extract`, then `signoff sim signoff/groupstrip.toml
+rangestep --corner C --at cdet=X`, one run each, no mismatch; the other leaves schematics; the limit
+of both rows is -15 to 15 mV; A: -44 to -53 mV, from the design review's record, not rerun here):
 
-| corner, cdet | jump_rise_mv | jump_fall_mv | limit |
-|---|---|---|---|
-| tt, 50 pF | -10.585 | -6.286 | -15 to 15 |
-| tt, 20 pF | -10.56 | -10.927 | -15 to 15 |
+| corner, cdet | layout B: jump_rise_mv | B: jump_fall_mv | layout C (this one): jump_rise_mv | C: jump_fall_mv |
+|---|---|---|---|---|
+| tt, 50 pF | -10.585 | -6.286 | -1.503 | -4.342 |
+| tt, 20 pF | -10.56 | -10.927 | -1.489 | -4.891 |
+| fast_hot, 50 pF | -11.76 | -5.212 | RS_FH50 |
+| slow_cold, 50 pF | -8.547 | -3.31 | RS_SC50 |
 
 The other corners and the crossings were not run on this layout.
 
@@ -299,11 +314,11 @@ func at tt, 50 pF: 4 x high / low 3.890 before, 3.898 after (schematic core 3.91
 ## Design failures (cause and fix)
 
 - A RANGE edge moved OUT by -44 to -53 mV on the extracted core (limit 15 mV, -5 mV on the
-  schematic): the logic nets of the feedback array lay beside IN and PA, 31 fF to IN in all
-  (xfb_vonb's track was the last before IN's in a channel, 12.3 fF; each switch's gate drop ran
+  schematic): the logic nets of the feedback array lay beside IN, PA and the array's plates and
+  nodes, 31 fF to IN in all (xfb_vonb's track was the last before IN's in a channel, 12.3 fF; each switch's gate drop ran
   0.4 um from its IN or PA source drop). Fix: a VSS guard track or column wherever IN, PA or SVG
-  has a neighbour that is no supply, and a VSS drop between such a gate's pin and theirs (31 ->
-  5 fF to IN; rangestep -10.6 mV at tt, 50 pF; the aim of 0.5 fF a net is not met, above).
+  (or a plate or node) has a neighbour that is no supply, and a VSS drop between such a gate's pin
+  and theirs (31 -> 5.4 fF to IN; the aim of 0.5 fF a net is not met, above; rangestep above).
 
 - M1.b at the tap rings' corners: the ptap1/ntap1 strips' own Metal1 stops short of their ends,
   leaving notches where two strips meet. Fix: one Metal1 loop over the ring.
