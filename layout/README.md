@@ -104,7 +104,7 @@ unless it says so.
 | DRC | `signoff run signoff/csa_core.toml --only drc,lvs,faults` | 0 violations (kit deck main and maximal, latch-up included; density and antenna not run by signoff) | 15 s |
 | LVS | the same run | pass (1 of 1 items) | 10 s |
 | extraction | `signoff extract signoff/csa_core.toml csa_core` | 973 devices (each finger apart; the dummies too), 797 wiring capacitors, 9.33 pF in all (7.84 pF before the guards) | 6 s |
-| no DC path | `python3 layout/dc_paths.py build/extracted/csa_core.spice` | "0 of 95 nets with no DC path" | 0.1 s |
+| no DC path | `python3 layout/dc_paths.py build/extracted/csa_core.spice` | "0 of 95 nets with no DC path"; 4 nets noted as held only by the extraction's 1e15 Ohm ties (below) | 0.1 s |
 | antenna | `make antenna` | 0 violations of 31 rules | 9.7 s |
 | layout fault | the run of the DRC row | faults pass: LVS fails on the copy with P0's top plate (SVG) open (the message was not read on this layout; on the layout before the guards: "cap_cmim: 15 in the layout, 14 in the schematic ...") | 10 s |
 | logic nets to IN, PA, SVG | `python3 layout/coupling.py build/extracted/csa_core.spice` | 7 of 22 couplings to IN or PA at 0.5 fF or more (table below); exit 1 | 0.1 s |
@@ -139,8 +139,10 @@ row to the cap array (56.9 um) and the FET units' one row pitch (26.1 um, the bu
 (689,351 um2). The core is 52 um wider than its 300 um rows, which is the 52 Metal4 columns on
 its left.
 
-The row core_pm (`signoff sim signoff/csa_core.toml coreloop --corner C --at cdet=50p`, on the
-extraction of the layout before the guards, one run each, exit 0; not rerun on this one): tt 67.96 deg (high and low range 75.03 and 67.96;
+The row core_pm on this layout's extraction (same command, one run each, exit 0): tt 67.89 deg
+(high and low range 75.14 and 67.89; crossings 35.6 and 60.6 MHz), fast_hot 64.39 deg (71.67 and
+64.39; 37.8 and 64.3 MHz); slow_cold CORELOOP_SC. On the extraction of the layout before the guards (`signoff sim
+signoff/csa_core.toml coreloop --corner C --at cdet=50p`, one run each, exit 0): tt 67.96 deg (high and low range 75.03 and 67.96;
 crossings 37.4 and 63.0 MHz), fast_hot 64.59 deg (71.79 and 64.59; 39.8 and 67.0 MHz), slow_cold
 69.46 deg (79.00 and 69.46; 33.3 and 56.2 MHz); the limit is at least 55. On the eight-cell
 schematics and their layout the bench exited 1 at slow_cold ("coreloop low: |T| = 1.24e-05 at 10
@@ -149,7 +151,7 @@ layout it runs at all three corners. Whether its operating point converged or wa
 one was not read. The crossings (ss_hot, ff_cold, ff_low_hot, ss_fastpass, ff_slowpass) were not
 run on this layout.
 
-The extraction has four nets named at y = -814.8 (net_0_2_n814_8 and three more): the bodies of
+The extraction has four nets named at y = -857 (net_0_2_n857 and three more; at y = -814.8 before the guards): the bodies of
 the four rppd, which Magic gives a node of their own carrying their area capacitance (23 to 66 fF
 to VSS) apart from the resistors' ends; signoff ties each to ground by 1e15 Ohm (Rfloat0..3).
 layout/dc_paths.py notes them and does not fail them; the layout cannot change them.
@@ -254,8 +256,10 @@ The other corners and the crossings were not run on this layout.
 ### The range switches' drain-source coupling (finding R16)
 
 Read on the layout before the guards round IN, PA and SVG; not tabulated again on this one, where
-IN's coupling to the three place-named nets at the cap array's middle row (the idle plates) fell
-from 18.26, 9.95, 13.92 fF to 3.96, 4.17, 3.81 fF and PA's stayed at 4.98, 4.63, 4.93 fF (5.06, 4.74, 4.98 before).
+IN's coupling to the three idle plates (place-named nets of one row, told from the nodes by their
+coupling to IN) fell from 18.26, 9.95, 13.92 fF to 3.95, 4.29, 3.73 fF, and PA's is 4.85, 4.57,
+4.73 fF (5.06, 4.74, 4.98 before); the nodes to IN 0.72, 1.03, 1.12 fF, to PA 1.08, 0.95, 0.97 fF.
+The range_ratio estimate below was not redone.
 
 On this layout: in the high range an idle unit holds its plate Bk at IN (XSBk on) and its node nk
 at PA (SVk on); in the low range Bk is at PA (XSAk) and nk at IN (SUk). So B to PA, n to IN and B to
