@@ -242,14 +242,18 @@ logic tracks under a VSS plate.
 
 The rangestep bench on the extraction (`make extract`, then `signoff sim signoff/groupstrip.toml
 rangestep --corner C --at cdet=X`, one run each, no mismatch; the other leaves schematics; the limit
-of both rows is -15 to 15 mV; A: -44 to -53 mV, from the design review's record, not rerun here):
+of both rows is -15 to 15 mV; on A a RANGE edge read -44 to -53 mV, a figure not rerun here):
 
 | corner, cdet | layout B: jump_rise_mv | B: jump_fall_mv | layout C (this one): jump_rise_mv | C: jump_fall_mv |
 |---|---|---|---|---|
 | tt, 50 pF | -10.585 | -6.286 | -1.503 | -4.342 |
 | tt, 20 pF | -10.56 | -10.927 | -1.489 | -4.891 |
-| fast_hot, 50 pF | -11.76 | -5.212 | RS_FH50 |
-| slow_cold, 50 pF | -8.547 | -3.31 | RS_SC50 |
+| fast_hot, 50 pF | -11.76 | -5.212 | 5.588 | -4.991 |
+| slow_cold, 50 pF | -8.547 | -3.31 | -1.067 | -5.9 |
+
+The settle rows (rangestep_settle_rise, _fall) were met in all eight runs. Not run on the extraction
+of C: fast_hot and slow_cold at 20 pF, mismatch samples, and the crossings (ss_hot, ff_cold,
+ff_low_hot, ss_fastpass, ff_slowpass).
 
 The other corners and the crossings were not run on this layout.
 
