@@ -198,7 +198,8 @@ stepping failed and the transient operating point was taken.
 
 When RANGE changes, the feedback array's logic nets swing the whole supply, and every fF from one of
 them to IN puts about 1.2 fC on IN. On the layout before the guards, the rangestep bench on the
-extracted core moved OUT by -44 to -53 mV at a RANGE edge (limit 15 mV; -5 mV on the schematic).
+extracted core moved OUT by -44 to -53 mV at a RANGE edge (limit 15 mV; -5 mV on the schematic;
+these two figures were not rerun here).
 Wiring capacitance from `python3 layout/coupling.py build/extracted/csa_core.spice` (the sum of the
 C elements between the two nets; `signoff extract signoff/csa_core.toml csa_core`), in fF, on
 three layouts: before the guards (A), with guards round IN, PA and SVG only (B), and this one,
@@ -254,8 +255,6 @@ of both rows is -15 to 15 mV; on A a RANGE edge read -44 to -53 mV, a figure not
 The settle rows (rangestep_settle_rise, _fall) were met in all eight runs. Not run on the extraction
 of C: fast_hot and slow_cold at 20 pF, mismatch samples, and the crossings (ss_hot, ff_cold,
 ff_low_hot, ss_fastpass, ff_slowpass).
-
-The other corners and the crossings were not run on this layout.
 
 ### The range switches' drain-source coupling (finding R16)
 
