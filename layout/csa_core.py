@@ -469,8 +469,9 @@ def base(key):
 
 
 def guarded(order, shield):
-    """order with a shield key put between each of IN, PA, SVG and a neighbour that is no supply,
-    the ends included (a row or a column that is not ours lies beyond them)."""
+    """order with a shield key put between each sensitive() net (IN, PA, SVG, a plate or node of
+    the cap array) and a neighbour that is no supply, the ends included (a row or a column that is
+    not ours lies beyond them)."""
     out = []
     for i, net in enumerate(order):
         prev = out[-1] if out else None
@@ -485,7 +486,7 @@ def guarded(order, shield):
 
 def track_order(nets):
     """The tracks of a channel, top to bottom: the plates, half the other nets, the nodes, the
-    other half, then IN, VSS, PA, VDD, SVG, with guards (VSS@k) where SENSITIVE needs them."""
+    other half, then IN, VSS, PA, VDD, SVG, with guards (VSS@k) where sensitive() needs them."""
     nets = shielded(nets)
     last = [n for n in TRACK_ORDER if n in nets]
     rest = sorted(nets - set(last) - PLATES - NODES)
@@ -725,7 +726,7 @@ def main():
         raise LayoutError(f"layout: the ports {missing} reach no device")
     colnets = [n for n in COLUMN_ORDER if n in spans] + [p for p in ports if p not in COLUMN_ORDER]
     colnets += sorted((n for n, ys in spans.items() if len(ys) > 1 and n not in colnets), key=lambda n: (0 if n in PLATES else 2 if n in NODES else 1, n))
-    colnets = guarded(colnets, "VSS")   # a VSS guard column beside IN, PA or SVG where no supply is
+    colnets = guarded(colnets, "VSS")   # a VSS guard column beside a sensitive() net where no supply is
     near = [y for n in SENSITIVE & set(spans) for y in spans[n]]
     colx, x = {}, -2.0
     for net in colnets:
