@@ -139,11 +139,11 @@ row to the cap array (56.9 um) and the FET units' one row pitch (26.1 um, the bu
 (689,351 um2). The core is 52 um wider than its 300 um rows, which is the 52 Metal4 columns on
 its left.
 
-The row core_pm on this layout's extraction (same command, one run each, exit 0): tt 67.89 deg
+The row core_pm on this layout's extraction (`signoff sim signoff/csa_core.toml coreloop --corner C
+--at cdet=50p`, one run each, exit 0): tt 67.89 deg
 (high and low range 75.14 and 67.89; crossings 35.6 and 60.6 MHz), fast_hot 64.39 deg (71.67 and
 64.39; 37.8 and 64.3 MHz); slow_cold 69.42 deg (79.80 and
-69.42; 32.4 and 54.2 MHz); the limit is at least 55. On the extraction of the layout before the guards (`signoff sim
-signoff/csa_core.toml coreloop --corner C --at cdet=50p`, one run each, exit 0): tt 67.96 deg (high and low range 75.03 and 67.96;
+69.42; 32.4 and 54.2 MHz); the limit is at least 55. On the extraction of the layout before the guards (the same command, one run each, exit 0): tt 67.96 deg (high and low range 75.03 and 67.96;
 crossings 37.4 and 63.0 MHz), fast_hot 64.59 deg (71.79 and 64.59; 39.8 and 67.0 MHz), slow_cold
 69.46 deg (79.00 and 69.46; 33.3 and 56.2 MHz); the limit is at least 55. On the eight-cell
 schematics and their layout the bench exited 1 at slow_cold ("coreloop low: |T| = 1.24e-05 at 10
