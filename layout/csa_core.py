@@ -83,6 +83,18 @@ WIDTH = {}
 TRACK_ORDER = ["IN", "VSS", "PA", "VDD", "SVG"]
 SHIELDS = {("IN", "PA"): "VSS", ("PA", "SVG"): "VDD"}
 COLUMN_ORDER = TRACK_ORDER
+# IN, PA and SVG have a supply on both sides in every channel and column: where a neighbour of
+# theirs is no supply, a GUARD um VSS track or column goes between (guarded()); in a MOS's pin field,
+# a VSS drop between their pin and a gate's that is no supply (Mos). The range logic's nets swing the
+# whole supply when RANGE changes: 1 fF to IN puts 1.2 fC on it.
+GUARD = 0.5
+QUIET = {"VSS", "VDD"}
+SENSITIVE = {"IN", "PA", "SVG"}
+
+
+def sensitive(net):
+    """IN, PA, SVG, and the plates and nodes of the cap array (an on switch joins each to IN or PA)."""
+    return net in SENSITIVE or net in PLATES or net in NODES
 # An idle unit of the array holds its plate (B1..B3: a plate of the cap array that is no port) at one
 # end of the feedback and its node (n1..n3: a net that MOS join to two plates, not itself a plate) at
 # the other: the plate at IN and the node at PA in the high range, the other way round in the low one.
@@ -245,18 +257,26 @@ class Mos(Element):
         # quarter and three quarters of the finger are too close for two 0.26 um bars (M2.b, or a
         # source-drain short), and its strips are carried up on Metal1 to them.
         self.wb = max(self.wf, 1.0)
+        # A gate that is no supply, beside a source or drain on IN, PA or SVG: a VSS drop between their
+        # pins (the gate line of a switch swings the whole supply when RANGE changes, and its drop ran
+        # 0.4 um from the source's down the channel); each guard widens the pin field by 0.7 um.
+        dn, gn, sn = self.nets[:3]
+        noisy = gn not in QUIET
+        self.guard_s = noisy and sensitive(sn)
+        self.guard_d = noisy and sensitive(dn) and not switch
+        self.pf = PF + 0.7 * (self.guard_s + self.guard_d)
         b = self.cell.dbbox()
-        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, PF + b.right + (PR if switch else 0.0), max(b.top, self.wb + 0.31)
+        self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, self.pf + b.right + (PR if switch else 0.0), max(b.top, self.wb + 0.31)
 
     def draw(self, x0, y0):
         if self.d.name == "dummy":
             return self.draw_dummy(x0, y0)
         dn, gn, sn = self.nets[:3]
-        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + PF, y0))))
+        top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(x0 + self.pf, y0))))
         ys, yd = y0 + 0.25 * self.wb, y0 + 0.75 * self.wb
         h = 0.26 if self.wf < 2 or self.switch else min(0.3 * self.wf, 2.0)   # bar height: wider fingers carry more
         for i, s in enumerate(self.strips):
-            x, y = x0 + PF + (s[0] + s[2]) / 2, ys if i % 2 == 0 else yd
+            x, y = x0 + self.pf + (s[0] + s[2]) / 2, ys if i % 2 == 0 else yd
             # the pad (V1.c1: 0.05 endcap); below a 1 um finger it runs down to the strip's foot, which
             # also gives a 0.16 x 0.26 um strip the 0.09 um2 of M1.d
             foot = min(y - max(h, 0.29) / 2, y0 + s[1]) if self.wf < 1.0 else y - max(h, 0.29) / 2
@@ -264,23 +284,25 @@ class Mos(Element):
             n = max(1, int((h - 0.1 + 0.22) / 0.41))              # Via1 0.19 um, 0.22 apart, 0.05 inside
             for k in range(n):
                 square("Via1", x, y + (k - (n - 1) / 2) * 0.41, 0.095)
-        centres = [x0 + PF + (s[0] + s[2]) / 2 for s in self.strips]
+        centres = [x0 + self.pf + (s[0] + s[2]) / 2 for s in self.strips]
         last_s, last_d = centres[0::2][-1], centres[1::2][-1]
         box("Metal2", x0 + 0.15, ys - h / 2, last_s + 0.145, ys + h / 2)
-        gate_bar(x0 + PF, y0, self.gates, x0 + 1.0)
+        xg = x0 + 1.0 + 0.7 * self.guard_s    # the gate's pin, after the source's guard
+        xd = xg + 0.7 * (1 + self.guard_d)    # the drain's pin, after the drain's guard
+        gate_bar(x0 + self.pf, y0, self.gates, xg)
         if self.switch:
             # the drain bar runs right, from the first drain strip to a pin right of the device: no
             # drain metal in the pin field beside the source's, and the two drops on opposite sides
             xr = x0 + self.x2 - PR / 2
             box("Metal2", centres[1] - 0.145, yd - h / 2, xr + 0.15, yd + h / 2)
-            pins = [(x0 + 0.3, ys, sn), (x0 + 1.0, y0 - 0.42, gn), (xr, yd, dn)]
+            pins = [(x0 + 0.3, ys, sn), (xg, y0 - 0.42, gn), (xr, yd, dn)]
             for px, py, net in pins:
                 stack(px, py, "Metal1" if net is gn and py < y0 else "Metal2")
-            return pins
-        box("Metal2", x0 + 1.55, yd - h / 2, last_d + 0.145, yd + h / 2)
-        pins = [(x0 + 0.3, ys, sn), (x0 + 1.0, y0 - 0.42, gn), (x0 + 1.7, yd, dn)]
+            return pins + self.guards(x0, y0, ys, yd)
+        box("Metal2", xd - 0.15, yd - h / 2, last_d + 0.145, yd + h / 2)
+        pins = [(x0 + 0.3, ys, sn), (xg, y0 - 0.42, gn), (xd, yd, dn)]
         # A wide device also drops its source and drain every 10 um along its bars, 5 um apart.
-        x = x0 + PF + 10.0
+        x = x0 + self.pf + 10.0
         while x < last_s - 2.0:
             pins.append((x, ys, sn))
             if x + 5.0 < last_d - 2.0:
@@ -288,7 +310,13 @@ class Mos(Element):
             x += 10.0
         for px, py, net in pins:
             stack(px, py, "Metal1" if net is gn and py < y0 else "Metal2")
-        return pins
+        return pins + self.guards(x0, y0, ys, yd)
+
+    def guards(self, x0, y0, ys, yd):
+        """The VSS drops between the gate's pin and a sensitive source's or drain's: Metal4 alone,
+        from level with the pin above them down to the channel's VSS track (place_row draws the drop)."""
+        xg = x0 + 1.0 + 0.7 * self.guard_s
+        return ([(xg - 0.7, ys, "VSS")] if self.guard_s else []) + ([(xg + 0.7, yd, "VSS")] if self.guard_d else [])
 
     def draw_dummy(self, x0, y0):
         """A dummy finger: gate, sources and drains joined on Metal1 to a ptap1 of its own in the pin
@@ -435,6 +463,37 @@ def shielded(nets):
     return nets
 
 
+def base(key):
+    """The net of a track or column key: a guard is keyed net@k."""
+    return key.split("@")[0]
+
+
+def guarded(order, shield):
+    """order with a shield key put between each sensitive() net (IN, PA, SVG, a plate or node of
+    the cap array) and a neighbour that is no supply, the ends included (a row or a column that is
+    not ours lies beyond them)."""
+    out = []
+    for i, net in enumerate(order):
+        prev = out[-1] if out else None
+        if (sensitive(net) and (prev is None or base(prev) not in QUIET)) or \
+                (prev is not None and sensitive(prev) and base(net) not in QUIET):
+            out.append(f"{shield}@{len(out)}")
+        out.append(net)
+    if out and sensitive(out[-1]):
+        out.append(f"{shield}@{len(out)}")
+    return out
+
+
+def track_order(nets):
+    """The tracks of a channel, top to bottom: the plates, half the other nets, the nodes, the
+    other half, then IN, VSS, PA, VDD, SVG, with guards (VSS@k) where sensitive() needs them."""
+    nets = shielded(nets)
+    last = [n for n in TRACK_ORDER if n in nets]
+    rest = sorted(nets - set(last) - PLATES - NODES)
+    half = (len(rest) + 1) // 2   # the nodes with other nets on both sides: neither a plate nor IN beside them
+    return guarded(sorted(nets & PLATES) + rest[:half] + sorted(nets & NODES) + rest[half:] + last, "VSS")
+
+
 def place_row(name, elements, y_top, ring=None, well=None, gap=1.5, pitch=None):
     """Elements side by side under y_top, a tap ring round them (ring = (PCell, net)), an NWell
     over it all (well), then the channel below: one Metal3 track a net, the drops landing on it.
@@ -452,12 +511,8 @@ def place_row(name, elements, y_top, ring=None, well=None, gap=1.5, pitch=None):
         box("NWell", -0.5, y1 - 0.5, x2 + 0.5, y_top + 0.5)
     y = y1 - MARGIN - (0.5 if well else 0.0)
     tracks = {}
-    nets = shielded(p[2] for p in pins)
-    last = [n for n in TRACK_ORDER if n in nets]
-    rest = sorted(nets - set(last) - PLATES - NODES)
-    half = (len(rest) + 1) // 2   # the nodes with other nets on both sides: neither a plate nor IN beside them
-    for net in sorted(nets & PLATES) + rest[:half] + sorted(nets & NODES) + rest[half:] + last:
-        w = WIDTH.get(net, 0.3)
+    for net in track_order(p[2] for p in pins):
+        w = WIDTH.get(base(net), 0.3) if net == base(net) else GUARD
         xs = sorted(p[0] for p in pins if p[2] == net) or sorted(p[0] for p in pins if p[2] in TRACK_ORDER)
         tracks[net] = (y - w / 2, xs, w)   # a shield with no drop of its own runs along the others
         y -= w + GAP
@@ -582,7 +637,7 @@ def main():
         grid = [[None] * ncol] + [[None] + r + [None] for r in units] + [[None] * ncol]
         # One vertical pitch for every row of the array, the dummy rows too: each unit sees the
         # same neighbours at the same distances. It holds the busiest row's channel.
-        channel = max(sum(WIDTH.get(n, 0.3) + GAP for n in shielded(n for u in r if u for n in u.nets[:2])) for r in grid)
+        channel = max(sum((WIDTH.get(n, 0.3) if n == base(n) else GUARD) + GAP for n in track_order(n for u in r if u for n in u.nets[:2])) for r in grid)
         pitch = snap(Cap("dummy", side, "VSS", "VSS").y2 + 2 * MARGIN + 0.5 + channel)
         y_array = y
         for i, r in enumerate(grid):
@@ -620,8 +675,9 @@ def main():
         grid.append(row)
     drawn = [c for r in grid for c in r if c]
     if drawn:
-        channel = max(sum(WIDTH.get(n, 0.3) + GAP for n in shielded([c.ends[0] for c in r if c] + [c.ends[1] for c in r if c]
-                                                                       + [c.gate for c in r if c] + ["VSS"])) for r in grid)
+        channel = max(sum((WIDTH.get(n, 0.3) if n == base(n) else GUARD) + GAP
+                          for n in track_order([c.ends[0] for c in r if c] + [c.ends[1] for c in r if c]
+                                               + [c.gate for c in r if c] + ["VSS"])) for r in grid)
         pitch = snap(drawn[0].y2 - drawn[0].y1 + 2 * 1.8 + 2 * MARGIN + 0.5 + channel)
         for i, r in enumerate(grid):
             if any(r):
@@ -664,27 +720,32 @@ def main():
     spans = {}
     for _, tracks in channels:
         for net, (ty, _, _) in tracks.items():
-            spans.setdefault(net, []).append(ty)
+            spans.setdefault(base(net), []).append(ty)
     missing = [p for p in ports if p not in spans]
     if missing:
         raise LayoutError(f"layout: the ports {missing} reach no device")
     colnets = [n for n in COLUMN_ORDER if n in spans] + [p for p in ports if p not in COLUMN_ORDER]
     colnets += sorted((n for n, ys in spans.items() if len(ys) > 1 and n not in colnets), key=lambda n: (0 if n in PLATES else 2 if n in NODES else 1, n))
+    colnets = guarded(colnets, "VSS")   # a VSS guard column beside a sensitive() net where no supply is
+    near = [y for n in SENSITIVE & set(spans) for y in spans[n]]
     colx, x = {}, -2.0
     for net in colnets:
-        w = WIDTH.get(net, 0.3)
+        w = WIDTH.get(net, 0.3) if net == base(net) else GUARD
         colx[net] = x - w / 2
         x -= w + GAP
     for _, tracks in channels:
         for net, (ty, xs, w) in tracks.items():
-            x1, x2 = min(xs + [colx.get(net, xs[0])]), max(xs)
+            cols = [k for k in colx if base(k) == base(net)]
+            x1, x2 = min(xs + [colx[k] for k in cols]), max(xs)
             box("Metal3", x1 - max(0.3, w / 2), ty - w / 2, x2 + 0.3, ty + w / 2)
-            if net in colx:
-                cw = WIDTH.get(net, 0.3)
-                vias("Via3", colx[net] - cw / 2, ty - w / 2, colx[net] + cw / 2, ty + w / 2)
+            for k in cols:
+                cw = WIDTH.get(k, 0.3) if k == base(k) else GUARD
+                vias("Via3", colx[k] - cw / 2, ty - w / 2, colx[k] + cw / 2, ty + w / 2)
     for net, x in colx.items():
-        ys, w = spans[net], WIDTH.get(net, 0.3)
-        box("Metal4", x - w / 2, min(ys) - max(0.4, w / 2), x + w / 2, max(ys) + max(0.4, w / 2))
+        # a guard column runs along IN, PA and SVG's columns as well as its own net's tracks
+        ys, w = (spans[net], WIDTH.get(net, 0.3)) if net == base(net) else (spans[base(net)] + near, GUARD)
+        end = max(0.4, WIDTH.get(base(net), 0.3) / 2 + 0.4 if net != base(net) else w / 2)   # M4.c1: past its net's widest via
+        box("Metal4", x - w / 2, min(ys) - end, x + w / 2, max(ys) + end)
         if net in ("VDD", "VSS") and max(ys) - min(ys) > 2 * w:
             supply_strap(x, w, min(ys) - w / 2, max(ys) + w / 2)
     for p in ports:
