@@ -652,7 +652,22 @@ Preamp and range ratio:
    settled where the trapezoidal rule stopped (loop bench, VG loop, ss_fastpass).
 8. **The margin bench read weak-inversion diodes as negative** (the model's Vdsat floor of 4 to 5
    Ut exceeds a diode's VGS at 85 C). Fix: diode-connected devices are left out (saturated by
-   connection).
+   connection). On the extraction a diode may come with its source on its gate (MSD read -8.7 mV
+   at fast_hot in CI's run): a gate on either end is a diode.
+8a. **A mismatch sample's first operating point failed at slow_cold, 20 pF** (CI's `signoff run`,
+   mm bench, sample 23 of 30, after the mm bench had gone to one transient): the transient fallback
+   with the trapezoidal rule stopped on a too small timestep. Fix: the harness runs the operating
+   point first with gear (a .control block before each bench's own), then sets the trapezoidal
+   rule for the transients, whose own operating point starts from it: sample 23 then runs (ratio
+   3.956, as with gear alone), and all 30 samples at slow_cold, 20 pF pass.
+8b. **A RANGE edge moved OUT by -44 to -53 mV on the extracted core** (CI's run; -5 mV on the
+   schematic): the range logic's lines (vonb 12.3 fF, su 6.6 fF, r and rb 4.8 fF each) ran beside
+   IN in the layout and swing the full supply. Fix: VSS guard tracks and columns beside IN, PA, SVG
+   and the idle units' plates and nodes wherever their neighbour is not a supply; the logic nets'
+   sum to IN went from 31.2 to 5.4 fF (layout/coupling.py), and a RANGE edge moves OUT by -1.5 to
+   +5.6 mV (rangestep, extracted, tt / fast_hot / slow_cold, 50 pF; tt, 20 pF). The 0.5 fF aim per
+   logic net is still missed by the range switches' gate lines (r 1.5 fF to IN): a strict expected
+   failure in tests/test_layout.py.
 
 Replica and range switching (findings R10, R12, R15, R17; runs named in 10.5):
 9. **One-stage servo, no loop gain**: its output sat on its input pair and tail (MN2 in triode at
@@ -720,10 +735,11 @@ gain and margin after it: 50.1 to 56.1 dB and 78 to 80 deg.) A replica stuck wit
 follower's gate tied to VDD in a copy) reads A - B = +30.4 mV at tt (+21.8 slow_cold, +38.3
 fast_hot) while the startup gain row still passes: the startup_state row (within 1 mV) catches it.
 
-Range change (rangestep bench, jump at OUT rising / falling in mV, settling within 3 mV in us;
-signoff sim at the locked corners, tools/run-deck at the crossings, 50 pF, before Cpz was halved):
-tt -2.6 / -6.2, 0 / 0.74; slow_cold -1.6 / -6.9, 0 / 0.85; fast_hot +8.0 / -6.6, 0.41 / 0.66;
-crossings at most 9.2 mV and 1.1 us (first cut: up to +305 mV, OUT pinned, 1.9 us).
+Range change (rangestep bench, jump at OUT rising / falling in mV): on the extracted core with the
+guarded layout (signoff sim, 50 pF) tt -1.5 / -4.3, fast_hot +5.6 / -5.0, slow_cold -1.1 / -5.9;
+the rows in CI hold it at every corner and both strips (README). On the schematic, before Cpz was
+halved: settling within 3 mV after 0 to 1.1 us at the corners and crossings, jumps at most 9.2 mV.
+First cut: up to +305 mV (OUT pinned) and 1.9 us.
 
 Op-amps (schematic): least saturation margin through full-scale pulses 13 mV (ff_low_hot) to 69 mV
 (slow_cold); loop gain at 10 Hz in the channel 52 to 61 dB (stage 1) and 52 to 58 dB (biquad) over
