@@ -3,19 +3,14 @@
 * (no deck defines it); RANGE comes from a source named vrng through 1 kOhm; OUT drives the next
 * stage: a transmission gate held on (kit LV MOS) into a 2 pF kit cmim.
 .include ../spice/channel.spice
-* Trapezoidal integration: with gear (its numerical damping of the 30-60 MHz preamp and shaper loops)
-* a 50 fC peak moved 0.16 % from a 1 ns to a 0.5 ns step, and again from 5 ns to 1 ns (func bench, tt,
-* 20 pF: 151.0, 150.76, 150.52 mV; 150.52 at 0.25 ns); trapezoidal reads 150.57 at 1 ns, 150.52 at 0.5 ns.
-.option method=trap reltol=1e-4
-* The operating point first with gear, then the benches' transients with the trapezoidal rule. Where
-* ngspice's operating point fails (slow and cold corners, some mismatch samples) its transient
-* fallback with the trapezoidal rule stopped on a too small timestep (mm bench, slow_cold, 20 pF,
-* sample 23), with gear it settles, and the transient's own operating point then starts from it.
-.control
-option method=gear
-op
-option method=trap
-.endc
+* Integration with gear at a 1 ns step. The trapezoidal rule at 1 ns read a 50 fC peak within 0.05 %
+* of its value at 0.5 ns (gear: 0.16 %; func bench, tt, 20 pF: 151.0, 150.76, 150.52 mV at 5, 1 and
+* 0.5 ns), but where ngspice's operating point fails (slow_cold, the low range at 50 pF on the
+* extracted core, some mismatch samples) its transient fallback with the trapezoidal rule stopped on a
+* too small timestep (lo, pileup_low and margin benches, slow_cold, 50 pF, CI's signoff run), and an
+* operating point computed first with gear did not carry over to the transient's own; with gear it
+* settles. The 0.16 % is an amplitude scale common to both ranges and all hits.
+.option method=gear reltol=1e-4
 xdut vdd 0 in rng out channel
 cdet in 0 {cdet}
 rrng rsrc rng 1k
