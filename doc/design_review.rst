@@ -5,8 +5,9 @@ Every case found in the reviews of the plan and of the circuit, with its severit
 reason for none) and the test or run that covers it. Where a case came from: *plan review* (the
 first review of the architecture, R1 to R8, and of the plan's later cases, R14 to R16 and R20 to
 R24), *circuit review* (operating points and runs of the first transistor channel, R9 to R13 and
-R17 to R19), *changed-plan review* (a fresh review of the plan after the corners were closed, C1 to
-C8: a reviewer who read only the specification and the changed plan). Severity: high, a row fails
+R17 to R19), *changed-plan review* (fresh reviews of the plan after the corners were closed, C1 to
+C8, and of the change that halved Cpz, D1 to D6: each time a reviewer who read only the
+specification and the changed plan). Severity: high, a row fails
 or the part does not work; medium, a margin is thin or a row may fail at a corner; low, a cost or a
 risk to watch. Rows named here are in signoff/groupstrip.limits.toml (locked) or
 signoff/groupstrip.toml (the project's); their figures are in README.md's results table, from the
@@ -215,3 +216,41 @@ run named there. "Open" means the case stands on signoff/pending.
      - low
      - Covered by a run: every op-amp device is in the margin bench at every corner.
      - saturation row
+   * - D1
+     - The range ratio's margin after Cpz was halved is thin (3.924 to 3.930 over 30 samples at
+       fast_hot, 50 pF), and may fail after extraction or at a crossing.
+     - high
+     - Measured: the input device went to 4.37 mA (+0.25 %). The row is met at tt and fast_hot and
+       missed at slow_cold, 50 pF (3.916, mean - 3 sigma) on the extracted core with the guarded
+       layout; a low-range load at PA, suggested, was tried in the first cut and did not track the
+       corners.
+     - open (signoff/pending: range_ratio)
+   * - D2
+     - The low range's phase margin at 20 pF is thinner with the faster loop.
+     - medium
+     - Measured: pm_low_20p at every corner in CI; 62.9 deg at fast_hot (loop bench, extracted).
+     - pm_low_20p
+   * - D3
+     - R1's and the compensation units' noise go as 1/G: halving G raises them by the square root
+       of 2.
+     - medium
+     - Accepted: ENC at 20 pF about 1140 e at fast_hot against 1500; the budget lines are moved in
+       doc/design-notes.md (10.6).
+     - enc_high at every corner
+   * - D4
+     - Pole-zero matching is F0 against two units, not four: a larger tail at 3 sigma.
+     - low
+     - Measured: undershoot at mean + 3 sigma about 0.5 % against 1 % (30 samples); the six cells are
+       common-centroid in the layout (3 x 3 cap block with F0 at its centre, 3 x 5 FET grid).
+     - undershoot_high, undershoot_low at every corner
+   * - D5
+     - The extra current leaves 0.8 mW of the 8 mW and moves the level stack.
+     - medium
+     - Measured: power 7.2 mW at tt; the level stack and margins rerun at every corner and crossing.
+     - power row; doc/design-notes.md 10.1 to 10.3
+   * - D6
+     - C1 at 0.5 pF is more exposed to stray capacitance across it.
+     - low
+     - Not changed: the shaper stays schematic, so its wiring is not extracted; the gain was re-centred
+       over the corners and crossings by the biquad (1.925).
+     - func, hi, lo rows
