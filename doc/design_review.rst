@@ -170,7 +170,8 @@ run named there. "Open" means the case stands on signoff/pending.
        triode and drop the gain toward 66 dB.
      - medium
      - Measured, not changed: the preamp's gain with PA held 120 mV under its rest is printed by the
-       loop bench (pa_gain_deep_db) and stays within about 1 dB of the full-scale figure.
+       loop bench (pa_gain_deep_db): 81.2 to 83.0 dB over the corners and crossings,
+       no lower than with PA at its full-scale bottom (schematic, make crossings).
      - loop bench (printed at every corner); pileup and pileup_low rows
    * - C2
      - VBNC, shared by the booster and the replica's cascode copy, can swing on an overload and move
