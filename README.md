@@ -58,8 +58,8 @@ picture).
 Figures on the extracted core (capacitance only) in the schematic channel, IN ngspice, at tt (1.20
 V, 27 C), slow_cold (ss, 1.14 V, -20 C, rppd and cmim wcs) and fast_hot (ff, 1.26 V, 85 C, bcs), 20
 and 50 pF where the row says so; mismatch rows over 30 fixed-seed samples a corner. Each figure names
-its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (2026-12-22, benches with the
-trapezoidal rule; the benches now integrate with gear, which moves amplitudes by 0.16 %); "sim" is
+its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (2026-12-22, the final design,
+benches with gear; verdict SIGNOFF OPEN, everything that fails on signoff/pending); "sim" is
 `signoff sim signoff/groupstrip.toml BENCH --corner C` on the same extraction. signoff's own table
 of the last run is spec/table.md (not committed).
 
@@ -68,7 +68,7 @@ of the last run is spec/table.md (not committed).
 | function_tt, function: 50 fC high, RANGE to 1, 200 fC low | 127.5..172.5 mV | 132.7..170.9 mV over 3 corners and 5 crossings, 20 pF (tools/run-deck, schematic) | met (CI) |
 | enc_high: ENC at 20 pF, high range (.noise estimate) | <= 1500 e | 1138 e at fast_hot (sim) | met (CI) |
 | peaking, gain, inl, both ranges | 56.25..93.75 ns; 3.0 / 0.75 mV/fC within 15 %; 1 % | low range at slow_cold, 50 pF: 88.6 ns, 0.685 mV/fC, 0.28 % (sim) | met (CI) |
-| range_ratio, mean +- 3 sigma, 30 samples | 3.92..4.08 | 3.933 tt, 3.934 fast_hot, 3.953 slow_cold at 20 pF (sim); **3.916 at slow_cold, 50 pF** (CI) | **missed at slow_cold, 50 pF** (pending) |
+| range_ratio, mean +- 3 sigma, 30 samples | 3.92..4.08 | 3.933 tt, 3.934 fast_hot, 3.953 slow_cold at 20 pF (sim); **3.902 at slow_cold, 50 pF** (CI) | **missed at slow_cold, 50 pF** (pending) |
 | undershoot_high / _low, mean + 3 sigma | <= 1 % | about 0.5 % / 0.5 % at fast_hot, 50 pF (sim) | met (CI); 0.3 % stretch missed |
 | baseline_offset, sigma | <= 15 mV | 4.7..6.3 mV (sim) | met (CI) |
 | pileup, pileup_low (and at ff_low_hot) | <= 3 % | 0.26..1.5 % over the corners and crossings (schematic, make crossings) | met (CI) |
@@ -84,10 +84,7 @@ of the last run is spec/table.md (not committed).
 | core_pm (signoff/csa_core.toml), 50 pF | >= 55 deg | 64.4 deg least (fast_hot) | met (CI: SIGNOFF PASS, DRC 0, LVS match, layout fault caught) |
 | model_agreement | <= 3 % | - | not built (pending) |
 
-"met (CI)" means met in CI's last whole run before its final change (the integration method), which
-failed only the rows noted here and three low-range rows at slow_cold, 50 pF, whose operating point
-failed with the trapezoidal rule and runs with gear (sim: peaking 88.6 ns, gain 0.685 mV/fC, INL
-0.28 %). The first circuit fault is caught (pileup fails under it), and so is the layout fault (LVS).
+"met (CI)" means met at every corner and strip of the row in that run. The first circuit fault is caught (pileup fails under it), and so is the layout fault (LVS).
 
 ## Sign-off
 
@@ -124,8 +121,8 @@ and the block benches `tools/run-deck benches/blocks/opamp.sp CORNER` and `tools
 benches/blocks/bias.sp CORNER`.
 
 Measured times (this machine, 8 cores): a func run on the extracted core 5.5 s; `.ci/run` in a fresh
-clone with an empty HOME: 34 min 21 s (make test 2061 s), over the 30 minutes aimed at: the core's
-own configuration (coreloop on Magic's finger-split extraction) takes 8 min of it.
+clone with an empty HOME: 29 min 1 s (make test 1739 s), of which the core's own configuration
+(coreloop on Magic's finger-split extraction) takes about 8 min.
 
 ## Not built yet
 
