@@ -222,7 +222,7 @@ run named there. "Open" means the case stands on signoff/pending.
        fast_hot, 50 pF), and may fail after extraction or at a crossing.
      - high
      - Measured: the input device went to 4.37 mA (+0.25 %). The row is met at tt and fast_hot and
-       missed at slow_cold, 50 pF (3.916, mean - 3 sigma) on the extracted core with the guarded
+       missed at slow_cold, 50 pF (3.902, mean - 3 sigma, CI's run) on the extracted core with the guarded
        layout; a low-range load at PA, suggested, was tried in the first cut and did not track the
        corners.
      - open (signoff/pending: range_ratio)

@@ -630,7 +630,8 @@ Preamp and range ratio:
    most of PA's load and the high range's loop crosses at about gm1 / (2 pi Cin (Cpz + Cf + 3 pF)
    / Cf). The input device at 4.37 mA instead of 3.45: 3.953 -> 3.963. Kept: MBN, Cpz halved, 4.37
    mA (power 7.2 mW at tt). On the extracted core, 30 samples, 50 pF: 3.934 (fast_hot), 3.933 (tt),
-   3.925 (slow_cold) at mean - 3 sigma, against 3.92. The margin at slow_cold is thin.
+   3.925 (slow_cold) at mean - 3 sigma, against 3.92. After the layout's guard tracks (8b) and
+   with the benches on gear, CI's run reads 3.902 at slow_cold, 50 pF: missed, on signoff/pending.
 3. **The extraction's dummy capacitors floated** and every channel run on the extracted core failed
    its operating point (singular at DC). Fix: dummies on VSS; layout/dc_paths.py checks every net
    for a DC path (tests/test_layout.py).
