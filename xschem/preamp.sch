@@ -24,8 +24,8 @@ C {lab_pin.sym} 120 70 0 1 {name=l1d lab=X}
 C {lab_pin.sym} 80 100 0 0 {name=l1g lab=IN}
 C {lab_pin.sym} 120 130 0 1 {name=l1s lab=VSS}
 C {lab_pin.sym} 120 100 0 1 {name=l1b lab=VSS}
-T {M1 input: 750u/0.13u, 75 fingers of 10u. 4.6 uA/um puts IN at 0.43 V (tt), 0.35 (fast_hot),
-0.50 (slow_cold): the short L has the highest threshold, which keeps PA above the sink floor.
+T {M1 input: 750u/0.13u, 75 fingers of 10u. 5.8 uA/um puts IN at 0.445 V (tt), 0.370 (fast_hot),
+0.515 (slow_cold) (func bench, 20 pF): the short L has the highest threshold, which keeps PA above the sink floor.
 4.37 mA (MP's 4.67 less the 0.3 mA sink): for the white noise, and for the high range's closed loop at
 50 pF, whose speed sets the range ratio's ballistic deficit (at 2.2 mA the ratio was 3 % lower).} 160 60 0 0 0.2 0.2 {}
 
