@@ -115,3 +115,18 @@ antenna: gds
 	  -rd threads=1 -rd drc_json=$(KIT_JSON) -rd drc_json_default=$(KIT_JSON_DEFAULT) > build/antenna/run.log 2>&1 \
 	  || { tail -5 build/antenna/run.log; exit 1; }
 	python3 layout/antenna_check.py build/antenna
+
+# The datasheet's runs and plots (outside CI).
+#   make datasheet-runs   func, hi, lo (20 pF) and noise (20, 35, 50 pF) at tt, slow_cold and fast_hot
+#                         through signoff sim on the extracted core, two runs at a time, one thread
+#                         each, into build/datasheet/ (runs.json, enc.md, data/); fails on any failed
+#                         run or missing figure (tools/datasheet_runs.py)
+#   make plots            doc/img/pulse_shapes.png, gain_inl.png, enc.png from build/datasheet/
+#                         (doc/plots.py); the hit-train plot from the model's run is
+#                         `python3 doc/plots.py train OUT_CSV HITS_CSV`
+.PHONY: datasheet-runs plots
+datasheet-runs: netlist gds extract
+	python3 tools/datasheet_runs.py --out build/datasheet --jobs 2
+
+plots:
+	python3 doc/plots.py all --data build/datasheet --img doc/img

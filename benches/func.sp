@@ -60,5 +60,9 @@ meas tran sh_fs_lo_v min v(xdut.sh) from=10u to=10.6u
 meas tran out_fs_lo_v min v(out) from=10u to=10.6u
 meas tran vin_lo_v avg v(in) from=7.7u to=7.99u
 meas tran out_rest_lo_v avg v(out) from=7.7u to=7.99u
+* the OUT waveform (time, OUT) into the run folder for the datasheet's plots (doc/plots.py)
+set wr_singlescale
+set wr_vecnames
+wrdata out_wave.txt v(out)
 .endc
 .end

@@ -75,4 +75,14 @@ print gain_mv_fc inl_pct peaking_ns svg_exc_mv
 let amp_fs_mv = amp[7]
 let amp_half_mv = amp[3]
 print amp_half_mv amp_fs_mv
+* the 8 points (charge in fC, amplitude in mV) into sweep_points.txt in the run folder, for the
+* datasheet's plots (doc/plots.py); redirected, so nothing here is printed as a figure
+echo "charge_fc amp_mv" > sweep_points.txt
+let pt_k = 0
+repeat 8
+  let pt_q = q[pt_k]
+  let pt_a = amp[pt_k]
+  echo "$&pt_q $&pt_a" >> sweep_points.txt
+  let pt_k = pt_k + 1
+end
 .endc
