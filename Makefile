@@ -6,6 +6,7 @@
 #   make crossings  each block's and the channel's short benches at the corners and the crossings
 #   make gds        the drawn core, build/gds/csa_core.gds (layout/csa_core.py); make layout-png
 #   make extract    its extraction, fingers joined, for the channel's benches
+#   make model      the channel's Verilog-A model, build/groupstrip.osdi (OpenVAF)
 
 SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -13,18 +14,25 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/groupstrip.toml
 
-.PHONY: all netlist test sizing crossings clean
+.PHONY: all netlist test sizing crossings clean model
 all: netlist
 	signoff sim $(CONFIG) func --corner tt
 
 # What CI runs: the tests of the project's measuring code, then signoff on each configuration.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-test: netlist gds extract
+test: netlist gds extract model
 	python3 -m pytest -q tests
 	@for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c || exit 1; done
 
 clean:
 	rm -rf build spec
+
+# The channel's Verilog-A model (model/groupstrip.va), compiled by OpenVAF; decks load it with
+# `pre_osdi build/groupstrip.osdi` and include the parameters that model/fit.py writes for a corner.
+model: build/groupstrip.osdi
+build/groupstrip.osdi: model/groupstrip.va
+	@mkdir -p build
+	openvaf $< -o $@
 
 netlist: $(NETLISTS)
 
@@ -124,9 +132,18 @@ antenna: gds
 #   make plots            doc/img/pulse_shapes.png, gain_inl.png, enc.png from build/datasheet/
 #                         (doc/plots.py); the hit-train plot from the model's run is
 #                         `python3 doc/plots.py train OUT_CSV HITS_CSV`
-.PHONY: datasheet-runs plots
+#   make model-long       the model's long runs at tt, slow_cold, fast_hot (tools/model_long.py): 1 ms
+#                         600 kHz trains in each range at 20 and 50 pF and a charge sweep, with the
+#                         parameters the model bench fits on the extracted core; build/model-long/
+#                         model_long.md, and doc/img/train.png from the tt high-range train
+.PHONY: datasheet-runs plots model-long
 datasheet-runs: netlist gds extract
 	python3 tools/datasheet_runs.py --out build/datasheet --jobs 2
 
 plots:
 	python3 doc/plots.py all --data build/datasheet --img doc/img
+
+model-long: netlist gds extract model
+	python3 tools/model_long.py --out build/model-long --jobs 2
+	python3 doc/plots.py train build/model-long/train_out.csv build/model-long/train_hits.csv \
+	  --run "make model-long: the model fitted at tt on the extracted core, high range, 20 pF" --img doc/img

@@ -3,7 +3,8 @@
 
     python3 benches/coreloop.py      (from the project root, as signoff runs it for signoff/csa_core.toml)
 
-The core csa_core comes from $SIGNOFF_NETLIST alone (signoff's extracted netlist: one flat subcircuit);
+The core csa_core comes from $SIGNOFF_NETLIST alone (signoff's extracted netlist: one flat subcircuit,
+each transistor's fingers joined into one device by tools/merge_fingers.py before it is simulated);
 the rest of the channel around it (bias, shaper with its stage 1 holding SVG, output buffer) is the
 schematic of the leaves that `make netlist` wrote into build/. The loop is broken at the input
 device's gate, found by its nets (drain xpre_x, gate IN, source VSS), once in each range, exactly as
@@ -16,7 +17,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "tools"))
 from loop import LOOPS, LoopError, loop_gain, margins, probe_run  # noqa: E402
+from merge_fingers import MergeError, merge  # noqa: E402
 from netlist import CORE, blocks, cards, channel_deck  # noqa: E402
 
 AROUND = ["build/bias.spice", "build/opamp.spice", "build/outbuf.spice"]
@@ -33,8 +36,12 @@ def main():
         core = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         if CORE not in blocks(cards(core)):
             raise LoopError(f"$SIGNOFF_NETLIST holds no subcircuit {CORE}")
+        # each transistor's fingers joined into one device (tools/merge_fingers.py: exact, every wire
+        # capacitor kept), as the channel's configuration does: seven times faster to simulate
+        core, _, _ = merge(core)
+        (folder / "core_joined.spice").write_text(core)
         text = "\n".join([core] + [Path(name).read_text() for name in AROUND])
-    except (LoopError, OSError) as error:
+    except (LoopError, MergeError, OSError) as error:
         print(f"coreloop: {error}", file=sys.stderr)
         return 1
     for name, rng, *where in [one for one in LOOPS if one[0] in ("high", "low")]:
