@@ -24,8 +24,8 @@
 // biquad: the peak is about k (cpz/cf) Q/c1 times the shaping's own peak factor.
 // Noise (for .noise; ngspice's devices are silent in transient): series white en2 (V^2/Hz) and
 // 1/f kf/f (V^2) at the preamp's input, a parallel current in2 (A^2/Hz) at IN (it stands for the
-// shaper's own noise too, which reaches OUT in the same shape), and the output's own, vout2 (V^2/Hz)
-// at OUT.
+// shaper's own noise at stage 1's input, which reaches OUT in the same shape), the shaper's own after
+// stage 1, vs2 (V^2/Hz) at S2's input, and the output's own, vout2 (V^2/Hz) at OUT.
 // Parameters per range end in _hi or _lo; model/fit.py writes them for a corner from transistor runs.
 
 `include "constants.vams"
@@ -71,6 +71,7 @@ module groupstrip(VDD, VSS, IN, RANGE, OUT);
     parameter real kf = 0 from [0:inf);               // series 1/f (V^2)
     parameter real in2 = 0 from [0:inf);              // parallel (A^2/Hz)
     parameter real vout2 = 0 from [0:inf);            // the output's own, white at OUT behind rout (V^2/Hz)
+    parameter real vs2 = 0 from [0:inf);              // the shaper's own after stage 1, at S2's input (V^2/Hz)
 
     real cf, cpa, tauf, kz, k, vrest, rf, rpz, vin, i_f, i_pz, lo, hi, x, y, zh, zl;
 
@@ -97,6 +98,7 @@ module groupstrip(VDD, VSS, IN, RANGE, OUT);
         I(s1) <+ ddt(c1 * V(s1)) + V(s1) / r1 + i_pz;
         I(sh) <+ ddt(V(sh)) / w0 - V(u);
         I(s2) <+ ddt(tau2 * V(s2)) + V(s2) - V(s1);
+        I(s2) <+ white_noise(vs2, "shaper");
         I(s3) <+ ddt(tau2 * V(s3)) + V(s3) - V(s2);
         I(u) <+ ddt(V(u)) / w0 + V(u) / q + V(sh) + k * V(s3);
 
