@@ -70,8 +70,9 @@ def pulse(t0, q):
 
 
 def control(tstop, data, vectors):
+    # 12 digits: with wrdata's default 6, times 0.1 ns apart near 500 us print equal
     return [".control", "save " + " ".join(vectors), f"tran 0.5n {tstop:.6e} 0 1n", "set wr_singlescale",
-            "set wr_vecnames", f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
+            "set wr_vecnames", "set numdgt=12", f"wrdata {data} " + " ".join(vectors), ".endc", ".end"]
 
 
 def with_cdet(text, cdet):
@@ -93,7 +94,7 @@ def transistor_decks(folder, train_files):
         body = with_cdet(channel_deck(0, extra=["idet 0 in dc 0 ac 1"]), cdet)
         decks[f"noise_{cdet}"] = body + "\n" + "\n".join(
             [".control", "noise v(out) idet dec 20 1k 1g", "setplot noise1", "set wr_singlescale", "set wr_vecnames",
-             f"wrdata noise_{cdet}.txt onoise_spectrum", ".endc", ".end"])
+             "set numdgt=12", f"wrdata noise_{cdet}.txt onoise_spectrum", ".endc", ".end"])
     for rng, (inc, tstop) in train_files.items():
         decks[f"train_{rng}"] = channel_deck(rng_of[rng], extra=[f".include {inc}"]) + "\n" + "\n".join(
             control(tstop, f"train_{rng}.txt", ["v(out)"]))
