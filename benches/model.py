@@ -3,7 +3,7 @@
 Environment as signoff sets it for a command bench: SIGNOFF_HEADER, SIGNOFF_NETLIST (the channel's
 leaves, csa_core from its extraction), SIGNOFF_DIR, SIGNOFF_CDET (the strip, 20 pF for the row),
 SIGNOFF_CORNER. Needs build/groupstrip.osdi (`make model`). In SIGNOFF_DIR, one ngspice run a deck,
-one thread each, three at a time:
+one thread each, four at a time:
   transistors: hit_hi, hit_lo (a half-scale hit in each range, the high range's run also a 1 pC
       overload for OUT's floor), noise_20p and noise_50p (.noise, high range), and train_hi and
       train_lo: one seeded 600 kHz train in each range, the hits of 36 us (at most 30), charges capped at 0.7 of
@@ -54,7 +54,7 @@ T0 = 2e-6                       # trains start after 2 us at rest
 RATE = 600e3
 NOISE_CDETS = ("20p", "50p")
 SAVE = ["v(out)", "v(xdut.pa)", "v(in)", "i(vdd)", "v(vdd)"]
-JOBS = 3
+JOBS = 4
 # ngspice ignores a model parameter that the compiled model lacks, with only a warning
 UNKNOWN = re.compile(r"unrecognized parameter \(\w+\)")
 
@@ -100,7 +100,8 @@ def transistor_decks(folder, train_files):
             control(tstop, f"train_{rng}.txt", ["v(out)"]))
     for name, text in decks.items():
         (folder / f"{name}.sp").write_text(f"* model bench, transistors: {name}\n" + text)
-    return list(decks)
+    # the trains first: they are the longest runs
+    return sorted(decks, key=lambda name: not name.startswith("train_"))
 
 
 def model_deck(params, rng_value, extra, tail, header=None):
