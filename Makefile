@@ -18,11 +18,18 @@ CONFIG := signoff/groupstrip.toml
 all: netlist
 	signoff sim $(CONFIG) func --corner tt
 
-# What CI runs: the tests of the project's measuring code, then signoff on each configuration.
+# What CI runs: the tests of the project's measuring code, then `signoff run` on each configuration,
+# the configurations side by side (each log printed whole when all have ended); fails when one fails.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist gds extract model
 	python3 -m pytest -q tests
-	@for c in $(CONFIGS); do echo "signoff run $$c"; signoff run $$c || exit 1; done
+	@rm -rf build/runlogs; mkdir -p build/runlogs
+	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/runlogs/$$n.log 2>&1; echo $$? > build/runlogs/$$n.rc ) & \
+	done; wait; status=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "signoff run $$c"; cat build/runlogs/$$n.log; \
+	  rc=$$(cat build/runlogs/$$n.rc 2>/dev/null || echo 1); echo "signoff run $$c: exit $$rc"; \
+	  [ "$$rc" = 0 ] || status=1; done; exit $$status
 
 clean:
 	rm -rf build spec
