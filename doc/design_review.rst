@@ -60,8 +60,12 @@ run named there. "Open" means the case stands on signoff/pending.
    * - R7
      - The model is compared with a channel that clips.
      - medium
-     - Capped train, peaks paired by hit time (part of the model).
-     - open: the model is not built (signoff/pending)
+     - The model carries OUT's rest level and its swing limits (vmin read from a 1 pC hit at each
+       corner, a soft limit in model/groupstrip.va); the agreement train's charges stop at 0.7 of
+       full scale, peaks are paired by hit time, and hits whose sum with a neighbour within 200 ns
+       passes full scale are left out (model/compare.py, tested).
+     - model_agreement row (benches/model.py): 0.63 % fast_hot, 0.75 % tt, 1.13 % slow_cold, 20 pF
+       (signoff sim ... model, extracted core)
    * - R8
      - CI time at risk from the mismatch runs.
      - medium
@@ -158,8 +162,13 @@ run named there. "Open" means the case stands on signoff/pending.
    * - R23
      - The suggested second circuit fault cannot fail model_agreement.
      - medium
-     - Not built: it comes with the model.
-     - open (signoff/pending: model, fault_circuit2)
+     - A slip that makes the channel nonlinear below 0.7 of full scale: the output replica's RO with
+       its width and length swapped (tests/faults/outbuf_ro_wl_swapped.patch) leaves the follower's
+       source in triode; small hits are compressed (21 % under the half-scale line at 1/8 of full
+       scale). Seven other slips (op-amp bias mirrors at a tenth, compensation and decoupling
+       capacitors, a replica width) moved the hi and lo sweeps' shape by under 0.8 %.
+     - fault outbuf_ro_wl_swapped, fails spec:model_agreement (refitted on the faulty copy: 14.7 %
+       at tt, `signoff sim ... model` on a patched copy)
    * - R24
      - Half scale on a full-scale tail never run where PA's floor is lowest, nor in the low range.
      - medium

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The channel model's long runs, outside CI (make model-long): rate behaviour and full linearity.
 
-    python3 tools/model_long.py [--corners tt slow_cold fast_hot] [--out build/model-long] [--jobs 2]
+    python3 tools/model_long.py [--corners tt slow_cold fast_hot] [--out build/model-long] [--jobs 2] [--reuse]
 
 For each corner: `signoff sim signoff/groupstrip.toml model --corner C --at cdet=20p` (the model
 bench on the extracted core: the model's parameters fitted at that corner, its agreement figure),
@@ -12,7 +12,7 @@ then, with those parameters, the model alone (one thread a run) on:
     scale, the amplitude spread (rms of amplitude / (gain x charge) - 1 over the hits not piled up,
     under full scale), and the baseline shift (OUT's mean over the 20 ns before each hit with no
     other hit in the 300 ns before it, less its rest);
-  - a charge sweep in each range at 20 pF, 24 points from 1/16 to 1.5 of full scale, hits 2 us
+  - a charge sweep in each range at 20 pF, 24 points from 1/16 to 2.5 of full scale, hits 2 us
     apart: the gain (least-squares line through the origin-free points up to full scale), the INL
     up to full scale (largest distance from that line, in % of the line at full scale), and the
     charge at which the amplitude falls 1 % under the line (where the model clips).
@@ -39,7 +39,7 @@ import hits  # noqa: E402
 
 LONG_SPAN = 1e-3
 SEEDS = {"hi": 31, "lo": 32}
-SWEEP = np.linspace(1 / 16, 1.5, 24)
+SWEEP = np.linspace(1 / 16, 2.5, 24)
 SWEEP_GAP = 2e-6
 
 
@@ -47,8 +47,13 @@ class LongError(Exception):
     pass
 
 
-def signoff_fit(corner, out):
+def signoff_fit(corner, out, reuse=False):
     folder = out / f"fit-{corner}"
+    runs = list(folder.glob("spec/model/*/params.inc"))
+    if reuse and len(runs) == 1:
+        log = (out / f"fit-{corner}.log").read_text()
+        line = next((l for l in log.splitlines() if l.startswith("row model_agreement")), "no row line")
+        return runs[0].parent, f"signoff sim signoff/groupstrip.toml model --corner {corner} --at cdet=20p --out {folder}", line
     cmd = ["signoff", "sim", "signoff/groupstrip.toml", "model", "--corner", corner, "--at", "cdet=20p",
            "--out", str(folder)]
     done = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
@@ -69,10 +74,15 @@ def deck(run_dir, folder, name, rng, cdet, extra, tstop, vectors=("v(out)",)):
     return name
 
 
-def one_corner(corner, out):
-    run_dir, command, row = signoff_fit(corner, out)
+def one_corner(corner, out, reuse=False):
+    run_dir, command, row = signoff_fit(corner, out, reuse)
     folder = out / corner
     folder.mkdir(parents=True, exist_ok=True)
+    # the kit's device models (PSP through OSDI) and one thread: signoff's .spiceinit of that run
+    init = out / f"fit-{corner}" / "spice" / ".spiceinit"
+    if not init.is_file():
+        raise LongError(f"{init}: no .spiceinit from the signoff run")
+    (folder / ".spiceinit").write_text(init.read_text())
     names, trains = [], {}
     for rng in ("hi", "lo"):
         fs = bench.FULL_SCALE[rng]
@@ -152,11 +162,11 @@ def table(results):
             lines.append(f"| {r['corner']} | {'high' if rng == 'hi' else 'low'} | {cdet}F | {v['hits']} | {v['rate_khz']:.0f} | "
                          f"{v['piled_pct']:.1f} | {v['over_fs_pct']:.2f} | {v['spread_pct']:.2f} | "
                          f"{v['baseline_shift_mv']:+.2f} | {v['gain_mv_fc']:.3f} |")
-    lines += ["", "## Charge sweep on the model, 20 pF (1/16 to 1.5 of full scale, 24 hits 2 us apart)", "",
+    lines += ["", "## Charge sweep on the model, 20 pF (1/16 to 2.5 of full scale, 24 hits 2 us apart)", "",
               "| corner | range | gain (mV/fC) | INL to full scale (%) | 1 % under the line from (fC) |", "|---|---|---|---|---|"]
     for r in results:
         for rng, v in r["sweep"].items():
-            clip = "not within 1.5 FS" if v["clip_fc"] is None else f"{v['clip_fc']:.0f}"
+            clip = "not within 2.5 FS" if v["clip_fc"] is None else f"{v['clip_fc']:.0f}"
             lines.append(f"| {r['corner']} | {'high' if rng == 'hi' else 'low'} | {v['gain_mv_fc']:.3f} | {v['inl_pct']:.3f} | {clip} |")
     return "\n".join(lines) + "\n"
 
@@ -166,12 +176,13 @@ def main(argv=None):
     ap.add_argument("--corners", nargs="+", default=["tt", "slow_cold", "fast_hot"])
     ap.add_argument("--out", default="build/model-long")
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--reuse", action="store_true", help="take the fits of an earlier run in OUT where there are")
     a = ap.parse_args(argv)
     out = (ROOT / a.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     try:
         with concurrent.futures.ThreadPoolExecutor(a.jobs) as pool:
-            results = [job.result() for job in [pool.submit(one_corner, c, out) for c in a.corners]]
+            results = [job.result() for job in [pool.submit(one_corner, c, out, a.reuse) for c in a.corners]]
     except (LongError, bench.BenchError, fit.FitError, compare.CompareError, OSError, ValueError) as error:
         print(f"model-long: {error}", file=sys.stderr)
         return 1

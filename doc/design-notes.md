@@ -759,7 +759,57 @@ ENC at 20 pF, high range (noise bench, extracted core, `signoff sim ... noise --
 charge); the changed-plan review (case D3) puts the budget lines at R1 354 e and the units 318 e.
 The 1500 e row is met at every corner in CI (README); the 1000 e stretch row is missed.
 
-## 11. Open, with the figure
+## 11. The channel's model
+
+model/groupstrip.va (OpenVAF, `make model`) is the channel's transfer function written with ddt on
+internal nodes: IN with its input capacitance, the preamp as a transconductance gm into PA with the
+feedback Cf || Rf of the range, the pole-zero cells (cpz, rpz = kz tauf/cpz) into stage 1's virtual
+ground, stage 1 (r1 || c1), two equal lumped poles tau2, the biquad (w0, q, gain k of the range), and
+OUT at its rest level with a soft limit at vmin..vmax; noise: series white and 1/f at the preamp's
+input, parallel at IN, the shaper's own after stage 1 and the output's own. model/fit.py takes, at
+each corner, cf, cpa and tauf of each range from PA's response to a half-scale hit, c1, tau2, w0, q
+and each range's k and kz from OUT's, the noise from .noise at 20 and 50 pF, and the levels from
+the same runs; its equations are the model's, solved exactly for the pulse (tests/test_model.py
+gives back a known parameter set within 1 to 5 %, and the compiled model matches the equations
+within 0.3 %).
+
+Fit at each corner (model bench, `signoff sim signoff/groupstrip.toml model --corner C --at
+cdet=20p`, extracted core): the fitted pulse differs from the transistors' by 0.05 to 0.08 % rms of
+its peak; PA by 0.8 to 1.0 %. The agreement row (both trains, 16 and 20 hits): 0.75 % tt, 1.13 %
+slow_cold, 0.63 % fast_hot. The model's own lone hit against the fit's equations: -0.25 to +0.02 %.
+Output noise, model against transistors (1 kHz to 1 GHz): 466 / 503 uV at 20 pF and 675 / 674 uV at
+50 pF (tt); 7 % low at 20 pF at every corner (the transistors' noise between 10 and 30 MHz, which
+none of the model's sources has in that shape), within 1 % at 50 pF.
+
+Failures met, with cause and fix:
+1. **The time step stalled in the model's first transient** (`Timestep too small` 40 ps after
+   t = 0, at a node named implicit_equation_0). The range's values depend on V(RANGE), and a
+   voltage-dependent factor in front of ddt (`cf * ddt(v)`) makes OpenVAF add an implicit node that
+   holds dv/dt, about 1e6 V/s, whose error control stalls. Fix: every reactive term written as ddt
+   of a charge (`ddt(cf * v)`); v is a deviation from rest, so a range change stores no charge.
+2. **One lumped pole did not hold the pulse's shape**: with a single tau2 the fit put the peak
+   1.4 % low and q at 1.18 (tt); the transistors' pulse starts later (2.8 mV at 20 ns against the
+   fit's 5.8). Two equal poles (the op-amps' and the follower's bandwidth) fit it to 0.05 % rms.
+3. **ngspice ignores a model parameter that the compiled model lacks**, with a warning only (a
+   parameter left in the fit's card after it was taken out of the model read as a clean run). The
+   bench now fails on `unrecognized parameter`.
+4. **wrdata prints 6 digits**: on the 500 us train, time points 0.1 ns apart printed equal, and the
+   table was refused (`the scale does not increase`, slow_cold). The benches set numdgt = 12.
+5. **The spread measure**: the rms of amplitude / (gain x charge) - 1 over every hit of a 600 kHz
+   train read 57 %, set by the hits that start on another's pulse (their window's least value is the
+   pair's). The spread is now over the hits with no other from 300 ns before to 250 ns after, the
+   share of piled-up hits is printed beside it, and the baseline is read only before hits with no
+   other in the 300 ns before them.
+
+The second circuit fault (design review, finding R23): of eight slips tried on the schematic at tt,
+20 pF (op-amp bias mirrors at a tenth, compensation and decoupling capacitors at a tenth or ten
+times, the output replica's width), none moved the hi and lo sweeps off the half-scale line by more
+than 0.8 % below 0.7 of full scale; two made linear tails (ringing, a lobe) that the undershoot rows
+see. The output replica's RO with its width and length swapped leaves the follower's source in
+triode (OUT 40 mV under VDD at rest): a 1/8-scale hit reads 21 % under the line. On a patched copy,
+refitted, the row reads 14.7 % at tt (`signoff sim ... model --corner tt`).
+
+## 12. Open, with the figure
 
 All on signoff/pending, which CI prints:
 - the Verilog-A model, its fit, the hit trains, model_agreement and the second circuit fault;
