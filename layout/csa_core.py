@@ -370,13 +370,18 @@ class Cap(Element):
     """A cmim: the top plate (TopMetal1) leaves by a tab down to TopVia1 on a Metal5 island, the
     bottom plate (Metal5) by a Metal5 tab; both pins sit under the plate, clear of the MIM."""
 
-    def __init__(self, name, side, top_net, bottom_net):
-        self.name, self.side, self.nets = name, side, (top_net, bottom_net)
+    def __init__(self, name, side, top_net, bottom_net, slot=None):
+        # slot: the square place that the cap sits in, at its lower left corner (the array's largest
+        # cap), so that every column and row of an array keeps one pitch
+        slot = side if slot is None else slot
+        if slot < side:
+            raise LayoutError(f"layout: cap {name} ({side} um) is larger than its slot ({slot} um)")
+        self.name, self.side, self.nets, self.slot = name, side, (top_net, bottom_net), slot
         self.cell = pcell("cmim", w=f"{side:.4f}u", l=f"{side:.4f}u")
-        self.x1, self.y1, self.x2, self.y2 = 0.0, 0.0, side + 1.2, 3.5 + side + 0.6
+        self.x1, self.y1, self.x2, self.y2 = 0.0, 0.0, slot + 1.2, 3.5 + slot + 0.6
 
     def draw(self, x0, y0):
-        mx, my = x0 + 0.6, y0 + 3.5            # the MIM's lower left corner
+        mx, my = snap(x0 + 0.6 + (self.slot - self.side) / 2), y0 + 3.5   # the MIM's lower left corner
         POS[self.name] = (mx + self.side / 2, my + self.side / 2)
         top.insert(pya.DCellInstArray(self.cell.cell_index(), pya.DTrans(pya.DVector(mx, my))))
         yp = my - 2.5
@@ -632,17 +637,20 @@ def main():
                     joined.setdefault(a, set()).add(b)
     NODES.update(n for n, ends in joined.items() if len(ends) > 1)
     if any(u for row in units for u in row):
-        side = next(u.w for row in units for u in row if u)
+        # the dummies are unit-sized (F0's side); a larger cap (F1..F3, see fbarray) takes a larger
+        # slot, and every slot of the array is the largest cap's
+        side = next(u.w for row in units for u in row if u and u.name.endswith("XCF0"))
+        slot = max(u.w for row in units for u in row if u)
         ncol = len(CAP_ARRAY[0]) + 2
         grid = [[None] * ncol] + [[None] + r + [None] for r in units] + [[None] * ncol]
         # One vertical pitch for every row of the array, the dummy rows too: each unit sees the
         # same neighbours at the same distances. It holds the busiest row's channel.
         channel = max(sum((WIDTH.get(n, 0.3) if n == base(n) else GUARD) + GAP for n in track_order(n for u in r if u for n in u.nets[:2])) for r in grid)
-        pitch = snap(Cap("dummy", side, "VSS", "VSS").y2 + 2 * MARGIN + 0.5 + channel)
+        pitch = snap(Cap("dummy", side, "VSS", "VSS", slot).y2 + 2 * MARGIN + 0.5 + channel)
         y_array = y
         for i, r in enumerate(grid):
-            y = place_row(f"caps{i}", [Cap(u.name, side, *u.nets[:2]) if u else Cap("dummy", side, "VSS", "VSS") for u in r],
-                          y, gap=3.0, pitch=pitch)
+            y = place_row(f"caps{i}", [Cap(u.name, u.w, *u.nets[:2], slot) if u else Cap("dummy", side, "VSS", "VSS", slot)
+                                       for u in r], y, gap=3.0, pitch=pitch)
         # A VSS strip on Metal5 in each gap between two columns (1 um wide, 1 um clear of either
         # bottom plate), over the whole array: a bottom plate sees VSS beside it, not its neighbour's
         # plate (a B unit's plate beside a P or F0 plate on PA is IN to PA in the high range, R16).
@@ -650,7 +658,7 @@ def main():
         vss = [t["VSS"] for name, t in channels if name.startswith("caps") and "VSS" in t]
         if not vss:
             raise LayoutError("layout: the cap array's channels hold no VSS track for its strips")
-        step = Cap("dummy", side, "VSS", "VSS").width() + 3.0
+        step = Cap("dummy", side, "VSS", "VSS", slot).width() + 3.0
         for k in range(1, ncol):
             xg = k * step - 1.5
             box("Metal5", xg - 0.5, min(ty - w / 2 for ty, _, w in vss), xg + 0.5, y_array - 0.6)

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2
-* groupstrip fbarray: six equal cells, each a 2 pF cmim unit in parallel with a triode
-* LV NMOS unit (2u/50u) whose gate is VG from the replica.
+* groupstrip fbarray: six cells, each a 2 pF cmim unit in parallel with a triode LV NMOS unit
+* (2u/50u) whose gate is VG from the replica; F1..F3's capacitors are 2 % larger (see below).
 * F0 is always between IN and PA. F1..F3's capacitors are between IN and PA when RANGE=1 (low
 * range, Cf = 8 pF); when RANGE=0 their far end Bk is held at IN, so both plates sit at IN and a
 * range change stores no charge. F1..F3's FET units run from PA to nk: nk is joined to IN in the
@@ -12,6 +12,16 @@ v {xschem version=3.4.5 file_version=1.2
 * about 1.4 times faster, and the range ratio at 50 pF rose from 3.90 to 3.95 (nominal, tt and
 * fast_hot). Stage 1's C1 is halved with it (shaper), so S1's swing is unchanged.
 * The cmim's bottom plate (c1) is on the driven side (PA, or Bk) in every cell.
+* F1..F3's capacitors are 36.82 um squares, 2 % more than F0's 36.46 um: Cf steps 1:4.06, not 1:4.
+* The high range's preamp loop is 3.5 times slower than the low range's (feedback factor 2/55
+* against 8/61 at 50 pF) and loses 1.1 to 2.1 % more to ballistic deficit (more at 50 pF and
+* slow_cold), and the extracted core's wiring adds to the high range's Cf; with equal units the
+* range ratio's mean read 3.915 to 3.958 over the corners and strips (mm bench, 30 samples, CI's
+* signoff run), and 3.902 at mean - 3 sigma (slow_cold, 50 pF), under the 3.92 limit. The 1.5 %
+* step centres it (3.974 at slow_cold, 50 pF). The low range's Rf*Cf grows 1.5 % with it, so its
+* pole-zero ratio Rpz*Cpz/(Rf*Cf) falls 1.5 % (fit of the extracted core: 0.975 at tt, 0.935 at
+* slow_cold): the tail it leaves stays on the pulse's side (no undershoot) and grows; the low range's
+* undershoot and pile-up rows were rerun with it.
 }
 G {}
 K {}
@@ -26,7 +36,7 @@ C {iopin.sym} 200 -120 0 0 {name=p4 lab=PA}
 C {iopin.sym} 200 -90 0 0 {name=p5 lab=SVG}
 C {ipin.sym} 200 -60 0 0 {name=p6 lab=VG}
 C {ipin.sym} 400 -120 0 0 {name=p7 lab=RANGE}
-T {Cell unit, the same in all six cells:
+T {Cell unit, the same in all six cells but F1..F3's capacitors (36.82u, 2 % larger; see the header):
 cmim 36.46u x 36.46u = 2.0 pF (1.5 fF/um2 and 40 aF/um of edge); its mismatch, 1 %/sqrt(1329 um2) = 0.03 %, is far
 under the range-ratio budget. FET unit 2u/50u (100 um2) near moderate inversion (0.13 V over threshold at tt), as five 2u/10u devices in series (the model's length range ends at 10 um): about 610 kOhm small-signal at rest at VG = 0.80 V (tt; 670 kOhm at slow_cold, 550 kOhm at fast_hot; operating-point runs);
 sigma(VT) 0.39 mV times the unit's gm/I (7 to 13 /V over the corners and crossings, replica operating points) gives 0.28 to 0.51 % a unit, inside the 0.75 % that the
@@ -62,7 +72,7 @@ C {lab_pin.sym} 920 130 0 1 {name=lMF0es lab=IN}
 C {lab_pin.sym} 920 100 0 1 {name=lMF0eb lab=VSS}
 T {F0: Cf and Rf, both ranges} 1100 60 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CF1 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CF1 model=cap_cmim w=36.82e-6 l=36.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 1 {name=lcf1a lab=IN}
 C {lab_pin.sym} 0 430 0 1 {name=lcf1b lab=B1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 400 0 0 {name=MF1a l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -104,7 +114,7 @@ T {F1 (unit: five 2u/10u in series, inside the model's length range, from PA to 
 low range and VSS in the high range): SA1 joins B1 to PA in the low range; SB1 holds B1 at IN in the high range.
 SA 40u/0.13u: about 110 Ohm at slow_cold (VGS 0.6 V with the source at 0.53 V), under the 200 Ohm budget (0.4 ns with 2 pF).} 2160 360 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CF2 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CF2 model=cap_cmim w=36.82e-6 l=36.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 1 {name=lcf2a lab=IN}
 C {lab_pin.sym} 0 730 0 1 {name=lcf2b lab=B2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 700 0 0 {name=MF2a l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -144,7 +154,7 @@ C {lab_pin.sym} 1820 730 0 1 {name=lsb2s lab=IN}
 C {lab_pin.sym} 1820 700 0 1 {name=lsb2b lab=VSS}
 T {F2: as F1} 2160 660 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CF3 model=cap_cmim w=36.46e-6 l=36.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CF3 model=cap_cmim w=36.82e-6 l=36.82e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 1 {name=lcf3a lab=IN}
 C {lab_pin.sym} 0 1030 0 1 {name=lcf3b lab=B3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1000 0 0 {name=MF3a l=10u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
