@@ -230,11 +230,15 @@ run named there. "Open" means the case stands on signoff/pending.
      - The range ratio's margin after Cpz was halved is thin (3.924 to 3.930 over 30 samples at
        fast_hot, 50 pF), and may fail after extraction or at a crossing.
      - high
-     - Measured: the input device went to 4.37 mA (+0.25 %). The row is met at tt and fast_hot and
-       missed at slow_cold, 50 pF (3.902, mean - 3 sigma, CI's run) on the extracted core with the guarded
-       layout; a low-range load at PA, suggested, was tried in the first cut and did not track the
-       corners.
-     - open (signoff/pending: range_ratio)
+     - The input device went to 4.37 mA (+0.25 %), which was not enough: with equal Cf units the
+       row was missed at 50 pF at all three corners on the extracted core with the guarded layout
+       (mean - 3 sigma 3.913 tt, 3.902 slow_cold, 3.919 fast_hot; means 3.915 to 3.925, and 3.950 to
+       3.958 at 20 pF; CI's signoff run before the fix). Fix: F1..F3's capacitors 2 % larger, so Cf
+       steps 1:4.06 and the ratio, which loses 1.1 to 2.1 % to the high range's slower preamp loop,
+       centres on 4.00 (slow_cold, 50 pF: 3.959..3.988; fast_hot, 20 pF: 4.007..4.013, mm bench,
+       30 samples, extracted core). The low range's pole-zero ratio moves 1.5 % with it (its tail
+       stays on the pulse's side); undershoot_low 0.69 % and pileup_low 1.74 % at worst in those runs.
+     - range_ratio at every corner and strip (CI)
    * - D2
      - The low range's phase margin at 20 pF is thinner with the faster loop.
      - medium

@@ -631,7 +631,17 @@ Preamp and range ratio:
    / Cf). The input device at 4.37 mA instead of 3.45: 3.953 -> 3.963. Kept: MBN, Cpz halved, 4.37
    mA (power 7.2 mW at tt). On the extracted core, 30 samples, 50 pF: 3.934 (fast_hot), 3.933 (tt),
    3.925 (slow_cold) at mean - 3 sigma, against 3.92. After the layout's guard tracks (8b) and
-   with the benches on gear, CI's run reads 3.902 at slow_cold, 50 pF: missed, on signoff/pending.
+   with the benches on gear, CI's run read 3.913 (tt), 3.902 (slow_cold) and 3.919 (fast_hot) at
+   50 pF, mean - 3 sigma: missed at all three corners (the run's summary line named the worst
+   alone, and the pending list said tt and fast_hot were met, which was wrong); the means were 3.915
+   to 3.925 at 50 pF and 3.950 to 3.958 at 20 pF. The extracted core's Cf ratio itself, from PA's
+   step in the model's fit, is 3.95 to 3.97 (the wiring adds to the high range's Cf), and the rest
+   is the high range's slower loop. Fix (kept): F1..F3's capacitors 2 % larger (36.82 um squares,
+   fbarray), so Cf steps 1:4.06 and the ratio centres: 3.959..3.988 at slow_cold, 50 pF and
+   4.007..4.013 at fast_hot, 20 pF (mean -/+ 3 sigma, mm bench, 30 samples, extracted core,
+   `signoff sim ... mm`). The low range's pole-zero ratio moves 1.5 % with it; its tail stays on
+   the pulse's side: undershoot_low 0.69 % and pileup_low 1.74 % at worst in those runs. The
+   layout's cap array gives every cap the largest cap's slot, so the array keeps one pitch.
 3. **The extraction's dummy capacitors floated** and every channel run on the extracted core failed
    its operating point (singular at DC). Fix: dummies on VSS; layout/dc_paths.py checks every net
    for a DC path (tests/test_layout.py).
