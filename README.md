@@ -6,14 +6,17 @@ two charge ranges chosen by a pin (3.0 mV/fC to 100 fC, or 0.75 mV/fC to 400 fC)
 strips, from one 1.14..1.26 V supply, at -20..85 C. Its feedback FETs are long LV NMOS units in
 triode whose gate comes from a replica servo; compensation FETs of the same unit, with the same
 gate, drive the pole-zero capacitor into the shaper's virtual ground, so the charge gain is Cpz/Cf
-and the cancellation holds through large swings. RANGE steps Cf 1:4 and switches three more
-feedback units in; a range change puts no charge into IN (the idle units' channel charge goes to PA
-while their gate line moves).
+and the cancellation holds through large swings. RANGE steps Cf 1:4.06 (three more units, each 2 %
+larger than the first, so that the gain ratio centres on 4.00 against the high range's slower
+preamp loop) and switches three more feedback units in; a range change puts no charge into IN (the
+idle units' channel charge goes to PA while their gate line moves).
 
 The core (preamplifier, feedback array, replica) is drawn (layout/csa_core.py, KLayout with the
 kit's PCells) and every channel row runs on its extraction; the shaper, output buffer and bias are
-schematic (xschem leaves and hand-written SPICE levels). The Verilog-A model comes next (see "Not
-built yet").
+schematic (xschem leaves and hand-written SPICE levels). A Verilog-A model of the channel
+(model/groupstrip.va, OpenVAF), fitted at each corner to the transistor channel, drops into any deck
+in the channel's place; seeded 600 kHz hit trains (model/hits.py) drive both. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -48,10 +51,11 @@ Files: xschem/ (leaves: preamp, fbarray, replica, bias, opamp, outbuf), spice/ (
 shaper, channel), layout/ (the core's layout script and its checks; layout/README.md), benches/ (the
 sign-off benches: plain decks, and the command benches loop, coreloop and margin, which find the
 core's devices by their nets so that they run on its extraction; block benches), sizing/ (gm/ID
-sweep and level stack decks), tools/ (run-deck, crossings, merge_fingers), signoff/ (the two
-configurations, the locked limits, the pending list), tests/ (tests of the project's measuring code
-and scripts, the planted faults' patches), doc/ (design notes, the design-review table, the layout
-picture).
+sweep and level stack decks), model/ (the Verilog-A model, its fit, the hit trains, the train
+measurements), tools/ (run-deck, crossings, merge_fingers, datasheet_runs, model_long), signoff/
+(the two configurations, the locked limits, the pending list), tests/ (tests of the project's
+measuring code and scripts, the planted faults' patches), doc/ (the datasheet and its plots, design
+notes, the design-review table, the layout picture).
 
 ## Results
 
