@@ -142,7 +142,8 @@ antenna: gds
 #   make model-long       the model's long runs at tt, slow_cold, fast_hot (tools/model_long.py): 1 ms
 #                         600 kHz trains in each range at 20 and 50 pF and a charge sweep, with the
 #                         parameters the model bench fits on the extracted core; build/model-long/
-#                         model_long.md, and doc/img/train.png from the tt high-range train
+#                         model_long.md, doc/img/train.png from the tt high-range train, and the
+#                         fitted parameter sets model/params/CORNER.inc (committed, generated)
 .PHONY: datasheet-runs plots model-long
 datasheet-runs: netlist gds extract
 	python3 tools/datasheet_runs.py --out build/datasheet --jobs 2
@@ -152,5 +153,6 @@ plots:
 
 model-long: netlist gds extract model
 	python3 tools/model_long.py --out build/model-long --jobs 2
+	for c in tt slow_cold fast_hot; do cp build/model-long/fit-$$c/spec/model/$${c}_cdet_20p/params.inc model/params/$$c.inc; done
 	python3 doc/plots.py train build/model-long/train_out.csv build/model-long/train_hits.csv \
 	  --run "make model-long: the model fitted at tt on the extracted core, high range, 20 pF" --img doc/img

@@ -1,0 +1,186 @@
+# groupstrip-frontend: datasheet
+
+## 1. What it is
+
+One channel of a cathode-strip chamber readout chip on IHP SG13G2 (LV MOS, rppd resistors, MIM
+capacitors): a charge-sensitive preamplifier with a triode-FET continuous reset and pole-zero
+cancellation, a first-order shaper stage and a complex-pole biquad, and a source-follower output
+that drives the next stage's sampling capacitor. OUT falls with a hit; the peak comes about 75 ns
+after it (5 to 100 %). Two charge ranges, chosen by a pin: 3.0 mV/fC to 100 fC (high range) and
+0.75 mV/fC to 400 fC (low range). For strips of 20 to 50 pF hit at rates near 600 kHz.
+
+Every figure below names its run and its netlist: "extracted" is the transistor channel with the
+drawn core (preamplifier, feedback array, replica) from its extraction (Magic, capacitance only,
+fingers joined), the bias block, op-amps and output buffer as schematics; "model" is the Verilog-A
+model of section 10 with the parameters fitted at that corner. Corners: tt (1.20 V, 27 C), slow_cold
+(ss, 1.14 V, -20 C, resistors and capacitors wcs), fast_hot (ff, 1.26 V, 85 C, bcs).
+
+## 2. Ports
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.14 to 1.26 V; about 6 mA at rest (7.2 mW at tt) |
+| VSS | supply | ground, the substrate |
+| IN | input | the strip (20 to 50 pF to VSS, DC-coupled); a virtual ground resting at about 0.45 V (0.37 V fast_hot, 0.52 V slow_cold); positive charge in (current into the pin) |
+| RANGE | input, CMOS | 0 (VSS): high range, 3.0 mV/fC to 100 fC; 1 (VDD): low range, 0.75 mV/fC to 400 fC. Load a few fF (a minimum inverter); benches drive it through 1 kOhm with 1 ns edges. A change takes up to 0.9 us to settle within 3 mV and moves OUT by at most 6 mV; no hit during it |
+| OUT | output | rests at 1.02 to 1.03 V (0.12 V under VDD at slow_cold, 0.24 V at fast_hot), falls with a hit; drives a 2 pF sampling capacitor through a switch; the lowest level is about 0.35 to 0.47 V (an overload) |
+
+## 3. Operating conditions
+
+| quantity | range |
+|---|---|
+| supply VDD | 1.14 to 1.26 V |
+| temperature | -20 to 85 C |
+| strip capacitance | 20 to 50 pF |
+| load at OUT | 2 pF through a transmission gate (the benches' load) |
+| mean hit rate | up to about 600 kHz (section 8) |
+| charge | to 100 fC (high range) or 400 fC (low range); 1 pC (10 times full scale) recovers within 2 us to 3 % (overload row) |
+
+@@RESULTS@@
+
+## 5. Pulse shapes
+
+![Pulse shapes](img/pulse_shapes.png)
+
+Half-scale hits in each range (50 fC and 200 fC), 20 pF, at the three corners (func bench,
+`signoff sim signoff/groupstrip.toml func --corner C --at cdet=20p`, extracted; `make
+datasheet-runs`). The two ranges' pulses lie on each other: the peaking time is 73 ns at tt, 89 ns at
+slow_cold and 60 ns at fast_hot; the pulse is back within 1 % of its peak about 300 ns after the hit.
+
+## 6. Gain and linearity
+
+![Gain and INL](img/gain_inl.png)
+
+Eight-point charge sweeps to full scale in each range, 20 pF (hi and lo benches, extracted, `make
+datasheet-runs`): gain 2.714 / 2.988 / 3.328 mV/fC in the high range and 0.678 / 0.746 / 0.831 mV/fC
+in the low range (slow_cold / tt / fast_hot); INL 0.07 to 0.25 %.
+
+## 7. Noise against strip capacitance
+
+![ENC](img/enc.png)
+
+ENC in the high range, estimated from .noise (ngspice's devices are silent in a transient; the
+figure is OUT's rms noise from 1 kHz to 1 GHz over the gain of a 50 fC hit at the same corner):
+noise bench, `signoff sim signoff/groupstrip.toml noise --corner C --at cdet=X`, extracted (`make
+datasheet-runs`, build/datasheet/enc.md).
+
+| corner | 20 pF (e) | 35 pF (e) | 50 pF (e) | ENC = a + b C: a (e) | b (e/pF) |
+|---|---|---|---|---|---|
+| slow_cold | 986 | 1134 | 1320 | 757 | 11.1 |
+| tt | 1053 | 1220 | 1426 | 798 | 12.4 |
+| fast_hot | 1150 | 1347 | 1597 | 843 | 14.9 |
+
+The specification's 1500 e holds at 20 pF at every corner; at 50 pF it is passed at fast_hot only.
+The 1000 e stretch figure is not met. The ENC grows 11 to 15 e/pF; the intercept, 757 to 843 e,
+holds the series noise on the core's own input capacitance and the sources that do not grow with
+the strip (the design review's budget, case D3: stage 1's R1 about 354 e and the feedback and
+compensation units about 318 e).
+
+## 8. Rate behaviour
+
+![A 600 kHz train on the model](img/train.png)
+
+The model (section 10), fitted at each corner, driven by a 1 ms seeded Poisson train at 600 kHz
+(572 and 578 hits in the two seeds) with a Landau-like (Moyal) spectrum: most probable 0.25 of full
+scale, width 0.07 of full scale, up to twice full scale (`make model-long`, tools/model_long.py,
+build/model-long/model_long.md). "Piled up": another hit from 300 ns before to 250 ns after.
+Spread: rms of amplitude / (gain x charge) - 1 over the hits not piled up and under full scale.
+Baseline shift: OUT over the 20 ns before each hit with no other in the 300 ns before it, less its
+rest (negative: below rest, on the pulse's side).
+
+| corner | range | strip | piled up | spread | baseline shift | gain on the train |
+|---|---|---|---|---|---|---|
+| tt | high | 20 pF | 28.5 % | 0.27 % | -0.13 mV | 2.981 mV/fC |
+| tt | high | 50 pF | 28.5 % | 0.27 % | -0.14 mV | 2.957 mV/fC |
+| tt | low | 20 pF | 26.8 % | 0.28 % | -0.20 mV | 0.742 mV/fC |
+| tt | low | 50 pF | 26.8 % | 0.27 % | -0.20 mV | 0.741 mV/fC |
+| slow_cold | high | 20 / 50 pF | 28.5 % | 0.22 / 0.21 % | -0.11 / -0.13 mV | 2.696 / 2.680 mV/fC |
+| slow_cold | low | 20 / 50 pF | 26.8 % | 0.57 / 0.56 % | -0.50 / -0.50 mV | 0.675 / 0.674 mV/fC |
+| fast_hot | high | 20 / 50 pF | 28.5 % | 0.27 / 0.28 % | -0.14 / -0.16 mV | 3.320 / 3.285 mV/fC |
+| fast_hot | low | 20 / 50 pF | 26.8 % | 0.25 / 0.24 % | -0.18 / -0.18 mV | 0.828 / 0.826 mV/fC |
+
+At 600 kHz about 27 % of hits have a neighbour within the pulse; the hits clear of their neighbours
+spread by 0.2 to 0.6 % rms about their lone value. The largest spread and shift are the low range's at slow_cold, where
+the fit puts the pole-zero ratio furthest from 1 (0.92): its tail stays on the pulse's side. The
+transistors, on the same kind of train (24 and 36 us, charges to 0.7 of full scale), agree with the
+model's peaks within 0.6 to 1.1 % (model_agreement, section 4). The pileup rows (section 4) give
+the transistors' error for a half-scale hit 400 ns after a full-scale one.
+
+## 9. Layout
+
+![Layout](layout.png)
+
+The drawn core (layout/csa_core.py, `make gds`, `make layout-png`): 352 x 1246 um. From the top: the
+3 x 3 common-centroid MIM block (F0 at the centre, F1..F3 and the two Cpz units round it, in a ring
+of dummies on VSS), the 3 x 5 grid of triode FET units (F0 at the centre; the means of F1..F3, of P0
++ P1 and of the replica's five units on it), the input device's fingers with the replica's input
+device beside them, and the preamplifier, booster, replica servo and range logic. VSS guard tracks
+run beside IN, PA and SVG. signoff/csa_core.toml: DRC 0, LVS match.
+
+## 10. The model, and how to use it
+
+model/groupstrip.va is the channel in Verilog-A, continuous time, with the channel's ports (VDD VSS
+IN RANGE OUT), so it drops into any deck in the channel's place. Its equations (the file's header):
+IN with its input capacitance cin; the preamplifier as gm into PA with the range's Cf || Rf (tauf =
+Rf Cf) and PA's load cpa (the rise); the pole-zero cells cpz, rpz = kz tauf/cpz into stage 1's
+virtual ground (kz = 1 cancels exactly); stage 1, r1 || c1; two equal lumped poles tau2 (the
+op-amps' and the follower's bandwidth); the biquad (w0, q, gain k of the range); OUT at its rest
+level vrest, limited softly to vmin..vmax, behind rout; the supply current idd. Noise, for .noise:
+series white en2 and 1/f kf at the preamp's input, parallel in2 at IN, the shaper's own after stage
+1 (vs2) and the output's own (vout2).
+
+    make model                       # build/groupstrip.osdi (OpenVAF)
+
+    * a deck: load the model, then the parameter set of a corner in place of spice/channel.spice
+    .include model/params/tt.inc     (defines .model groupstrip_fit and .subckt channel)
+    xdut vdd 0 in rng out channel
+    .control
+    pre_osdi build/groupstrip.osdi
+    ...
+
+tests/cases/model/channel_model.sp is such a deck (the benches' harness with ideal parts in place of
+the kit's switch and capacitor), run by tests/test_model.py with each committed parameter set.
+
+model/params/tt.inc, slow_cold.inc and fast_hot.inc are generated by model/fit.py from the model
+bench's transistor runs at that corner (extracted, 20 pF: a half-scale hit in each range, the high
+range's also a 1 pC overload, and .noise at 20 and 50 pF) and copied by `make model-long`. CI fits
+the model again at each corner in the model bench (benches/model.py) and compares it with the
+transistors on a seeded 600 kHz train in each range (charges to 0.7 of full scale, peaks paired by
+hit time): that is the model_agreement row.
+
+Parameters as fitted (`make model-long`, fits of `signoff sim signoff/groupstrip.toml model --corner
+C --at cdet=20p`, extracted). They are the fit's effective values: c1 and k share the shaper's gain,
+and cf is PA's step per charge (the wiring included).
+
+| parameter | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| cf high / low range (pF) | 2.087 / 8.369 | 1.875 / 7.559 | 1.663 / 6.702 |
+| cpa high / low (pF, the loop's load at PA) | 8.24 / 11.53 | 6.24 / 11.61 | 4.94 / 9.63 |
+| tauf high / low (us) | 1.264 / 1.340 | 1.051 / 1.068 | 0.851 / 0.868 |
+| kz high / low | 0.983 / 0.921 | 0.975 / 0.961 | 0.972 / 0.959 |
+| r1 c1 (ns) | 41.6 | 33.4 | 27.0 |
+| tau2 (ns, two poles) | 18.8 | 15.1 | 12.0 |
+| biquad f0 (MHz), q | 4.49, 0.686 | 5.30, 0.682 | 6.39, 0.688 |
+| k high / low | 2.048 / 2.038 | 1.678 / 1.677 | 1.349 / 1.349 |
+| vrest, vmin, vmax (V) | 1.016, 0.465, 1.14 | 1.026, 0.410, 1.20 | 1.018, 0.347, 1.26 |
+| vin0 (V), idd (mA) | 0.516, 4.13 | 0.446, 6.05 | 0.370, 8.82 |
+| en (nV/rtHz), vs2 (nV/rtHz), vout2 (nV/rtHz) | 1.01, 78.7, 9.5 | 1.02, 101.2, 11.5 | 1.08, 133.3, 14.2 |
+
+kf and in2 fit to zero at every corner: below 10 kHz the transistors' noise (1 % of the total)
+has a shape no source of the model has, and the parallel noise reaches OUT in the same shape as the
+shaper's own at stage 1's input, which vs2 takes.
+
+How well it holds (model bench, each corner, extracted, 20 pF): the fitted pulse is within 0.05 to
+0.08 % rms of the transistors' (of its peak), PA's within 0.8 to 1.0 %; the compiled model's lone
+hit is within 0.25 % of the fit's equations; on the trains the peaks agree within 0.62 % (fast_hot),
+0.76 % (tt) and 1.10 % (slow_cold). Output noise, model against transistors, 1 kHz to 1 GHz: 7 to
+8 % low at 20 pF (466 against 503 uV at tt) and within 1 % at 50 pF: the transistors have more noise
+between 10 and 30 MHz at 20 pF than any of the model's sources gives there; the model's ENC at 20 pF
+is about 7 % under the transistors'. The model is linear to its limits: INL under 0.06 % to full
+scale, and OUT's amplitude falls 1 % under the line from 208 fC (high range) and 830 fC (low range),
+where OUT reaches vmin, the floor read from the transistors' 1 pC hit. The transistors' own INL to
+full scale is 0.07 to 0.25 % (section 6); beyond full scale they were not swept.
+
+What the model leaves out: the range change's transient (OUT steps by vrest's difference, about
+0 mV, and no 1 to 6 mV jump), the start-up, the overload's slow recovery, mismatch, and the tail's
+dependence on the strip beyond that of the preamp's rise.
