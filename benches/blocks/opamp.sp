@@ -1,5 +1,11 @@
 opamp: shaper op-amp block bench (open loop, both uses broken in place, noise, step, start-up)
-* Run: tools/run-deck benches/blocks/opamp.sp CORNER --out build/runs/opamp-CORNER
+* Run: tools/run-deck benches/blocks/opamp.sp CORNER --out build/runs/opamp-CORNER, and its second
+* half, the open loop at the ends of the common-mode range (F, L), tools/run-deck
+* benches/blocks/opamp_cm.sp CORNER. F and L were in this deck until slow_cold: there, with them, no
+* operating point of any analysis converged (direct, gmin and source stepping all failed, on any
+* guesses short of every node to 4 decimals), and the transient fallback cannot settle a 1 kH / 1 F
+* servo, so O's gain read 10 dB; without them every operating point converges by gmin stepping.
+* A figure that shows an unsettled servo (O's gain under 40 dB) prints an error line.
 * Each op-amp copy takes its IB from a 10 uA sink of a copy of the bias block (xschem/bias.sch) on the
 * same supply, so IB follows the bias block's corner spread (0.68x to 1.5x); spare lines end in diodes. Passives of the uses are the kit's
 * rppd and cmim (they follow the corner); the 8 pF, 0.5 pF and 2 pF loads are ideal.
@@ -13,7 +19,7 @@ vdd vdd 0 {vdd}
 * R's ramped supply; each isrc line ends in an NMOS diode, each spare isnk line in a PMOS diode
 vmo ibo ibo_b 0
 xbias1 vdd 0 ibo_b sa1 ibs iba ibb ibc sa2 bias
-xbias2 vdd 0 ibe sb1 ibf ibl spb1 spb2 sb2 bias
+xbias2 vdd 0 ibe sb1 spf spl spb1 spb2 sb2 bias
 xbias3 vddr 0 ibr sr1 spr1 spr2 spr3 spr4 sr2 bias
 xna1 sa1 sa1 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xna2 sa2 sa2 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -22,6 +28,8 @@ xnb2 sb2 sb2 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xnr1 sr1 sr1 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xnr2 sr2 sr2 0 0 sg13_lv_nmos w=2u l=1u ng=1
 xpb1 spb1 spb1 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xpf spf spf vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xpl spl spl vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xpb2 spb2 spb2 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xpr1 spr1 spr1 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
 xpr2 spr2 spr2 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
@@ -29,7 +37,6 @@ xpr3 spr3 spr3 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
 xpr4 spr4 spr4 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
 vq45 q45 0 0.45
 vq50 q50 0 0.5
-vq60 q60 0 0.6
 
 * --- O: open loop (DC servo 1 kH / 1 F), the load of use (a); AC gain, GBW, noise, supply current.
 * Each servo's 1 F returns to the input's own level, so that a transient operating point (where the
@@ -96,19 +103,7 @@ xc1e me q50 cap_cmim w=44.7u l=44.7u
 xc2e inne oute cap_cmim w=25.8u l=25.8u
 cle oute 0 2p
 
-* --- F, L: open loop (DC servo) with the inputs at the ends of the common-mode range, 0.60 V and
-* 0.30 V; F gives the tail headroom, F and L the pair's saturation margin and the gain there
-vq30 q30 0 0.3
-xf vdd 0 inpf innf outf ibf opamp
-vinf inpf q60 dc 0 ac 0
-lsf outf innf 1k
-csf innf q60 1
-clf outf 0 2p
-xl vdd 0 inpl innl outl ibl opamp
-vinl inpl q30 dc 0 ac 0
-lsl outl innl 1k
-csl innl q30 1
-cll outl 0 2p
+* --- F, L: open loop at the ends of the common-mode range: benches/blocks/opamp_cm.sp
 
 * --- R: use (a) closed, supply and bias ramped from 0 in 1 us (start-up)
 vddr vddr 0 pwl(0 0 1u {vdd})
@@ -120,26 +115,16 @@ xrlr outr q50 0 rppd w=0.5u l=58.1u b=0
 clr outr 0 0.5p
 
 * Operating-point guesses (initial values only; the solution is the solver's): the bias copies' running
-* state and the servo copies' internal levels at ss -20 C. Without them ngspice's operating point failed at
-* slow_cold, and its transient fallback left the servo copies O, F and L saturated (X at 0 V).
+* state and the servo copy's internal levels at ss -20 C.
 .nodeset v(xbias1.p)=0.546 v(xbias1.n1)=0.291 v(xbias1.n2)=0.205 v(xbias1.nr)=0.036 v(xbias1.s)=0.032 v(xbias1.vcn)=0.516 v(xbias1.nb)=0.406 v(xbias1.xm)=0.201 v(xbias1.vcp)=0.509 v(xbias1.xs)=0.204 v(xbias1.pb)=0.6 v(xbias1.yp)=0.997
 .nodeset v(xbias2.p)=0.546 v(xbias2.n1)=0.291 v(xbias2.n2)=0.205 v(xbias2.nr)=0.036 v(xbias2.s)=0.032 v(xbias2.vcn)=0.516 v(xbias2.nb)=0.406 v(xbias2.xm)=0.201 v(xbias2.vcp)=0.509 v(xbias2.xs)=0.204 v(xbias2.pb)=0.6 v(xbias2.yp)=0.997
 .nodeset v(xo.d1)=0.69 v(xo.g3)=0.33 v(xo.x)=0.54 v(xo.a3)=0.32 v(xo.a4)=0.32 v(xo.tail)=0.90 v(outo)=0.45
-.nodeset v(xf.d1)=0.69 v(xf.g3)=0.33 v(xf.x)=0.54 v(xf.a3)=0.32 v(xf.a4)=0.32 v(xf.tail)=1.05 v(outf)=0.6
-.nodeset v(xl.d1)=0.69 v(xl.g3)=0.33 v(xl.x)=0.54 v(xl.a3)=0.32 v(xl.a4)=0.32 v(xl.tail)=0.75 v(outl)=0.3
 .control
 * ---------------- operating point
 op
 let vdd_v = v(vdd)
 let idd_ua = -i(vddo)*1e6
 let ib_line_ua = i(vmo)*1e6
-* tail headroom with the inputs at 0.60 V: VSD(tail) - Vdsat(tail) >= 40 mV is the budget line
-let vsg_pair_v = abs(@n.xf.xm1.nsg13_lv_pmos[vgs])
-let vdsat_tail_v = @n.xf.xmt.nsg13_lv_pmos[vdss]
-let tail_margin_mv = 1000*(abs(@n.xf.xmt.nsg13_lv_pmos[vds]) - vdsat_tail_v)
-* input pair's saturation margin VSD - Vdsat (M2, drain at X) at 0.30 V and at 0.60 V
-let pair_margin_03_mv = 1000*(abs(@n.xl.xm2.nsg13_lv_pmos[vds]) - @n.xl.xm2.nsg13_lv_pmos[vdss])
-let pair_margin_06_mv = 1000*(abs(@n.xf.xm2.nsg13_lv_pmos[vds]) - @n.xf.xm2.nsg13_lv_pmos[vdss])
 * cascode saturation margins at the rest point of O (OUT at 0.45 V)
 let m3_margin_mv = 1000*(@n.xo.xm3.nsg13_lv_nmos[vds] - @n.xo.xm3.nsg13_lv_nmos[vdss])
 let m3c_margin_mv = 1000*(@n.xo.xm3c.nsg13_lv_nmos[vds] - @n.xo.xm3c.nsg13_lv_nmos[vdss])
@@ -156,8 +141,6 @@ let sigma_vos_mv = sqrt(2*svt_pair_mv*svt_pair_mv + 2*svt_load_in_mv*svt_load_in
 let out_a_v = v(outa)
 let out_b_v = v(outb)
 print vdd_v idd_ua ib_line_ua
-print vsg_pair_v vdsat_tail_v tail_margin_mv
-print pair_margin_03_mv pair_margin_06_mv
 print m3_margin_mv m3c_margin_mv m4_margin_mv m4c_margin_mv vx_v
 print gm1_ms gm3_ms svt_pair_mv svt_load_mv sigma_vos_mv
 print out_a_v out_b_v
@@ -168,8 +151,6 @@ set vmid_s = "$&vmid"
 
 * ---------------- AC 1: open loop of O, and Tian's voltage injection in A, B, C
 alter vino acmag=1
-alter vinf acmag=1
-alter vinl acmag=1
 alter via acmag=1
 alter vib acmag=1
 alter vic acmag=1
@@ -179,20 +160,18 @@ meas ac m_a0 find aol at=1k
 meas ac m_a10 find aol at=10meg
 meas ac m_f0 when aol=0
 let a0_db = m_a0
-let a0_vcm06_db = db(v(outf)[40])
-let a0_vcm03_db = db(v(outl)[40])
 let gbw_mhz = 10*exp(m_a10/20*ln(10))
 let f0db_mhz = m_f0/1e6
 print a0_db gbw_mhz f0db_mhz
-print a0_vcm06_db a0_vcm03_db
+if a0_db < 40
+  echo "Error: O's open-loop gain is under 40 dB: its servo did not settle (operating point)"
+end
 let tva = -v(outa)/v(ra)
 let tvb = -v(outb)/v(rb)
 let tvc = -v(outc)/v(rc)
 
 * ---------------- AC 2: Tian's current injection; T = (Tv*Ti - 1)/(Tv + Ti + 2)
 alter vino acmag=0
-alter vinf acmag=0
-alter vinl acmag=0
 alter via acmag=0
 alter vib acmag=0
 alter vic acmag=0

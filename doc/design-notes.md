@@ -822,9 +822,10 @@ refitted, the row reads 14.7 % at tt (`signoff sim ... model --corner tt`).
 ## 12. Open, with the figure
 
 All on signoff/pending, which CI prints:
-- the Verilog-A model, its fit, the hit trains, model_agreement and the second circuit fault;
 - the crossings' misses: undershoot at ff_cold and ss_fastpass (1.13 % and 1.79 % at nominal),
   saturation at ss_fastpass and ff_slowpass (-6.4 and -6.2 mV);
-- the op-amp block bench's open-loop figures at slow_cold;
+- the op-amp block bench's open-loop figures at slow_cold (its operating points do not converge
+  there; the bench exits 0 all the same);
 - a resistance extraction of the core (parasitics "rc"): not run.
 Stretch rows (printed, gating nothing): ENC 1000 e and undershoot 0.3 % are missed.
+Not a row: the model's output noise is 7 to 8 % under the transistors' at 20 pF (section 11).
