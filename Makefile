@@ -7,6 +7,7 @@
 #   make gds        the drawn core, build/gds/csa_core.gds (layout/csa_core.py); make layout-png
 #   make extract    its extraction, fingers joined, for the channel's benches
 #   make model      the channel's Verilog-A model, build/groupstrip.osdi (OpenVAF)
+#   make extract-rc the core extracted with resistance against the C-only core (build/rc/rc.md)
 
 SHELL := /bin/bash
 XSCHEMRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -154,3 +155,13 @@ model-long: netlist gds extract model
 	python3 tools/model_long.py --out build/model-long --jobs 2
 	python3 doc/plots.py train build/model-long/train_out.csv build/model-long/train_hits.csv \
 	  --run "make model-long: the model fitted at tt on the extracted core, high range, 20 pF" --img doc/img
+
+# The core extracted with resistance (Magic, parasitics = "rc") against the C-only extraction
+# (outside CI; tools/rc_compare.py): scratch configurations in build/rc/, the RC netlist
+# build/rc/extracted/csa_core.spice, func, noise and hi at 20 pF and the preamp loop's phase margins
+# at 50 pF (tools/rc_loop.py) at tt and slow_cold on both cores, RC_JOBS runs at a time, one thread
+# each; the table is build/rc/rc.md. Fails when a command fails or a figure is missing.
+RC_JOBS ?= 2
+.PHONY: extract-rc
+extract-rc: netlist gds extract
+	python3 tools/rc_compare.py --out build/rc --jobs $(RC_JOBS)
