@@ -20,7 +20,8 @@
    margin to it and whether the difference is more than a tenth of that margin; and the commands.
 
 Exit 1 when a command fails or a figure is missing from a run. --table-only rebuilds OUT/rc.md from
-the logs of an earlier run in OUT/runs (every log must be there) without simulating.
+the logs of an earlier run in OUT/runs (every log must be there) without simulating; --only
+BENCH:CORNER,... keeps those runs alone, and rc.md lists the runs left out.
 """
 
 import argparse
@@ -49,7 +50,9 @@ RUNS = [("rcloop", "tt", "50p"), ("rcloop", "slow_cold", "50p"), ("noise", "tt",
 C_ONLY = [("loop", "tt", "50p"), ("loop", "slow_cold", "50p")]
 # figures compared: (bench, printed name, the limits' figure whose rows bound it, label)
 FIGURES = {
-    "func": [("peak_mv", "func.peak_mv", "func peak, 50 fC high / 200 fC low (mV)")],
+    "func": [("peak_mv", "func.peak_mv", "func peak, 50 fC high / 200 fC low (mV)"),
+             ("vin_v", None, "IN at rest (V)"), ("vref_v", None, "VREF (V)"), ("pa_fs_hi_v", None, "PA at full scale, high (V)"),
+             ("sh_off_vsh0_mv", None, "SH at rest less VSH0 (mV)"), ("out_rest_v", None, "OUT at rest (V)")],
     "noise": [("enc_e", "noise.enc_e", "ENC, high range (e- rms)")],
     "hi": [("gain_mv_fc", "hi.gain_mv_fc", "gain, high range (mV/fC)"), ("inl_pct", "hi.inl_pct", "INL, high range (%)"),
            ("peaking_ns", "hi.peaking_ns", "peaking time, high range (ns)")],
@@ -146,7 +149,7 @@ def shown(bound):
         (f">= {lo:g}" if lo is not None else f"<= {hi:g}")
 
 
-def table(out, runs, merge_note, extract_time):
+def table(out, runs, merge_note, extract_time, left=()):
     bound = limits()
     rows, moved = [], []
     for bench, corner, cdet in runs:
@@ -166,18 +169,18 @@ def table(out, runs, merge_note, extract_time):
             for c_value, r_value in zip(c_values, r_values):
                 cells = [label, corner, cdet, f"{c_value:.4g}"]
                 if r_value is None:
-                    rows.append(cells + ["not run", "", shown(bound[figure]) if figure else "", "", ""])
+                    rows.append(cells + ["(C-only bench)", "", shown(bound[figure]) if figure else "", "", "", ""])
                     continue
                 diff = r_value - c_value
-                cells += [f"{r_value:.4g}", f"{diff:+.3g} ({100 * diff / c_value:+.2f} %)"]
+                cells += [f"{r_value:.4g}", f"{diff:+.3g}" + (f" ({100 * diff / abs(c_value):+.2f} %)" if c_value else "")]
                 if figure:
                     room = margin(c_value, bound[figure])
                     flag = abs(diff) > 0.1 * abs(room)
-                    cells += [shown(bound[figure]), f"{room:.4g}", "yes" if flag else "no"]
+                    cells += [shown(bound[figure]), f"{room:.4g}", f"{margin(r_value, bound[figure]):.4g}", "yes" if flag else "no"]
                     if flag:
                         moved.append(f"{label}, {corner}, {cdet}")
                 else:
-                    cells += ["", "", ""]
+                    cells += ["", "", "", ""]
                 rows.append(cells)
     times = []
     for log in sorted((out / "runs").glob("*.time")):
@@ -192,11 +195,13 @@ def table(out, runs, merge_note, extract_time):
             "fingers joined; the RC core unjoined). rcloop is tools/rc_loop.py; loop is benches/loop.py on the "
             "C-only core, for comparison with rcloop there.",
             "",
-            "| figure | corner | strip | C-only | RC | RC - C | limit | C-only margin | moved > margin/10 |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            "| figure | corner | strip | C-only | RC | RC - C | limit | C-only margin | RC margin | moved > margin/10 |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     text += ["| " + " | ".join(row) + " |" for row in rows]
     text += ["", "Rows whose difference exceeds a tenth of the C-only margin to their limit: "
-             + ("; ".join(moved) if moved else "none."), "", "| run | seconds |", "|---|---|", *times, ""]
+             + ("; ".join(moved) if moved else "none."), "",
+             "Not run this time (--only): " + ("; ".join(left) if left else "none; every run of the list was made."),
+             "", "| run | seconds |", "|---|---|", *times, ""]
     (out / "rc.md").write_text("\n".join(text))
     print("\n".join(text))
 
@@ -206,9 +211,17 @@ def main(argv):
     parser.add_argument("--out", default="build/rc")
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--table-only", action="store_true")
+    parser.add_argument("--only", help="these runs alone, as BENCH:CORNER with commas between them (rc.md says so)")
     args = parser.parse_args(argv)
     out = (ROOT / args.out).resolve()
     runs = RUNS + C_ONLY
+    if args.only:
+        wanted = set(args.only.split(","))
+        unknown = wanted - {f"{bench}:{corner}" for bench, corner, _ in runs}
+        if unknown:
+            print(f"rc_compare: no run {', '.join(sorted(unknown))}", file=sys.stderr)
+            return 1
+        runs = [one for one in runs if f"{one[0]}:{one[1]}" in wanted]
     try:
         if not args.table_only:
             (out / "runs").mkdir(parents=True, exist_ok=True)
@@ -225,7 +238,7 @@ def main(argv):
             if code:
                 raise CompareError(f"tools/merge_fingers.py failed on the RC netlist; see {out / 'merge_try.log'}")
             jobs = []
-            for bench, corner, cdet in C_ONLY + RUNS:
+            for bench, corner, cdet in [one for one in C_ONLY + RUNS if one in runs]:
                 for core in ("c", "rc") if bench != "loop" else ("c",):
                     name = f"{bench}-{core}-{corner}-{cdet}"
                     jobs.append((name, ["signoff", "sim", "-j", "1", str(out / f"groupstrip_{core}.toml"), bench,
@@ -245,7 +258,9 @@ def main(argv):
                       + (" (nothing joined: each finger's drain and source are resistor nodes of their own)"
                          if merged[1] == merged[2] else ""))
         extract_time = out / "extract.time"
-        table(out, runs, merge_note, f"{extract_time.read_text().strip()} s" if extract_time.exists() else "time not recorded")
+        left = [f"{bench} {corner} {cdet}" for bench, corner, cdet in RUNS + C_ONLY if (bench, corner, cdet) not in runs]
+        table(out, runs, merge_note, f"{extract_time.read_text().strip()} s" if extract_time.exists() else "time not recorded",
+              left)
     except (CompareError, OSError) as error:
         print(f"rc_compare: {error}", file=sys.stderr)
         return 1

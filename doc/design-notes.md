@@ -769,6 +769,62 @@ ENC at 20 pF, high range (noise bench, extracted core, `signoff sim ... noise --
 charge); the changed-plan review (case D3) puts the budget lines at R1 354 e and the units 318 e.
 The 1500 e row is met at every corner in CI (README); the 1000 e stretch row is missed.
 
+### 10.7 Resistance extraction
+
+`make extract-rc` (tools/rc_compare.py) extracts the drawn core with wire resistance: a scratch copy
+of signoff/csa_core.toml with parasitics = "rc", `signoff extract` into build/rc/extracted/ (75 s;
+10,989 wire resistors and the same 9,333 fF of wiring as the C-only extraction; `signoff run
+--only lvs,pex` on the scratch configuration passed both, 153 devices and 10 ports matched). In that
+netlist each finger's drain and source are resistor nodes of their own, so tools/merge_fingers.py
+joins nothing (918 pieces stay 918 devices): the RC core is simulated unjoined, and a channel run
+takes 16 to 17 minutes instead of under a minute. The preamp loop is probed by tools/rc_loop.py: the
+loop bench's own injections and margins, with the break at the one node that holds all 75 gates of
+the input device (Magic gives them one node), which is exact; on the C-only core it reads the loop
+bench's figures to the last digit (75.561 / 68.218 deg at tt, 80.303 / 69.768 at slow_cold).
+
+Scratch configurations build/rc/groupstrip_c.toml (the channel's own core, C-only, fingers joined)
+and build/rc/groupstrip_rc.toml (csa_core's cell with parasitics = "rc" and the RC netlist);
+`signoff sim CONFIG BENCH --corner C --at cdet=X`, one thread. Table from build/rc/rc.md
+(`python3 tools/rc_compare.py --table-only --only rcloop:tt,rcloop:slow_cold,loop:tt,loop:slow_cold,noise:tt,func:tt,func:slow_cold`;
+the func run on the RC core at tt came from the first hand-made scratch configuration, the same one
+without the rcloop bench):
+
+| figure | corner, strip | C-only | RC | RC - C | limit | C-only margin | moved > margin/10 |
+|---|---|---|---|---|---|---|---|
+| ENC, high range (e- rms) | tt, 20 pF | 1053 | 1489 | +436 (+41 %) | <= 1500 | 447 | yes: 11 e left |
+| func peak, 50 fC high (mV) | tt, 20 pF | 147.7 | 147.2 | -0.50 | 127.5 .. 172.5 | 20.2 | no |
+| func peak, 200 fC low (mV) | tt, 20 pF | 148.6 | 147.4 | -1.24 | 127.5 .. 172.5 | 21.1 | no |
+| func peak, 50 fC high (mV) | slow_cold, 20 pF | 134.2 | 133.3 | -0.98 | 127.5 .. 172.5 | 6.75 | yes |
+| func peak, 200 fC low (mV) | slow_cold, 20 pF | 134.5 | 133.7 | -0.86 | 127.5 .. 172.5 | 7.01 | yes |
+| pm_high (deg) | tt, 50 pF | 75.56 | 83.03 | +7.47 | >= 55 | 20.6 | yes, away from the limit |
+| pm_low (deg) | tt, 50 pF | 68.22 | 69.47 | +1.25 | >= 55 | 13.2 | no |
+| pm_high (deg) | slow_cold, 50 pF | 80.30 | 85.64 | +5.34 | >= 55 | 25.3 | yes, away from the limit |
+| pm_low (deg) | slow_cold, 50 pF | 69.77 | 70.35 | +0.58 | >= 55 | 14.8 | no |
+| preamp crossover, high / low (MHz) | tt, 50 pF | 39.5 / 65.8 | 23.3 / 40.7 | -41 / -38 % | | | |
+| preamp crossover, high / low (MHz) | slow_cold, 50 pF | 36.3 / 59.0 | 22.4 / 37.8 | -38 / -36 % | | | |
+| IN at rest (V) | tt / slow_cold | 0.4456 / 0.5155 | 0.4916 / 0.5471 | +46 / +32 mV | | | |
+| VREF (V) | tt / slow_cold | 0.4472 / 0.5161 | 0.4678 / 0.5303 | +21 / +14 mV | | | |
+| SH at rest less VSH0 (mV) | tt / slow_cold | -2.2 / -1.0 | +10.2 / +7.5 | | | | |
+
+What it shows: the input device loses about 40 % of its transconductance to resistance in its
+source and gate wiring. IN rests 46 mV higher at tt (the 4.37 mA of the input device through the
+source wiring to the VSS label), the preamp's crossover falls by 36 to 41 %, and the loop gain by
+3.8 dB (tt) and 4.6 dB (slow_cold). The phase margins rise with the lower crossover, and the peaks move
+under 1 %. But the ENC at tt goes from 1053 to 1489 e, 11 e under the 1500 e row. That is the wire
+resistors' own thermal noise in series with the gate, plus the degenerated gm; the two were not
+separated, since no per-element noise was printed. VREF follows IN by only half (IN - VREF +24 mV at
+tt), which moves SH's rest by 12 mV.
+
+Not run: noise at slow_cold and fast_hot (the C-only ENC at fast_hot is 1138 e; scaled by the same
+1.41 it would be over 1500), hi (gain, INL, peaking) at either corner, and any 50 pF func or hi run:
+each RC run takes 11 to 17 minutes. Caveats: Magic puts each port at its label, so all of VSS's
+current reaches the core's VSS at one point and the strip joins IN at one point, where the chip's
+wiring above the core may join them more widely; that bounds the drop from above, not below.
+The figures say that the IN and VSS wiring of the input device (the gate's route from the IN
+port, of the order of 100 Ohm to the gate node, and the source side's return) must be widened before the
+C-only extraction can stand for the core; signoff/pending's extraction_rc row stays open with this
+result.
+
 ## 11. The channel's model
 
 model/groupstrip.va (OpenVAF, `make model`) is the channel's transfer function written with ddt on
