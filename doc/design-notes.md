@@ -819,7 +819,8 @@ Not run: noise at slow_cold and fast_hot (the C-only ENC at fast_hot is 1138 e; 
 1.41 it would be over 1500), hi (gain, INL, peaking) at either corner, and any 50 pF func or hi run:
 each RC run takes 11 to 17 minutes. Caveats: Magic puts each port at its label, so all of VSS's
 current reaches the core's VSS at one point and the strip joins IN at one point, where the chip's
-wiring above the core may join them more widely; that bounds the drop from above, not below.
+wiring above the core may join them more widely (a smaller drop) and add its own resistance (a larger
+one); neither was simulated.
 The figures say that the IN and VSS wiring of the input device (the gate's route from the IN
 port, of the order of 100 Ohm to the gate node, and the source side's return) must be widened before the
 C-only extraction can stand for the core; signoff/pending's extraction_rc row stays open with this
