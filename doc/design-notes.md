@@ -785,13 +785,14 @@ bench's figures to the last digit (75.561 / 68.218 deg at tt, 80.303 / 69.768 at
 Scratch configurations build/rc/groupstrip_c.toml (the channel's own core, C-only, fingers joined)
 and build/rc/groupstrip_rc.toml (csa_core's cell with parasitics = "rc" and the RC netlist);
 `signoff sim CONFIG BENCH --corner C --at cdet=X`, one thread. Table from build/rc/rc.md
-(`python3 tools/rc_compare.py --table-only --only rcloop:tt,rcloop:slow_cold,loop:tt,loop:slow_cold,noise:tt,func:tt,func:slow_cold`;
+(`python3 tools/rc_compare.py --table-only --only rcloop:tt,rcloop:slow_cold,loop:tt,loop:slow_cold,noise:tt,noise:slow_cold,func:tt,func:slow_cold`;
 the func run on the RC core at tt came from the first hand-made scratch configuration, the same one
 without the rcloop bench):
 
 | figure | corner, strip | C-only | RC | RC - C | limit | C-only margin | moved > margin/10 |
 |---|---|---|---|---|---|---|---|
 | ENC, high range (e- rms) | tt, 20 pF | 1053 | 1489 | +436 (+41 %) | <= 1500 | 447 | yes: 11 e left |
+| ENC, high range (e- rms) | slow_cold, 20 pF | 986 | 1320 | +334 (+34 %) | <= 1500 | 514 | yes: 180 e left |
 | func peak, 50 fC high (mV) | tt, 20 pF | 147.7 | 147.2 | -0.50 | 127.5 .. 172.5 | 20.2 | no |
 | func peak, 200 fC low (mV) | tt, 20 pF | 148.6 | 147.4 | -1.24 | 127.5 .. 172.5 | 21.1 | no |
 | func peak, 50 fC high (mV) | slow_cold, 20 pF | 134.2 | 133.3 | -0.98 | 127.5 .. 172.5 | 6.75 | yes |
@@ -810,13 +811,14 @@ What it shows: the input device loses about 40 % of its transconductance to resi
 source and gate wiring. IN rests 46 mV higher at tt (the 4.37 mA of the input device through the
 source wiring to the VSS label), the preamp's crossover falls by 36 to 41 %, and the loop gain by
 3.8 dB (tt) and 4.6 dB (slow_cold). The phase margins rise with the lower crossover, and the peaks move
-under 1 %. But the ENC at tt goes from 1053 to 1489 e, 11 e under the 1500 e row. That is the wire
+under 1 %. But the ENC goes from 1053 to 1489 e at tt, 11 e under the 1500 e row, and from 986
+to 1320 e at slow_cold. That is the wire
 resistors' own thermal noise in series with the gate, plus the degenerated gm; the two were not
 separated, since no per-element noise was printed. VREF follows IN by only half (IN - VREF +24 mV at
 tt), which moves SH's rest by 12 mV.
 
-Not run: noise at slow_cold and fast_hot (the C-only ENC at fast_hot is 1138 e; scaled by the same
-1.41 it would be over 1500), hi (gain, INL, peaking) at either corner, and any 50 pF func or hi run:
+Not run: anything at fast_hot (the C-only ENC there is 1138 e (10.6); scaled by 1.34 to 1.41, as at
+the two corners run, it would be 1520 to 1600 e, over the 1500 e row), hi (gain, INL, peaking) at either corner, and any 50 pF func or hi run:
 each RC run takes 11 to 17 minutes. Caveats: Magic puts each port at its label, so all of VSS's
 current reaches the core's VSS at one point and the strip joins IN at one point, where the chip's
 wiring above the core may join them more widely (a smaller drop) and add its own resistance (a larger
