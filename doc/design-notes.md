@@ -807,7 +807,8 @@ without the rcloop bench):
 | VREF (V) | tt / slow_cold | 0.4472 / 0.5161 | 0.4678 / 0.5303 | +21 / +14 mV | | | |
 | SH at rest less VSH0 (mV) | tt / slow_cold | -2.2 / -1.0 | +10.2 / +7.5 | | | | |
 
-What it shows: the input device loses about 40 % of its transconductance to resistance in its
+What it shows: the input device loses about 40 % of its effective transconductance (read from the
+preamp's crossover) to resistance in its
 source and gate wiring. IN rests 46 mV higher at tt (the 4.37 mA of the input device through the
 source wiring to the VSS label), the preamp's crossover falls by 36 to 41 %, and the loop gain by
 3.8 dB (tt) and 4.6 dB (slow_cold). The phase margins rise with the lower crossover, and the peaks move
