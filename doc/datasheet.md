@@ -36,7 +36,47 @@ model of section 10 with the parameters fitted at that corner. Corners: tt (1.20
 | mean hit rate | up to about 600 kHz (section 8) |
 | charge | to 100 fC (high range) or 400 fC (low range); 1 pC (10 times full scale) recovers within 2 us to 3 % (overload row) |
 
-@@RESULTS@@
+## 4. Results
+
+From `signoff run signoff/groupstrip.toml` in CI (@@CIRUN@@), extracted, every row at every corner
+(tt, slow_cold, fast_hot) and, where the row names one, at 20 and 50 pF; mismatch rows over 30
+fixed-seed samples a corner (mean -/+ 3 sigma, or sigma). Minimum and maximum over the corners,
+strips and samples; "typ" is tt (both strips where the row has two). Only SIGNOFF PASS is signed off:
+the run's verdict is in README.md.
+
+| quantity | condition | min | typ | max | limit | unit |
+|---|---|---|---|---|---|---|
+| gain, high range | best line to 100 fC | 2.686 | 2.952..2.988 | 3.328 | 2.55..3.45 | mV/fC |
+| gain, low range | best line to 400 fC | 0.676 | 0.743..0.746 | 0.831 | 0.6375..0.8625 | mV/fC |
+| INL, high / low | to full scale, share of full scale | 0.07 / 0.09 | 0.10..0.11 / 0.10..0.11 | 0.14 / 0.25 | 1 | % |
+| peaking time, high / low | 5 to 100 %, half scale | 60.0 / 59.7 | 73.5..74.2 / 73.1..73.2 | 89.9 / 88.6 | 56.25..93.75 | ns |
+| range gain ratio | mean -/+ 3 sigma | 3.959 | 3.972..4.026 | 4.026 | 3.92..4.08 | |
+| undershoot after full scale, high / low | mean + 3 sigma | 0.12 / -0.01 | 0.16..0.78 / -0.01..0.53 | 0.89 / 0.69 | 1 (stretch 0.3) | % |
+| output baseline, sigma over mismatch | at rest | 6.4 | 6.9 | 7.3 | 15 | mV |
+| ENC, high range, 20 pF | .noise estimate | 986 | 1053 | 1150 | 1500 (stretch 1000) | e rms |
+| half scale 400 ns after full scale, high / low | amplitude error | 0.46 / 0.43 | 0.53..0.62 / 0.77..0.83 | 0.63 / 1.74 | 3 | % |
+| the same, low range, fast_hot at 1.14 V | | | | 0.60 | 3 | % |
+| 50 fC 2 us after 1 pC, high range | amplitude error | 1.21 | 1.42..1.60 | 1.63 | 3 | % |
+| RANGE edge with no hit: jump, rise / fall | | -1.6 / -5.9 | -1.5 / -4.8..-4.2 | 5.6 / -3.4 | +-15 | mV |
+| RANGE edge: settling within 3 mV | | 0 | 0..0.87 | 0.87 | 1.5 | us |
+| power | tt | | 7.24 | | 8 | mW |
+| start-up, 1 us and 100 us supply ramps: gain after | | 2.698 | 2.982..2.984 | 3.328 | 2.55..3.45 | mV/fC |
+| replica servo error A - B after start-up | | -0.32 | -0.05..0.05 | 0.19 | +-1 | mV |
+| preamp phase margin, 50 pF, high / low | | 71.7 / 64.5 | 75.6 / 68.2 | 80.3 / 69.8 | 55 | deg |
+| preamp phase margin, 20 pF, low | | 62.8 | 64.5 | 64.5 | 55 | deg |
+| other loops' phase margins (stage 1, biquad, VREF, VG, booster) | | 68.0 | 69.9..84.6 | 85.1 | 45 | deg |
+| preamp loop gain, PA at the bottom of full scale | 100 Hz | 81.3 | 81.9 | 81.9 | 72 | dB |
+| least Vds - Vdsat of the saturated devices | rest and full-scale pulses | 3.8 | 7.3 | | 0 | mV |
+| model against transistors (model_agreement) | 600 kHz trains, 20 pF | 0.62 | 0.76 | 1.10 | 3 | % |
+
+The core alone (`signoff run signoff/csa_core.toml`, extracted): preamp phase margin at 50 pF 64.5 to
+80.3 deg; DRC 0, LVS match.
+
+Not in the table because no run made them: the channel at the crossings of the specification's
+ranges (slow and hot, fast and cold, fast at low supply, passives against transistors) is in the
+design notes (section 10.2, `make crossings`, schematic leaves, nominal): there the high range's
+undershoot reads 1.13 % (ff, 1.26 V, -20 C) and 1.79 % (ss, 1.14 V, -20 C, fast passives), over
+1 %. A resistance extraction of the core raises the ENC (section 7).
 
 ## 5. Pulse shapes
 

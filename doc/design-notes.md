@@ -726,6 +726,19 @@ taps of their own on Metal1); narrow fingers (0.15 to 0.5 um) shorted source to 
 a 240-finger device wider than a row (folded); 22.5 fF between an idle unit's plate and node (kept
 apart: 0.3 fF).
 
+Op-amp block bench at slow_cold: **no operating point of the op-amp block bench converged at
+slow_cold** (direct, gmin and source stepping all failed for op, ac, noise, tran and the dc sweep;
+the transient fallback cannot settle a 1 kH / 1 F servo, so O's gain read 9.9 dB), and the bench
+exited 0 all the same. Cause: the two servo copies at the ends of the common-mode range (F at
+0.60 V, L at 0.30 V) in the same deck; without them the rest converges by gmin stepping, and better
+guesses did not mend it short of every node to 4 decimals. Fix: F and L in a deck of their own
+(benches/blocks/opamp_cm.sp), and error lines when a servo copy's gain shows it unsettled. At
+slow_cold now (`tools/run-deck benches/blocks/opamp.sp slow_cold`, `... opamp_cm.sp slow_cold`,
+schematic): a0 64.7 dB, GBW 90 MHz, use (a) 65.1 dB / 70.6 deg, uses (b) 82.2 and 64.1 deg, white
+noise 6.75 nV/rtHz; F's gain 69.7 dB, L's 59.9 dB. F's tail headroom at 0.60 V is -0.24 mV there
+(on signoff/pending, with the inputs' levels in the channel).
+
+
 ### 10.5 Figures of the blocks
 
 VG servo (replica op runs and the loop bench's vg loop, schematic):
@@ -884,8 +897,8 @@ refitted, the row reads 14.7 % at tt (`signoff sim ... model --corner tt`).
 All on signoff/pending, which CI prints:
 - the crossings' misses: undershoot at ff_cold and ss_fastpass (1.13 % and 1.79 % at nominal),
   saturation at ss_fastpass and ff_slowpass (-6.4 and -6.2 mV);
-- the op-amp block bench's open-loop figures at slow_cold (its operating points do not converge
-  there; the bench exits 0 all the same);
+- the op-amp's tail headroom at the top of the block bench's common-mode range (0.60 V) at
+  slow_cold, -0.24 mV against the budget line's 40 mV;
 - a resistance extraction of the core (parasitics "rc"): not run.
 Stretch rows (printed, gating nothing): ENC 1000 e and undershoot 0.3 % are missed.
 Not a row: the model's output noise is 7 to 8 % under the transistors' at 20 pF (section 11).
