@@ -59,36 +59,42 @@ notes, the design-review table, the layout picture).
 
 ## Results
 
-Figures on the extracted core (capacitance only) in the schematic channel, IN ngspice, at tt (1.20
+Figures on the extracted core (capacitance only) in the schematic channel, in ngspice, at tt (1.20
 V, 27 C), slow_cold (ss, 1.14 V, -20 C, rppd and cmim wcs) and fast_hot (ff, 1.26 V, 85 C, bcs), 20
 and 50 pF where the row says so; mismatch rows over 30 fixed-seed samples a corner. Each figure names
-its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (2026-12-22, the final design,
-benches with gear; verdict SIGNOFF OPEN, everything that fails on signoff/pending); "sim" is
-`signoff sim signoff/groupstrip.toml BENCH --corner C` on the same extraction. signoff's own table
-of the last run is spec/table.md (not committed).
+its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (@@CIRUN@@); "sim" is
+`signoff sim signoff/groupstrip.toml BENCH --corner C` on the same extraction. The datasheet
+(doc/datasheet.md) has min, typ and max of every row, the plots and the model's long runs.
 
 | row | limit | figure (run) | status |
 |---|---|---|---|
-| function_tt, function: 50 fC high, RANGE to 1, 200 fC low | 127.5..172.5 mV | 132.7..170.9 mV over 3 corners and 5 crossings, 20 pF (tools/run-deck, schematic) | met (CI) |
-| enc_high: ENC at 20 pF, high range (.noise estimate) | <= 1500 e | 1138 e at fast_hot (sim) | met (CI) |
-| peaking, gain, inl, both ranges | 56.25..93.75 ns; 3.0 / 0.75 mV/fC within 15 %; 1 % | low range at slow_cold, 50 pF: 88.6 ns, 0.685 mV/fC, 0.28 % (sim) | met (CI) |
-| range_ratio, mean +- 3 sigma, 30 samples | 3.92..4.08 | 3.933 tt, 3.934 fast_hot, 3.953 slow_cold at 20 pF (sim); **3.902 at slow_cold, 50 pF** (CI) | **missed at slow_cold, 50 pF** (pending) |
-| undershoot_high / _low, mean + 3 sigma | <= 1 % | about 0.5 % / 0.5 % at fast_hot, 50 pF (sim) | met (CI); 0.3 % stretch missed |
-| baseline_offset, sigma | <= 15 mV | 4.7..6.3 mV (sim) | met (CI) |
-| pileup, pileup_low (and at ff_low_hot) | <= 3 % | 0.26..1.5 % over the corners and crossings (schematic, make crossings) | met (CI) |
-| overload: 50 fC 2 us after 1 pC | <= 3 % | 1.1..1.6 % (sim, before Cpz was halved) | met (CI) |
-| power at tt | <= 8 mW | 7.22 mW (sim) | met (CI) |
-| startup, startup_state (A - B after each ramp) | 2.55..3.45 mV/fC; +-1 mV | 3.01 mV/fC, -0.05 mV at tt (sim) | met (CI) |
-| pm_high, pm_low, pm_low_20p | >= 55 deg | 62.9 deg least (low range, 20 pF, fast_hot, sim) | met (CI) |
-| pm_loops (stage 1, biquad, VREF, VG, booster) | >= 45 deg | 58 deg least (VREF loop, fast_hot, schematic) | met (CI) |
-| pa_gain_fs: preamp loop gain with PA at its full-scale bottom | >= 72 dB | 79.7..82.4 dB (schematic, make crossings) | met (CI) |
-| loop_gain_vg / _vref / _shaper / _biquad | >= 40 / 40 / 50 / 50 dB | 50.1 / 54.7 / 52 / 52 dB least (schematic) | met (CI) |
-| saturation: least Vds - Vdsat, rest and full-scale pulses | >= 0 mV | 3.8 mV at fast_hot (sim) | met (CI) |
-| rangestep: a RANGE edge with no hit | +-15 mV; <= 1.5 us | -1.5..+5.6 mV (sim) | met (CI) |
-| core_pm (signoff/csa_core.toml), 50 pF | >= 55 deg | 64.4 deg least (fast_hot) | met (CI: SIGNOFF PASS, DRC 0, LVS match, layout fault caught) |
-| model_agreement | <= 3 % | - | not built (pending) |
+| function_tt, function: 50 fC high, RANGE to 1, 200 fC low | 127.5..172.5 mV | 133.1..165.7 mV (CI) | met |
+| enc_high: ENC at 20 pF, high range (.noise estimate) | <= 1500 e | 986..1150 e (CI); 1489 e at tt on a resistance extraction (make extract-rc) | met (C-only); see pending |
+| peaking_high / _low | 56.25..93.75 ns | 60.0..89.9 / 59.7..88.6 ns (CI) | met |
+| gain_high / gain_low | 2.55..3.45 / 0.6375..0.8625 mV/fC | 2.686..3.328 / 0.676..0.831 (CI) | met |
+| inl_high / inl_low | <= 1 % | 0.14 / 0.25 % (CI) | met |
+| range_ratio, mean -/+ 3 sigma | 3.92..4.08 | 3.959..4.026 (CI) | met |
+| undershoot_high / _low, mean + 3 sigma | <= 1 % | 0.89 / 0.69 % (CI) | met; 0.3 % stretch missed |
+| baseline_offset, sigma | <= 15 mV | 6.4..7.3 mV (CI) | met |
+| pileup, pileup_low (and at fast_hot, 1.14 V) | <= 3 % | 0.63 / 1.74 % (0.60 %) (CI) | met |
+| overload: 50 fC 2 us after 1 pC | <= 3 % | 1.21..1.63 % (CI) | met |
+| power at tt | <= 8 mW | 7.24 mW (CI) | met |
+| startup, startup_state (A - B after each ramp) | 2.55..3.45 mV/fC; +-1 mV | 2.698..3.328 mV/fC; -0.32..+0.19 mV (CI) | met |
+| pm_high, pm_low, pm_low_20p | >= 55 deg | 71.7, 64.5, 62.8 deg least (CI) | met |
+| pm_loops (stage 1, biquad, VREF, VG, booster) | >= 45 deg | 68.0 deg least (CI) | met |
+| pa_gain_fs: preamp loop gain with PA at its full-scale bottom | >= 72 dB | 81.3 dB least (CI) | met |
+| loop_gain_vg / _vref / _shaper / _biquad | >= 40 / 40 / 50 / 50 dB | 52.5 / 55.5 / 54.0 / 53.7 dB least (CI) | met |
+| saturation: least Vds - Vdsat, rest and full-scale pulses | >= 0 mV | 3.8 mV at fast_hot (CI) | met |
+| rangestep: a RANGE edge with no hit | +-15 mV; <= 1.5 us | -5.9..+5.6 mV; 0.87 us (CI) | met |
+| model_agreement: the fitted model against the transistors, 600 kHz trains | <= 3 % | 0.76 % tt, 1.10 % slow_cold, 0.62 % fast_hot (CI) | met |
+| core_pm (signoff/csa_core.toml), 50 pF | >= 55 deg | 64.5 deg least (CI) | met (DRC 0, LVS match, layout fault caught) |
 
-"met (CI)" means met at every corner and strip of the row in that run. The first circuit fault is caught (pileup fails under it), and so is the layout fault (LVS).
+Both circuit faults are caught in CI's run: pile-up fails with the pole-zero cells' far end at VREF,
+and model_agreement fails with the output replica's resistor drawn with its width and length swapped
+(14.7 % at tt on a patched copy, refitted); the layout fault (a Cpz plate left open) fails LVS.
+
+The model (model/groupstrip.va) at 600 kHz, 1 ms trains (`make model-long`): 27 to 29 % of hits
+piled up, amplitude spread 0.2 to 0.6 % rms over the others, baseline shift -0.1 to -0.5 mV.
 
 ## Sign-off
 
@@ -99,7 +105,7 @@ limits (signoff/groupstrip.limits.toml, signoff/csa_core.limits.toml) and the pr
 signoff/groupstrip.toml. For the drawn core (signoff/csa_core.toml) it also requires zero DRC
 errors and an LVS match. Its last line is the verdict, and only a last line **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list
-(signoff/pending), which is the case now: the model is not built.
+(signoff/pending). The verdict of the last CI run is above.
 
 The channel's configuration simulates signoff's own extraction of the core (Magic, capacitance
 only) with each transistor's fingers joined into one device (tools/merge_fingers.py, `make
@@ -118,21 +124,31 @@ project uses):
     make test     # what CI runs: the tests of the project's measuring code and scripts (pytest),
                   # the core's layout and extraction, then `signoff run` on each configuration
 
-Also: `make gds`, `make extract`, `make layout-png`, `make antenna` (the kit's antenna deck, which
-signoff does not run), `make crossings` (each block's and the channel's short benches at the three
-corners and five crossings, table in build/crossings/crossings.md; 8 min on 8 cores), `make sizing`,
-and the block benches `tools/run-deck benches/blocks/opamp.sp CORNER` and `tools/run-deck
-benches/blocks/bias.sp CORNER`.
+Also: `make model` (the Verilog-A model, build/groupstrip.osdi), `make gds`, `make extract`, `make
+layout-png`, `make antenna` (the kit's antenna deck, which signoff does not run), `make crossings`
+(each block's and the channel's short benches at the three corners and five crossings, table in
+build/crossings/crossings.md; 8 min on 8 cores), `make sizing`, `make datasheet-runs` and `make
+plots` (the datasheet's runs and PNGs, 5 min), `make model-long` (the model's 1 ms trains and charge
+sweeps at three corners, and its fitted parameter sets model/params/*.inc, 5 min), `make
+extract-rc` (a resistance extraction of the core against the C-only one; each channel run on it
+takes 10 to 17 min), and the block benches `tools/run-deck benches/blocks/opamp.sp CORNER`,
+`... opamp_cm.sp CORNER` and `... bias.sp CORNER`.
 
-Measured times (this machine, 8 cores): a func run on the extracted core 5.5 s; `.ci/run` in a fresh
-clone with an empty HOME: 29 min 1 s (make test 1739 s), of which the core's own configuration
-(coreloop on Magic's finger-split extraction) takes about 8 min.
+The model in a deck of your own: `make model`, then `pre_osdi build/groupstrip.osdi` in the deck's
+control section and `.include model/params/tt.inc` (or slow_cold, fast_hot) in place of
+spice/channel.spice; the subcircuit is `channel VDD VSS IN RANGE OUT` (doc/datasheet.md, section
+10).
 
-## Not built yet
+Measured times (this machine, 8 cores): a func run on the extracted core 5.5 s; the model bench
+(fit, two 36 us trains on the transistors, the model's runs) 2.5 to 3.2 min a corner; `.ci/run` in
+a fresh clone with an empty HOME: @@CITIME@@.
 
-All on signoff/pending, which CI prints: the Verilog-A model, its fit, the hit trains and the
-model_agreement row, and the second circuit fault (with the model). Also listed there: the misses
-at the crossings (undershoot at ff_cold and ss_fastpass at nominal, two saturation margins of about
--6 mV at ss_fastpass and ff_slowpass), the op-amp block bench's open-loop figures at slow_cold, and
-a resistance extraction of the core, which was not run. There is no clocked logic (RANGE drives
-transistor-level gates inside fbarray), so there is no logic bench, flow or slack row.
+## Not met or not built
+
+On signoff/pending, which CI prints: the ENC on a resistance extraction of the core (1489 e at tt,
+against 1500; the sign-off extracts capacitance only), the misses at the crossings (undershoot at
+ff_cold and ss_fastpass at nominal, two saturation margins of about -6 mV at ss_fastpass and
+ff_slowpass), and the op-amp's tail headroom at the top of its block bench's common-mode range at
+slow_cold. Stretch rows missed: ENC 1000 e, undershoot 0.3 %. The model's output noise is 7 to 8 %
+under the transistors' at 20 pF. There is no clocked logic (RANGE drives transistor-level gates
+inside fbarray), so there is no logic bench, flow or slack row.
