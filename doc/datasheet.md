@@ -218,8 +218,11 @@ hit is within 0.25 % of the fit's equations; on the trains the peaks agree withi
 between 10 and 30 MHz at 20 pF than any of the model's sources gives there; the model's ENC at 20 pF
 is about 7 % under the transistors'. The model is linear to its limits: INL under 0.06 % to full
 scale, and OUT's amplitude falls 1 % under the line from 208 fC (high range) and 830 fC (low range),
-where OUT reaches vmin, the floor read from the transistors' 1 pC hit. The transistors' own INL to
-full scale is 0.07 to 0.25 % (section 6); beyond full scale they were not swept.
+where OUT reaches vmin, the floor read from the transistors' 1 pC hit. The transistors clip at the
+same place: at tt, 20 pF, hits of 1, 1.5, 2, 2.5 and 3 times full scale read 300, 453, 591, 614 and
+615 mV in the high range and 297, 448, 590, 614 and 615 mV in the low range (`tools/run-deck
+benches/overrange_hi.sp tt cdet=20p`, and _lo; schematic leaves), where the model reads 302, 459,
+592, 616 and 616 mV (its charge sweep, interpolated).
 
 What the model leaves out: the range change's transient (OUT steps by vrest's difference, about
 0 mV, and no 1 to 6 mV jump), the start-up, the overload's slow recovery, mismatch, and the tail's
