@@ -24,7 +24,7 @@ CORNERS = ["tt", "slow_cold", "fast_hot", "ss_hot", "ff_low_hot", "ff_cold", "ss
 RUNS = [
     ("bias block", "benches/blocks/bias.sp", [], None),
     ("opamp block", "benches/blocks/opamp.sp", [], None),
-    ("opamp block, common-mode ends", "benches/blocks/opamp_cm.sp", [], None),
+    ("opamp block, open-loop copies", "benches/blocks/opamp_ol.sp", [], None),
     ("margin", "--command=python3 benches/margin.py", ["cdet=50p"], ["margin_min_mv", "margin_rest_mv"]),
     ("loop", "--command=python3 benches/loop.py", ["cdet=50p"], None),
     ("func 20p", "benches/func.sp", ["cdet=20p"], ["peak_mv", "vin_v", "vg_headroom_v", "pa_fs_hi_v", "pa_fs_lo_v",

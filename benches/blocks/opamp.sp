@@ -1,11 +1,11 @@
 opamp: shaper op-amp block bench (open loop, both uses broken in place, noise, step, start-up)
-* Run: tools/run-deck benches/blocks/opamp.sp CORNER --out build/runs/opamp-CORNER, and its second
-* half, the open loop at the ends of the common-mode range (F, L), tools/run-deck
-* benches/blocks/opamp_cm.sp CORNER. F and L were in this deck until slow_cold: there, with them, no
-* operating point of any analysis converged (direct, gmin and source stepping all failed, on any
-* guesses short of every node to 4 decimals), and the transient fallback cannot settle a 1 kH / 1 F
-* servo, so O's gain read 10 dB; without them every operating point converges by gmin stepping.
-* A figure that shows an unsettled servo (O's gain under 40 dB) prints an error line.
+* Run: tools/run-deck benches/blocks/opamp.sp CORNER --out build/runs/opamp-CORNER; the open-loop
+* copies (O: gain, GBW, noise, supply current, cascode margins; F, L: the ends of the common-mode
+* range), each held at DC by a 1 kH / 1 F servo, are in benches/blocks/opamp_ol.sp. They were in this
+* deck until slow_cold: there, with them, no operating point of any analysis converged (direct, gmin
+* and source stepping all failed, on any guesses short of every node to 4 decimals), and the
+* transient fallback cannot settle such a servo, so O's gain read 10 dB; with F and L alone moved out,
+* O's did not converge at ss_fastpass. A use's feedback factor is its ugf over O's GBW.
 * Each op-amp copy takes its IB from a 10 uA sink of a copy of the bias block (xschem/bias.sch) on the
 * same supply, so IB follows the bias block's corner spread (0.68x to 1.5x); spare lines end in diodes. Passives of the uses are the kit's
 * rppd and cmim (they follow the corner); the 8 pF, 0.5 pF and 2 pF loads are ideal.
@@ -15,10 +15,10 @@ opamp: shaper op-amp block bench (open loop, both uses broken in place, noise, s
 .option method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
-* bias lines: two copies of the bias block on vdd (O's line through vmo, to print its current), one on
+* bias lines: two copies of the bias block on vdd, one on
 * R's ramped supply; each isrc line ends in an NMOS diode, each spare isnk line in a PMOS diode
-vmo ibo ibo_b 0
-xbias1 vdd 0 ibo_b sa1 ibs iba ibb ibc sa2 bias
+xbias1 vdd 0 spo sa1 ibs iba ibb ibc sa2 bias
+xpo spo spo vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 xbias2 vdd 0 ibe sb1 spf spl spb1 spb2 sb2 bias
 xbias3 vddr 0 ibr sr1 spr1 spr2 spr3 spr4 sr2 bias
 xna1 sa1 sa1 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -37,19 +37,6 @@ xpr3 spr3 spr3 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
 xpr4 spr4 spr4 vddr vddr sg13_lv_pmos w=4u l=1u ng=1
 vq45 q45 0 0.45
 vq50 q50 0 0.5
-
-* --- O: open loop (DC servo 1 kH / 1 F), the load of use (a); AC gain, GBW, noise, supply current.
-* Each servo's 1 F returns to the input's own level, so that a transient operating point (where the
-* plain one fails) starts it there: returned to ground, it held INN at 0 V and the copy saturated.
-vddo vddo 0 {vdd}
-xo vddo 0 inpo inno outo ibo opamp
-vino inpo q45 dc 0 ac 0
-lso outo inno 1k
-cso inno q45 1
-xrlo outo q50 0 rppd w=0.5u l=58.1u b=0
-xrfo outo q45 0 rppd w=0.5u l=116.5u b=0
-xcfo outo q45 cap_cmim w=25.8u l=25.8u
-clo outo 0 0.5p
 
 * --- S: open loop without servo, same resistive load; DC transfer (gain against output level)
 xs vdd 0 inps q45 outs ibs opamp
@@ -103,7 +90,7 @@ xc1e me q50 cap_cmim w=44.7u l=44.7u
 xc2e inne oute cap_cmim w=25.8u l=25.8u
 cle oute 0 2p
 
-* --- F, L: open loop at the ends of the common-mode range: benches/blocks/opamp_cm.sp
+* --- O, F, L: the open-loop copies: benches/blocks/opamp_ol.sp
 
 * --- R: use (a) closed, supply and bias ramped from 0 in 1 us (start-up)
 vddr vddr 0 pwl(0 0 1u {vdd})
@@ -115,63 +102,32 @@ xrlr outr q50 0 rppd w=0.5u l=58.1u b=0
 clr outr 0 0.5p
 
 * Operating-point guesses (initial values only; the solution is the solver's): the bias copies' running
-* state and the servo copy's internal levels at ss -20 C.
-.nodeset v(xbias1.p)=0.546 v(xbias1.n1)=0.291 v(xbias1.n2)=0.205 v(xbias1.nr)=0.036 v(xbias1.s)=0.032 v(xbias1.vcn)=0.516 v(xbias1.nb)=0.406 v(xbias1.xm)=0.201 v(xbias1.vcp)=0.509 v(xbias1.xs)=0.204 v(xbias1.pb)=0.6 v(xbias1.yp)=0.997
-.nodeset v(xbias2.p)=0.546 v(xbias2.n1)=0.291 v(xbias2.n2)=0.205 v(xbias2.nr)=0.036 v(xbias2.s)=0.032 v(xbias2.vcn)=0.516 v(xbias2.nb)=0.406 v(xbias2.xm)=0.201 v(xbias2.vcp)=0.509 v(xbias2.xs)=0.204 v(xbias2.pb)=0.6 v(xbias2.yp)=0.997
-.nodeset v(xo.d1)=0.69 v(xo.g3)=0.33 v(xo.x)=0.54 v(xo.a3)=0.32 v(xo.a4)=0.32 v(xo.tail)=0.90 v(outo)=0.45
+* state, from the converged operating point at slow_cold (3 decimals).
+.nodeset v(xbias1.p)=0.546 v(xbias1.n1)=0.291 v(xbias1.n2)=0.210 v(xbias1.nr)=0.036 v(xbias1.s)=0.032 v(xbias1.vcn)=0.498 v(xbias1.nb)=0.465 v(xbias1.vcp)=0.535 v(xbias1.xs)=0.189 v(xbias1.pb)=0.600 v(xbias1.yp)=0.975 v(xbias1.y1)=0.975 v(xbias1.y2)=0.975 v(xbias1.x1)=0.191 v(xbias1.x3)=0.191 v(xbias1.x4)=0.191 v(xbias1.x5)=0.191 v(xbias1.x6)=0.191
+.nodeset v(xbias2.p)=0.546 v(xbias2.n1)=0.291 v(xbias2.n2)=0.210 v(xbias2.nr)=0.036 v(xbias2.s)=0.032 v(xbias2.vcn)=0.498 v(xbias2.nb)=0.465 v(xbias2.vcp)=0.535 v(xbias2.xs)=0.189 v(xbias2.pb)=0.600 v(xbias2.yp)=0.975 v(xbias2.y1)=0.975 v(xbias2.y2)=0.975 v(xbias2.x1)=0.191 v(xbias2.x3)=0.189 v(xbias2.x4)=0.189 v(xbias2.x5)=0.189 v(xbias2.x6)=0.189
 .control
 * ---------------- operating point
 op
 let vdd_v = v(vdd)
-let idd_ua = -i(vddo)*1e6
-let ib_line_ua = i(vmo)*1e6
-* cascode saturation margins at the rest point of O (OUT at 0.45 V)
-let m3_margin_mv = 1000*(@n.xo.xm3.nsg13_lv_nmos[vds] - @n.xo.xm3.nsg13_lv_nmos[vdss])
-let m3c_margin_mv = 1000*(@n.xo.xm3c.nsg13_lv_nmos[vds] - @n.xo.xm3c.nsg13_lv_nmos[vdss])
-let m4_margin_mv = 1000*(@n.xo.xm4.nsg13_lv_nmos[vds] - @n.xo.xm4.nsg13_lv_nmos[vdss])
-let m4c_margin_mv = 1000*(@n.xo.xm4c.nsg13_lv_nmos[vds] - @n.xo.xm4c.nsg13_lv_nmos[vdss])
-let vx_v = v(xo.x)
-* offset by the kit's Pelgrom figures: 2.2 mV um (PMOS), 3.9 mV um (NMOS), with the simulated gm
-let gm1_ms = @n.xo.xm1.nsg13_lv_pmos[gm]*1000
-let gm3_ms = @n.xo.xm3.nsg13_lv_nmos[gm]*1000
-let svt_pair_mv = 2.2/sqrt(360*1)
-let svt_load_mv = 3.9/sqrt(120*1)
-let svt_load_in_mv = svt_load_mv*gm3_ms/gm1_ms
-let sigma_vos_mv = sqrt(2*svt_pair_mv*svt_pair_mv + 2*svt_load_in_mv*svt_load_in_mv)
 let out_a_v = v(outa)
 let out_b_v = v(outb)
-print vdd_v idd_ua ib_line_ua
-print m3_margin_mv m3c_margin_mv m4_margin_mv m4c_margin_mv vx_v
-print gm1_ms gm3_ms svt_pair_mv svt_load_mv sigma_vos_mv
+print vdd_v
 print out_a_v out_b_v
 let vtop = vdd_v - 0.2
 let vmid = (0.15 + vdd_v - 0.2)/2
 set vtop_s = "$&vtop"
 set vmid_s = "$&vmid"
 
-* ---------------- AC 1: open loop of O, and Tian's voltage injection in A, B, C
-alter vino acmag=1
+* ---------------- AC 1: Tian's voltage injection in A, B, C
 alter via acmag=1
 alter vib acmag=1
 alter vic acmag=1
 ac dec 40 100 3g
-let aol = db(v(outo))
-meas ac m_a0 find aol at=1k
-meas ac m_a10 find aol at=10meg
-meas ac m_f0 when aol=0
-let a0_db = m_a0
-let gbw_mhz = 10*exp(m_a10/20*ln(10))
-let f0db_mhz = m_f0/1e6
-print a0_db gbw_mhz f0db_mhz
-if a0_db < 40
-  echo "Error: O's open-loop gain is under 40 dB: its servo did not settle (operating point)"
-end
 let tva = -v(outa)/v(ra)
 let tvb = -v(outb)/v(rb)
 let tvc = -v(outc)/v(rc)
 
 * ---------------- AC 2: Tian's current injection; T = (Tv*Ti - 1)/(Tv + Ti + 2)
-alter vino acmag=0
 alter via acmag=0
 alter vib acmag=0
 alter vic acmag=0
@@ -272,35 +228,12 @@ let pm_a_deg = 180 + m_pa
 let ugf_a_mhz = m_fa/1e6
 let pm_b_deg = 180 + m_pb
 let ugf_b_mhz = m_fb/1e6
-let beta_b = ugf_b_mhz/ac1.gbw_mhz
 let pm_c_deg = 180 + m_pc
 let ugf_c_mhz = m_fc/1e6
-let beta_c = ugf_c_mhz/ac1.gbw_mhz
 let loop_a_dc_db = db(m_t0a)
 print pm_a_deg ugf_a_mhz loop_a_dc_db
-print pm_b_deg ugf_b_mhz beta_b
-print pm_c_deg ugf_c_mhz beta_c
-
-* ---------------- noise of O, referred to its input
-noise v(outo) vino dec 20 10 100meg
-setplot previous
-let vn = inoise_spectrum
-* dec 20 from 10 Hz: index 60 = 10 kHz, 80 = 100 kHz, 100 = 1 MHz, 120 = 10 MHz
-let seg = vn[100,126]
-let white = vecmin(seg)
-let vn_10k_nv = vn[60]*1e9
-let vn_100k_nv = vn[80]*1e9
-let vn_1m_nv = vn[100]*1e9
-let vn_white_nv = white*1e9
-* 1/f corner: where the density is sqrt(2) times the white floor (log interpolation)
-let k = 0
-while vn[k] > 1.41421356*white
-  let k = k + 1
-end
-let y0 = ln(vn[k-1]/(1.41421356*white))
-let y1 = ln(vn[k]/(1.41421356*white))
-let fc_khz = exp(ln(frequency[k-1]) + (ln(frequency[k]) - ln(frequency[k-1]))*y0/(y0 - y1))/1000
-print vn_10k_nv vn_100k_nv vn_1m_nv vn_white_nv fc_khz
+print pm_b_deg ugf_b_mhz
+print pm_c_deg ugf_c_mhz
 
 * ---------------- transient: B's 200 mV step (E: 20 mV), and R's supply ramp
 tran 0.5n 3u 0 1n

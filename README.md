@@ -132,7 +132,7 @@ plots` (the datasheet's runs and PNGs, 5 min), `make model-long` (the model's 1 
 sweeps at three corners, and its fitted parameter sets model/params/*.inc, 5 min), `make
 extract-rc` (a resistance extraction of the core against the C-only one; each channel run on it
 takes 10 to 17 min), and the block benches `tools/run-deck benches/blocks/opamp.sp CORNER`,
-`... opamp_cm.sp CORNER` and `... bias.sp CORNER`.
+`... opamp_ol.sp CORNER` and `... bias.sp CORNER`.
 
 The model in a deck of your own: `make model`, then `pre_osdi build/groupstrip.osdi` in the deck's
 control section and `.include model/params/tt.inc` (or slow_cold, fast_hot) in place of
@@ -149,6 +149,6 @@ On signoff/pending, which CI prints: the ENC on a resistance extraction of the c
 against 1500; the sign-off extracts capacitance only), the misses at the crossings (undershoot at
 ff_cold and ss_fastpass at nominal, two saturation margins of about -6 mV at ss_fastpass and
 ff_slowpass), and the op-amp's tail headroom at the top of its block bench's common-mode range at
-slow_cold. Stretch rows missed: ENC 1000 e, undershoot 0.3 %. The model's output noise is 7 to 8 %
+the slow corners. Stretch rows missed: ENC 1000 e, undershoot 0.3 %. The model's output noise is 7 to 8 %
 under the transistors' at 20 pF. There is no clocked logic (RANGE drives transistor-level gates
 inside fbarray), so there is no logic bench, flow or slack row.

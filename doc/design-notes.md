@@ -729,15 +729,18 @@ apart: 0.3 fF).
 Op-amp block bench at slow_cold: **no operating point of the op-amp block bench converged at
 slow_cold** (direct, gmin and source stepping all failed for op, ac, noise, tran and the dc sweep;
 the transient fallback cannot settle a 1 kH / 1 F servo, so O's gain read 9.9 dB), and the bench
-exited 0 all the same. Cause: the two servo copies at the ends of the common-mode range (F at
-0.60 V, L at 0.30 V) in the same deck; without them the rest converges by gmin stepping, and better
-guesses did not mend it short of every node to 4 decimals. Fix: F and L in a deck of their own
-(benches/blocks/opamp_cm.sp), and error lines when a servo copy's gain shows it unsettled. At
-slow_cold now (`tools/run-deck benches/blocks/opamp.sp slow_cold`, `... opamp_cm.sp slow_cold`,
-schematic): a0 64.7 dB, GBW 90 MHz, use (a) 65.1 dB / 70.6 deg, uses (b) 82.2 and 64.1 deg, white
-noise 6.75 nV/rtHz; F's gain 69.7 dB, L's 59.9 dB. F's tail headroom at 0.60 V is -0.24 mV there
-(on signoff/pending, with the inputs' levels in the channel).
-
+exited 0 all the same. Cause: the servo copies (O, and F and L at the ends of the common-mode
+range) in one deck with the uses; without F and L the rest converged at slow_cold but O's did not
+at ss_fastpass, and better guesses did not mend it short of every node to 4 decimals. Fix: the
+three open-loop copies in a deck of their own (benches/blocks/opamp_ol.sp), the uses in
+benches/blocks/opamp.sp with guesses from the converged slow_cold point, and error lines when a
+servo copy's gain shows it unsettled; both decks exit 0 with every figure at the three corners and
+five crossings (`tools/run-deck benches/blocks/opamp.sp CORNER`, `... opamp_ol.sp CORNER`,
+schematic). At slow_cold: a0 64.7 dB, GBW 90 MHz, use (a) 65.1 dB / 70.5 deg, uses (b) 82.2 and
+64.1 deg, white noise 6.75 nV/rtHz, F's gain 69.7 dB, L's 59.9 dB; at tt the figures are those of
+the single deck within 0.1 deg and 0.01 dB. F's tail headroom at 0.60 V is -0.24 mV at slow_cold,
+-4.6 mV at ss_hot and -11.4 mV at ss_fastpass (on signoff/pending, with the inputs' levels in the
+channel). The uses' feedback factor (ugf over O's GBW) is no longer printed by one deck.
 
 ### 10.5 Figures of the blocks
 
@@ -897,8 +900,8 @@ refitted, the row reads 14.7 % at tt (`signoff sim ... model --corner tt`).
 All on signoff/pending, which CI prints:
 - the crossings' misses: undershoot at ff_cold and ss_fastpass (1.13 % and 1.79 % at nominal),
   saturation at ss_fastpass and ff_slowpass (-6.4 and -6.2 mV);
-- the op-amp's tail headroom at the top of the block bench's common-mode range (0.60 V) at
-  slow_cold, -0.24 mV against the budget line's 40 mV;
+- the op-amp's tail headroom at the top of the block bench's common-mode range (0.60 V) at the
+  slow corners and crossings, -0.24 to -11.4 mV against the budget line's 40 mV;
 - a resistance extraction of the core (parasitics "rc"): not run.
 Stretch rows (printed, gating nothing): ENC 1000 e and undershoot 0.3 % are missed.
 Not a row: the model's output noise is 7 to 8 % under the transistors' at 20 pF (section 11).
