@@ -1,9 +1,10 @@
 # groupstrip-frontend: design notes
 
 The sizing sweep and the DC level stack that were computed before any block was sized (sections 1
-to 5, `make sizing`), the level stack and noise of the circuit as built (6, 7), each design failure
-met with its cause and fix (8), and what is still open (9). Every figure names the run that made
-it; all are schematic-level (no layout is drawn yet), IHP SG13G2 models, ngspice 45.
+to 5, `make sizing`), the first cut's level stack, noise and design failures (6 to 8), what changed
+after it (9), the corners closed and the core drawn (10), the channel's model (11), and what is
+still open (12). Every figure names the run that made it and its netlist (sections 1 to 9 are
+schematic-level, made before the core was drawn); IHP SG13G2 models, ngspice 45.
 
 
 Schematic-level figures from the kit's LV MOS models (PSP 103.6), made by `make sizing`, which runs
