@@ -67,6 +67,20 @@ POS = {}   # where each unit was drawn: the centre of its MIM or of its strip of
 # it, so that VREF tracks IN's DC level; dummy fingers at both ends (tied to the substrate by taps of
 # their own, Mos.draw_dummy) and a substrate ring round them.
 INPUT_ROW = ["Xpre_XM1", "Xrep_XM1R"]
+# The input device (the first of INPUT_ROW) is strapped (Mos with strap=True): its 4.37 mA through
+# 1 Ohm of source wiring moves IN by 4.4 mV and degenerates it (gm R = 0.15 at 1 Ohm), and the gate's
+# route is in series with the strip: 50 Ohm is 0.9 nV/rtHz, about the device's own white noise.
+#  - gate: under the poly bar a strap of Metal1, Metal2 and Metal3 GS um high, the whole length of
+#    the device, joined by arrays of Via1 and Via2; its Metal2 and Metal3 run on left, under the
+#    dummy finger and the ring, onto the IN column (Via3), and a Metal4 pad on it under the dummy
+#    (Via3 array) carries IN's port label: the strip comes in at the gate;
+#  - source: a Metal3 strap over the source bar (Via2 along all of it), Metal4 patches between the
+#    drain's drops (Via3 arrays), and over the device a plate of Metal5, TopMetal1 and TopMetal2
+#    (Via4, TopVia1, TopVia2 arrays) that runs left onto the VSS column, joined to it by the same
+#    stack; VSS's port label sits on the column there.
+# Figures from the resistance extraction: layout/README.md.
+GS = 2.0
+STRAPS = {}   # what the strapped device drew, for main(): gate strap box, label pad, source plate
 
 ROW_WIDTH = 300.0   # general rows wrap here (um): a narrow core, as channels of a strip chip sit side by side
 PF = 2.2            # pin field left of each MOS: source, gate and drain pins 0.7 um apart
@@ -244,8 +258,8 @@ class Mos(Element):
     a dummy switch has both on one plate) keeps its drain away from its source: minimum bars, and
     its drain pin on its right (PR)."""
 
-    def __init__(self, d, nets=None, switch=False, ng=None):
-        self.d, self.nets, self.switch = d, nets or d.nets, switch
+    def __init__(self, d, nets=None, switch=False, ng=None, strap=False):
+        self.d, self.nets, self.switch, self.strap = d, nets or d.nets, switch, strap
         # ng < d.ng: a parallel piece of the device with that many of its fingers (folded(): LVS sums
         # the pieces back into one device)
         ng = ng or d.ng
@@ -267,6 +281,10 @@ class Mos(Element):
         self.pf = PF + 0.7 * (self.guard_s + self.guard_d)
         b = self.cell.dbbox()
         self.x1, self.y1, self.x2, self.y2 = 0.0, -0.7, self.pf + b.right + (PR if switch else 0.0), max(b.top, self.wb + 0.31)
+        if strap:
+            if switch or self.wf < 4.0:
+                raise LayoutError(f"layout: {d.name}: the strap is drawn on fingers of 4 um or more only")
+            self.y1 = -0.7 - GS - 0.3   # the gate strap under the poly bar, 0.45 um clear of the ring's pin pads
 
     def draw(self, x0, y0):
         if self.d.name == "dummy":
@@ -309,8 +327,37 @@ class Mos(Element):
                 pins.append((x + 5.0, yd, dn))
             x += 10.0
         for px, py, net in pins:
+            if self.strap and net is sn and py == ys:
+                continue   # the source strap's via arrays join these pins
             stack(px, py, "Metal1" if net is gn and py < y0 else "Metal2")
+        if self.strap:
+            self.draw_strap(x0, y0, ys, h, last_s, [p[0] for p in pins if p[2] is dn and p[1] == yd])
         return pins + self.guards(x0, y0, ys, yd)
+
+    def draw_strap(self, x0, y0, ys, h, last_s, drains):
+        """The input device's gate and source straps (INPUT_ROW above); main() joins them to the
+        columns and puts the port labels on them."""
+        xe = x0 + self.pf + self.gates[-1][2] + 0.1
+        gy1, gy2 = y0 - 0.57 - GS, y0 - 0.27     # the gate strap, its top the Metal1 gate bar's
+        box("Metal1", x0 + 0.1, gy1, xe, gy2)
+        box("Metal2", x0 + 0.1, gy1, xe, gy2)
+        box("Metal3", x0 + 0.1, gy1, xe, gy2)
+        # the arrays below the gate pin's own via (y0 - 0.42), 0.3 um clear of it
+        vias("Via1", x0 + 1.5, gy1, xe, y0 - 0.8)
+        vias("Via2", x0 + 1.5, gy1, xe, y0 - 0.8)
+        sy1, sy2 = ys - h / 2, ys + h / 2
+        box("Metal3", x0 + 0.15, sy1, last_s + 0.145, sy2)
+        vias("Via2", x0 + 0.15, sy1, last_s + 0.145, sy2)
+        # Metal4 patches on the source strap between the drain's drops (0.3 um wide, 0.45 um clear)
+        edges = [x0 + 0.15] + [e for x in sorted(drains) for e in (x - 0.6, x + 0.6)] + [last_s + 0.145]
+        for a, b in zip(edges[0::2], edges[1::2]):
+            if b - a >= 0.6:
+                box("Metal4", a, sy1, b, sy2)
+                vias("Via3", a, sy1, b, sy2)
+                vias("Via4", a, sy1, b, sy2)
+        STRAPS["gate"] = (x0 + 0.1, gy1, xe, gy2)
+        STRAPS["pad"] = x0 - 0.35                # the label pad's right end, clear of the source drop at x0 + 0.3
+        STRAPS["source"] = (sy1, y0 + self.wf - 0.3, last_s + 0.145)
 
     def guards(self, x0, y0, ys, yd):
         """The VSS drops between the gate's pin and a sensitive source's or drain's: Metal4 alone,
@@ -538,12 +585,26 @@ def vias(layer, x1, y1, x2, y2, size=0.19, space=0.29, inset=0.06):
     """Cuts filling a crossing of two wires (Via3, Via4: 0.19 um, 0.29 apart in arrays, 0.06 inside it)."""
     pitch = size + space
     nx, ny = (max(1, int((b - a - 2 * inset + space) / pitch)) for a, b in ((x1, x2), (y1, y2)))
+    # the first centre on the grid and the rest at whole pitches from it: centres snapped one by one
+    # can come 0.005 um closer than the pitch (TV1.b in a long array)
+    cx, cy = snap((x1 + x2) / 2 - (nx - 1) / 2 * pitch), snap((y1 + y2) / 2 - (ny - 1) / 2 * pitch)
     for i in range(nx):
         for j in range(ny):
-            square(layer, (x1 + x2) / 2 + (i - (nx - 1) / 2) * pitch, (y1 + y2) / 2 + (j - (ny - 1) / 2) * pitch, size / 2)
+            square(layer, cx + i * pitch, cy + j * pitch, size / 2)
 
 
-def supply_strap(x, w, y1, y2):
+def plate_stack(x1, y1, x2, y2, top_metal=True):
+    """Metal5, TopMetal1 (and TopMetal2) over a box, joined by arrays of TopVia1 (0.42 um, 0.42 apart,
+    0.42 inside TopMetal1) and TopVia2 (0.9 um, 1.06 apart, 0.5 inside)."""
+    box("Metal5", x1, y1, x2, y2)
+    box("TopMetal1", x1, y1, x2, y2)
+    vias("TopVia1", x1, y1, x2, y2, size=0.42, space=0.42, inset=0.42)
+    if top_metal:
+        box("TopMetal2", x1, y1, x2, y2)
+        vias("TopVia2", x1, y1, x2, y2, size=0.9, space=1.06, inset=0.5)
+
+
+def supply_strap(x, w, y1, y2, skip=()):
     """A TopMetal2 strap over a supply's Metal4 column, joined to it every 40 um by a stack of
     Via4, Metal5, TopVia1 (0.42 um, 0.42 apart, 0.42 inside TopMetal1), TopMetal1 and TopVia2
     (0.9 um, 1.06 apart, 0.5 inside): 2.4 Ohm end to end on 890 um, where Metal4 alone is 19."""
@@ -551,6 +612,8 @@ def supply_strap(x, w, y1, y2):
     n = max(1, int((y2 - y1 - w) / 40.0))
     for k in range(n + 1):
         yc = snap(y1 + w / 2 + k * (y2 - y1 - w) / max(n, 1))
+        if any(a - w - 2.0 < yc < b + w + 2.0 for a, b in skip):
+            continue   # a stack of its own is drawn there (the input device's source plate)
         b = (x - w / 2, yc - w / 2, x + w / 2, yc + w / 2)
         box("Metal5", *b)
         box("TopMetal1", *b)
@@ -606,6 +669,32 @@ def order_chain(devs):
     return chain, ends
 
 
+def join_straps(colx):
+    """The input device's straps onto the IN and VSS columns; returns the two ports' label places."""
+    if "IN" not in colx or "VSS" not in colx:
+        raise LayoutError("layout: the strapped input device needs the IN and VSS columns")
+    gx1, gy1, gx2, gy2 = STRAPS["gate"]
+    xin = colx["IN"]
+    win = WIDTH.get("IN", 0.3)
+    for metal in ("Metal2", "Metal3"):   # on left, under the dummy finger and the ring, onto IN's column
+        box(metal, xin - win / 2, gy1, gx1 + 0.5, gy2 - 0.45)
+    box("Metal4", xin - win / 2, gy1, xin + win / 2, gy2 - 0.45)   # the column there, whatever its span
+    vias("Via3", xin - win / 2, gy1, xin + win / 2, gy2 - 0.45)
+    # the label pad: Metal4 on the strap under the left dummy, between the ring's VSS drop (0.39 um)
+    # and the device's first source drop
+    px1, px2 = 1.0, STRAPS["pad"]
+    if px2 - px1 < 1.0:
+        raise LayoutError("layout: no room for IN's label pad left of the input device")
+    box("Metal4", px1, gy1, px2, gy2 - 0.45)
+    vias("Via3", px1, gy1, px2, gy2 - 0.45)
+    sy1, sy2, sx2 = STRAPS["source"]
+    xv, wv = colx["VSS"], WIDTH["VSS"]
+    plate_stack(xv - wv / 2, sy1, sx2, sy2)
+    box("Metal4", xv - wv / 2, sy1, xv + wv / 2, sy2)
+    vias("Via4", xv - wv / 2, sy1, xv + wv / 2, sy2)
+    return {"IN": ((px1 + px2) / 2, (gy1 + gy2 - 0.45) / 2), "VSS": (xv, (sy1 + sy2) / 2)}
+
+
 def main():
     ports, devices = flatten(read_netlist(NETLIST), TOP)
     channel_width = {}
@@ -615,6 +704,12 @@ def main():
                 channel_width[net] = channel_width.get(net, 0.0) + d.w
     WIDTH.update({net: 1.5 for net, w in channel_width.items() if w >= 300.0})
     WIDTH.update({"VDD": 4.0, "VSS": 4.0})
+    # IN 1.5 um: with its port at the input device's gate, IN's column and tracks are the feedback
+    # capacitors' way to the gate, in series with Cf and the strip (a pole at 1 / (2 pi R Cf Cdet /
+    # (Cf + Cdet))); at 0.3 um they were 120 to 165 Ohm, and took 13 deg of the low range's margin
+    # at 50 pF (resistance extraction, layout/README.md)
+    if "IN" in ports:
+        WIDTH["IN"] = max(WIDTH.get("IN", 0.3), 1.5)
     left = {d.name: d for d in devices}
     y = 0.0
     # A group entry that the netlist no longer holds is drawn as a dummy (cap array) or left out,
@@ -700,7 +795,7 @@ def main():
         dummy = Dev("dummy", d0.model, ["VSS"] * 4, {"w": f"{d0.w / d0.ng}u", "l": f"{d0.l}u"})
         row = [Mos(dummy)]
         for d in inputs:
-            row += [Mos(d), Mos(dummy)]
+            row += [Mos(d, strap=d.name == INPUT_ROW[0]), Mos(dummy)]
         y = place_row("input", row, y, ring=("ptap1", "VSS"))
 
     # General rows: NMOS on the substrate; PMOS a well per body net; resistors; other capacitors.
@@ -754,10 +849,14 @@ def main():
         ys, w = (spans[net], WIDTH.get(net, 0.3)) if net == base(net) else (spans[base(net)] + near, GUARD)
         end = max(0.4, WIDTH.get(base(net), 0.3) / 2 + 0.4 if net != base(net) else w / 2)   # M4.c1: past its net's widest via
         box("Metal4", x - w / 2, min(ys) - end, x + w / 2, max(ys) + end)
+        skip = [STRAPS["source"][:2]] if net == "VSS" and "source" in STRAPS else []
         if net in ("VDD", "VSS") and max(ys) - min(ys) > 2 * w:
-            supply_strap(x, w, min(ys) - w / 2, max(ys) + w / 2)
+            supply_strap(x, w, min(ys) - w / 2, max(ys) + w / 2, skip)
+    labels = {p: (colx[p], max(spans[p])) for p in ports}
+    if STRAPS:
+        labels.update(join_straps(colx))
     for p in ports:
-        top.shapes(L["label"]).insert(pya.DText(p, pya.DTrans(pya.DVector(colx[p], max(spans[p])))))
+        top.shapes(L["label"]).insert(pya.DText(p, pya.DTrans(pya.DVector(*labels[p]))))
     for block, groups in CENTROIDS.items():
         for group, names in groups.items():
             at = [POS[n] for n in names if n in POS]

@@ -6,7 +6,9 @@ five-device FET unit (Xfb_XMF0a..e, one strip of shared diffusion), a cap over M
 back by tests/cases/layout/inspect.py, which lists the top cell's texts and PCell instances; the
 answers below are counted from the netlist and the script's tables by hand. narrow.spice holds MOS
 fingers of 0.15 to 0.5 um and a dummy switch (its Metal1 and Metal2 read back by metals.py), and
-fold.spice MOS wider than a row (folded into pieces). The feedback array's six cells and the
+fold.spice MOS wider than a row (folded into pieces); input.spice the input row alone, whose input device
+is strapped (the port labels of IN and VSS on its straps, read back by labels.py), and input_plain.spice
+the same under another device name (not strapped). The feedback array's six cells and the
 replica's five units, written by the test itself, are drawn to check the centroids that the script
 prints (one point for every group, F0's) against the GDS read back. A netlist that the
 script cannot draw must stop it with a non-zero exit and no GDS. klayout runs from the PATH with
@@ -101,6 +103,40 @@ def test_fold(tmp_path):
     assert seen.returncode == 0, seen.stderr
     mos = collections.Counter(line for line in seen.stdout.splitlines() if line.startswith("inst nmos"))
     assert mos == {"inst nmos l=2u ng=120 w=1200u": 3, "inst nmos l=2u ng=121 w=1210u": 1, "inst nmos l=2u ng=10 w=100u": 1}
+
+
+def labels(gds, top):
+    seen = subprocess.run(["klayout", "-zz", "-r", str(CASES / "labels.py"), "-rd", f"gds={gds}", "-rd", f"top={top}"],
+                          cwd=ROOT, env=ENV, capture_output=True, text=True, timeout=300)
+    assert seen.returncode == 0, seen.stderr
+    found = {}
+    for line in seen.stdout.splitlines():
+        w = line.split()
+        assert w[0] == "label" and w[2::2] == ["via3", "topmetal2", "topvia2"], line
+        found[w[1]] = tuple(int(v) for v in w[3::2])
+    return found
+
+
+def test_input_strap(tmp_path):
+    # The input device Xpre_XM1 strapped: IN's label on the gate strap's Metal4 pad, which a 10 x 4
+    # array of Via3 joins to the strap's Metal3 (the pad 4.95 x 1.85 um under the left dummy finger, at
+    # a 0.48 um pitch), and VSS's under the source plate's TopMetal2, with its TopVia2 array
+    gds = tmp_path / "input.gds"
+    run = draw(CASES / "input.spice", gds, top="inrow")
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = labels(gds, "inrow")
+    assert found["IN"][0] == 40, found
+    assert found["VSS"][1] == 1 and found["VSS"][2] >= 20, found
+    # the same device under another name is not found: drawn in a general row, IN's label at its
+    # column's top on one Via3, VSS's on the column's own TopMetal2 strap (one stack, 2 x 2 TopVia2
+    # and a stack at each end: 8)
+    gds = tmp_path / "plain.gds"
+    run = draw(CASES / "input_plain.spice", gds, top="inrow")
+    assert run.returncode == 0, run.stdout + run.stderr
+    note = next(line for line in run.stdout.splitlines() if "not drawn in their groups" in line)
+    assert " Xpre_XM1 " in note, note
+    found = labels(gds, "inrow")
+    assert found["IN"][0] == 1 and found["VSS"][2] < 20, found
 
 
 # The feedback array and the FET units with the core's instance names: six cells (F0..F3 between IN

@@ -87,8 +87,23 @@ script change. The configuration of kind analog is `signoff/csa_core.toml`.
    since an idle unit holds its plate at one end of the feedback and its node at the other: in
    a channel the plates' tracks come first, the nodes' in the middle of the other nets; the
    plates' columns lie nearest the rows after the ports', the nodes' farthest out. Port labels
-   are Metal4 texts (50/25) on the columns.
-   VDD and VSS also have TopMetal2 straps over their columns.
+   are Metal4 texts (50/25) on the columns, but for IN and VSS (item 4).
+   VDD and VSS also have TopMetal2 straps over their columns. IN's tracks and column are 1.5 um
+   (item 4).
+4. Straps the input device (Xpre_XM1, the first of INPUT_ROW), whose wiring a resistance
+   extraction showed to degenerate it and to add noise in series with its gate (section below):
+   - gate: a strap of Metal1, Metal2 and Metal3, 2 um high, under the poly bar over the device's
+     whole length (Via1 and Via2 arrays; the poly bar has a contact at every finger, as before);
+     its Metal2 and Metal3 run on left under the dummy finger and the ring onto IN's column
+     (Via3 array), and a Metal4 pad on it under the left dummy (4.95 x 1.85 um, 40 Via3) carries
+     IN's port label: the strip's charge comes in at the gate;
+   - source: a Metal3 strap over the 2 um Metal2 source bar (Via2 along all of it), Metal4
+     patches between the drain's drops (Via3, Via4 arrays), and a plate of Metal5, TopMetal1 and
+     TopMetal2 over the device (TopVia1, TopVia2 arrays), 8.2 um high, that runs left onto the
+     VSS column and is joined to it there by Via4; VSS's port label is on the column at that
+     plate (the column's own 40 um stacks leave the plate's place to it);
+   - IN's tracks and column are 1.5 um instead of 0.3 um: with IN's port at the gate, they are
+     the way from the gate to the feedback capacitors, in series with Cf and the strip.
 
 ## Results
 
@@ -100,7 +115,7 @@ unless it says so.
 
 | check | command | result | time |
 |---|---|---|---|
-| GDS | `make gds` | 153 devices, 26 rows, 52 columns; 352.0 x 1244.6 um | 3.4 s |
+| GDS | `make gds` | 153 devices, 26 rows, 52 columns; 353.2 x 1256.7 um with the input device's straps (352.0 x 1246.0 um without, the same command on the commit before them) | 3.4 s |
 | DRC | `signoff run signoff/csa_core.toml --only drc,lvs,faults` | 0 violations (kit deck main and maximal, latch-up included; density and antenna not run by signoff) | 15 s |
 | LVS | the same run | pass (1 of 1 items) | 10 s |
 | extraction | `signoff extract signoff/csa_core.toml csa_core` | 973 devices (each finger apart; the dummies too), 797 wiring capacitors, 9.33 pF in all (7.84 pF before the guards) | 6 s |
@@ -321,6 +336,13 @@ func at tt, 50 pF: 4 x high / low 3.890 before, 3.898 after (schematic core 3.91
 
 ## Design failures (cause and fix)
 
+- The input device's wiring (resistance extraction, doc/design-notes.md 10.7): 158 Ohm from IN's
+  port to its gates (one via stack and a 0.3 um column 360 um long) and 4.9 Ohm from its sources
+  to VSS's port (one Via2 and Via3 a drop, a drop every 10 um; the label at the column's far end)
+  raised the ENC at 20 pF from 1053 to 1489 e at tt. Fix: the straps and port labels of item 4
+  above (0.93 and 0.21 Ohm), and IN at 1.5 um (the first strapped drawing, IN still 0.3 um, cut the
+  low range's margin to 55.2 deg on the RC netlist).
+
 - A RANGE edge moved OUT by -44 to -53 mV on the extracted core (limit 15 mV, -5 mV on the
   schematic): the logic nets of the feedback array lay beside IN, PA and the array's plates and
   nodes, 31 fF to IN in all (xfb_vonb's track was the last before IN's in a channel, 12.3 fF; each switch's gate drop ran
@@ -376,6 +398,49 @@ func at tt, 50 pF: 4 x high / low 3.890 before, 3.898 after (schematic core 3.91
   left every plate connected, and LVS would have matched the faulty copy. Fix: it opens P0's top
   plate (Xfb_XCP0), and faults catches it (table above).
 
+## The input device's straps (resistance extraction)
+
+Runs on 2026-12-22. The RC netlist is tools/rc_compare.py's (Magic, parasitics = "rc", the scratch
+copy of signoff/csa_core.toml; `signoff extract -j 1 ... csa_core`, 72 s, LVS matched). Its wire
+resistors were solved alone by nodal analysis (a scratch script, not kept), and the IN figure
+checked by an ngspice operating point of the same resistors with 1 mA into the gate node (157.9
+and 0.925 Ohm, as solved). The gate node is the one node that holds the 75 gates (Magic gives the
+poly no resistance; each finger's contact is in the netlist, 15 Ohm each, 75 in parallel). The
+source figure shares the current equally over the device's 38 source nodes and reads their mean
+voltage against the VSS port.
+
+| figure | before (the commit before the straps) | after |
+|---|---|---|
+| IN port to the gate node | 157.9 Ohm | 0.925 Ohm |
+| source to the VSS port (mean of 38 nodes; least / most) | 4.93 Ohm (4.87 / 4.97); 21.5 mV at 4.37 mA | 0.212 Ohm (0.190 / 0.229); 0.9 mV |
+| gate node to the four cmim plates on IN | 170 to 217 Ohm | 42 to 51 Ohm |
+| IN port to the same plates | 59 to 89 Ohm | 41 to 51 Ohm |
+| IN's wiring capacitance (C-only extraction, all Cw on IN) | 353.6 fF (316.0 to VSS, 4.5 to PA, 7.8 to xpre_x) | 409.2 fF (362.6, 6.2, 9.6) |
+| logic nets to IN, summed (layout/coupling.py) | 5.38 fF (xfb_r 1.51) | 5.90 fF (xfb_r 1.58); still 7 of 22 at 0.5 fF or more |
+| all wiring capacitance | 9,333 fF | 9,436 fF |
+| wire resistors in the RC netlist | 10,990 | 11,428 |
+| bounding box | 352.0 x 1246.0 um (438,560 um2) | 353.2 x 1256.7 um (443,834 um2, +1.2 %) |
+
+Part of each drop is where the port labels are: before, IN's label was at its column's top, in the
+cap array, 360 um of 0.3 um Metal4 from the input row, and VSS's at its column's top, where no
+current flows; now both are at the input device. The labels are where the channel's wiring joins
+the core, so this is a choice of the core's pins, and the level above must join IN and VSS there.
+
+An intermediate drawing with IN's tracks and column still 0.3 um had the same two resistances
+(0.925 and 0.208 Ohm) but 118 to 165 Ohm from the gate to the plates, and the preamp loop on its
+RC netlist (tools/rc_loop.py, tt, 50 pF) read 55.2 deg in the low range (limit 55; 68.2 on the
+C-only core): the wiring in series with Cf and the strip makes a pole at 1 / (2 pi R Cf Cdet /
+(Cf + Cdet)), about 190 MHz for the low range's 8 pF at 120 Ohm. IN at 1.5 um gives 59.5 deg
+(doc/design-notes.md 10.7 has the simulated figures). Not done: the caps' own pins (one TopVia1,
+Via4 and Via3 each, about 20 Ohm) and a gate bar at the fingers' other end (the poly has no
+resistance in Magic's extraction, so no figure here would see it).
+
+DRC, LVS (`signoff run signoff/csa_core.toml --only drc,lvs`): pass; `make antenna`: 0 violations of
+31 rules; `python3 -m pytest -q tests/test_layout.py`: 37 passed, 1 expected failure (the 0.5 fF
+aim of the logic nets); the script's via arrays now place their cuts at whole pitches from one
+snapped corner (cuts snapped one by one came 0.005 um too close in the source plate's TopVia1 and
+TopVia2 arrays: TV1.b, TV2.b).
+
 ## Not checked, or estimated
 
 - Wire resistance: the configuration extracts capacitance only (parasitics = "c"). Estimates
@@ -385,7 +450,8 @@ func at tt, 50 pF: 4 x high / low 3.890 before, 3.898 after (schematic core 3.91
   track 300 um long is 6.6 Ohm; the 0.3 um columns of the 10 uA bias lines 50 to 200 Ohm. No
   simulation here sees these. The channel's power grid is left to the channel's layout. These
   figures are from the layout before the range switching (890 um columns); this one's columns
-  run up to about 1130 um and were not estimated again.
+  run up to about 1130 um and were not estimated again. The input device's gate and source
+  wiring is figured from a resistance extraction (section above); nothing else is.
 - The folded sink XMS: its two 120-finger pieces lie in two general rows, one under the other;
   no mismatch or gradient between them, or against the devices that set its current, was
   estimated. The wiring of its drain S grew by 15 fF with the folding (529 -> 544 fF in all).
