@@ -719,6 +719,19 @@ Shaper, output and bias (findings R13, R18, R19):
     times wider with RCP 34 um. A W/L of 0.4 raised the sinks' Vdsat by 90 mV (isnk -1.48 % at
     0.37 V); RCP at 56 um starved MNCS at ss_hot. Outputs within 0.8 % of before at every corner.
 
+Drawn core, resistance extraction (10.7):
+21. **The input device's wiring degenerated it and added noise in series with its gate** (RC
+    netlist, tools/rc_compare.py): 158 Ohm from IN's port to the gate node and 4.9 Ohm from its
+    sources to VSS's port (one via stack a pin, a 0.3 um IN column 360 um long, both labels at
+    their columns' far ends); ENC at 20 pF 1489 e at tt against 1053 C-only. Fix
+    (layout/csa_core.py, layout/README.md item 4): a Metal1-3 gate strap under the poly bar and a
+    source plate up to TopMetal2 over the device, many vias each; IN's and VSS's port labels at the
+    input device; 0.93 and 0.21 Ohm. The first such drawing left IN's column at 0.3 um, now the
+    way from the gate to the feedback capacitors (118 to 165 Ohm in series with Cf and the strip):
+    the low range's margin fell to 55.2 deg on the RC netlist (tt, 50 pF). IN's tracks and column
+    are now 1.5 um (42 to 51 Ohm): 59.5 deg at tt, but 52.66 deg at fast_hot (limit 55; 64.47
+    C-only): not mended (10.7).
+
 Layout (layout/README.md has each with its figures): M1.b notches where tap-ring strips met;
 TM1.b and open top plates (the cmim PCell insets its top plate); V1.c1 pads on 1 um fingers; MIM.g
 (caps over 5625 um2 split into parallel units); Ant.e (dummy fingers' gates on VSS's metal: tied to
@@ -828,6 +841,60 @@ The figures say that the IN and VSS wiring of the input device (the gate's route
 port, of the order of 100 Ohm to the gate node, and the source side's return) must be widened before the
 C-only extraction can stand for the core; signoff/pending's extraction_rc row stays open with this
 result.
+
+**After the input device's straps** (10.4 item 21; layout/README.md item 4 and its section on the
+straps). The same tools on this layout: `make gds` and `make extract`, then `python3
+tools/rc_compare.py --out build/rcF --jobs 2 --only noise:tt,func:tt` and `--out build/rcS --jobs 1
+--only noise:slow_cold,rcloop:slow_cold` (each extracts again: 72 s, LVS matched; the slow_cold
+noise figures from `signoff sim -j 1 build/rcS/groupstrip_rc.toml|groupstrip_c.toml noise --corner
+slow_cold --at cdet=20p`, the same runs by hand, as rc_compare's RC loop run at slow_cold did not
+finish), and
+`signoff sim -j 1 build/rcF/groupstrip_rc.toml rcloop --corner fast_hot --at cdet=50p`; the
+rcloop run at tt is from `--out build/rc2 --only rcloop:tt`. One run each, no mismatch. The
+resistances are the RC netlist's wire resistors solved alone (a scratch script, not kept; the IN
+figure checked by an ngspice operating point of the same resistors).
+
+| figure | corner, strip | C-only | RC | RC - C | RC before the straps |
+|---|---|---|---|---|---|
+| IN port to the gate node (Ohm) | | | 0.925 | | 157.9 |
+| sources to VSS port, mean of 38 nodes (Ohm) | | | 0.212 | | 4.93 |
+| gate node to the cmim plates on IN (Ohm) | | | 42 to 51 | | 170 to 217 |
+| IN's wiring capacitance (fF) | | 409.2 (353.6 before) | | | |
+| ENC, high range (e- rms) | tt, 20 pF | 1055.0 (1053 before) | 1139.7 | +84.7 (+8.0 %) | 1489 |
+| ENC, high range (e- rms) | slow_cold, 20 pF | 987.8 (986 before) | 1056.9 | +69.1 (+7.0 %) | 1320 |
+| func peak, 50 fC high / 200 fC low (mV) | tt, 20 pF | 148.01 / 148.55 | 147.76 / 148.37 | -0.25 / -0.18 | 147.2 / 147.4 |
+| IN at rest (V) | tt, 20 pF | 0.44556 | 0.44997 | +4.4 mV | +46 mV |
+| VREF (V) | tt, 20 pF | 0.44720 | 0.45943 | +12.2 mV | +21 mV |
+| SH at rest less VSH0 (mV) | tt, 20 pF | -2.17 | -6.56 | -4.4 | +10.2 |
+| pm_high / pm_low (deg) | tt, 50 pF | 75.58 / 68.21 | 71.95 / 59.52 | -3.6 / -8.7 | 83.03 / 69.47 |
+| preamp crossover, high / low (MHz) | tt, 50 pF | 39.4 / 65.6 | 30.5 / 50.7 | -23 / -23 % | 23.3 / 40.7 |
+| loop gain at low frequency (dB) | tt, 50 pF | 80.08 | 78.17 | -1.9 | |
+| pm_high / pm_low (deg) | slow_cold, 50 pF | 80.31 / 69.77 | not read: the run stopped at signoff's 30 minute limit | | 85.64 / 70.35 |
+| pm_high / pm_low (deg) | fast_hot, 50 pF | 71.67 / 64.47 (coreloop) | 66.78 / **52.66** | -4.9 / -11.8 | not run |
+| preamp crossover, high / low (MHz) | fast_hot, 50 pF | | 27.4 / 45.3 | | |
+
+**The low range's phase margin on the RC netlist at fast_hot, 50 pF, is 52.66 deg, under the
+55 deg limit** (loop.pm_low_deg's row; 64.47 on the C-only core, `signoff run
+signoff/csa_core.toml`'s coreloop, which passes). Before the straps it was not run at fast_hot on
+the RC netlist. The row that signs off reads the C-only core and passes; this is a miss that only
+the resistance extraction sees, and it stays with extraction_rc on signoff/pending.
+
+The C-only rows are this layout's own extraction (groupstrip_c.toml, the channel's core, fingers
+joined); "before" in the C-only column is 10.6 and the table above. The C-only ENC rose by 2 e with
+the 56 fF that the wider IN wiring and the straps add to IN (the gate strap lies under the source
+plate, and IN's column and tracks are five times wider). The figures that moved most on the RC
+netlist are back near the C-only core's: the ENC is 85 e over it at tt (436 e before) and IN rests
+4.4 mV higher (0.9 mV of it the source wiring's drop). Still open: the preamp's crossover is 23 %
+lower and its low-frequency loop gain 1.9 dB lower than on the C-only core, with IN resting higher,
+so the input device's current is not what fell; where the rest of the loss lies was not found (the
+wiring of the PMOS load XMP adds 2.7 mV at its sources against its reference XMPD's at 5 mA, and the
+sink XMS 0.8 mV a mA against XMSD: too little). The phase margin in the low range is 8.7 deg under
+the C-only core's at tt, because the crossover came back up with the input device's gm while 42 to
+51 Ohm stay in series with Cf (the caps' own pins, one TopVia1, Via4 and Via3 each, are about 20
+Ohm of it). VREF now rises 7.8 mV more than IN (the replica's input device XM1R is not strapped),
+which moves SH's rest by -4.4 mV. Not run on this layout: func at slow_cold, hi, anything at 50 pF
+but the loop, noise and func at fast_hot, the loop at slow_cold on the RC netlist (it did not
+finish in 30 minutes), and mismatch.
 
 ## 11. The channel's model
 

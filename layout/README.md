@@ -143,6 +143,12 @@ the GDS. On that test's netlist, a scratch copy of the script with F0 swapped wi
 cap table and with U2 in the unit table printed F0's centroids 40.7 um and 57.4 um from the
 others' (one run; not kept as a case).
 
+Area with the input device's straps (signoff's csa_core.area_um2, `signoff run signoff/csa_core.toml`,
+which passed lock, pex, lvs, drc, spec (coreloop) and faults): 443,834 um2, 353.2 x 1256.7 um; the
+commit before them drew 352.0 x 1246.0 um (438,560 um2) with `make gds` on the same day: IN's 1.5 um
+column adds 1.2 um of width, and its wider tracks and the input row's gate strap 10.7 um of height.
+The centroids printed with the straps: caps F0 101.050, -141.430 (F0..F3 101.050, -141.295), FET
+units 87.500, -366.140 for every group. The rest of this paragraph is from the layout before them.
 Area (signoff's csa_core.area_um2): 438,053 um2, the bounding box, 352.0 x 1244.6 um; the guards
 round IN, PA, SVG and the plates and nodes (ten guard columns, guard tracks, the wider pin fields of
 the guarded MOS) add 10.6 x 42.2 um to the 341.4 x 1202.4 um (410,455 um2) of the layout before
@@ -430,8 +436,9 @@ An intermediate drawing with IN's tracks and column still 0.3 um had the same tw
 (0.925 and 0.208 Ohm) but 118 to 165 Ohm from the gate to the plates, and the preamp loop on its
 RC netlist (tools/rc_loop.py, tt, 50 pF) read 55.2 deg in the low range (limit 55; 68.2 on the
 C-only core): the wiring in series with Cf and the strip makes a pole at 1 / (2 pi R Cf Cdet /
-(Cf + Cdet)), about 190 MHz for the low range's 8 pF at 120 Ohm. IN at 1.5 um gives 59.5 deg
-(doc/design-notes.md 10.7 has the simulated figures). Not done: the caps' own pins (one TopVia1,
+(Cf + Cdet)), about 190 MHz for the low range's 8 pF at 120 Ohm. IN at 1.5 um gives 59.5 deg at
+tt, but 52.66 deg at fast_hot, under the limit (64.47 on the C-only core; doc/design-notes.md 10.7
+has the simulated figures): not mended here. Not done: the caps' own pins (one TopVia1,
 Via4 and Via3 each, about 20 Ohm) and a gate bar at the fingers' other end (the poly has no
 resistance in Magic's extraction, so no figure here would see it).
 
