@@ -128,15 +128,15 @@ def test_input_strap(tmp_path):
     assert found["IN"][0] == 40, found
     assert found["VSS"][1] == 1 and found["VSS"][2] >= 20, found
     # the same device under another name is not found: drawn in a general row, IN's label at its
-    # column's top on one Via3, VSS's on the column's own TopMetal2 strap (one stack, 2 x 2 TopVia2
-    # and a stack at each end: 8)
+    # column's top, on the 3 x 3 Via3 where its 1.5 um track meets its 1.5 um column, VSS's on the
+    # column's own TopMetal2 strap (2 x 2 TopVia2 in the stack at each end: 8)
     gds = tmp_path / "plain.gds"
     run = draw(CASES / "input_plain.spice", gds, top="inrow")
     assert run.returncode == 0, run.stdout + run.stderr
     note = next(line for line in run.stdout.splitlines() if "not drawn in their groups" in line)
     assert " Xpre_XM1 " in note, note
     found = labels(gds, "inrow")
-    assert found["IN"][0] == 1 and found["VSS"][2] < 20, found
+    assert found["IN"][0] == 9 and found["VSS"][2] == 8, found
 
 
 # The feedback array and the FET units with the core's instance names: six cells (F0..F3 between IN

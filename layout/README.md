@@ -443,7 +443,7 @@ Via4 and Via3 each, about 20 Ohm) and a gate bar at the fingers' other end (the 
 resistance in Magic's extraction, so no figure here would see it).
 
 DRC, LVS (`signoff run signoff/csa_core.toml --only drc,lvs`): pass; `make antenna`: 0 violations of
-31 rules; `python3 -m pytest -q tests/test_layout.py`: 37 passed, 1 expected failure (the 0.5 fF
+31 rules; `python3 -m pytest -q tests/test_layout.py`: 37 passed (test_input_strap among them), 1 expected failure (the 0.5 fF
 aim of the logic nets); the script's via arrays now place their cuts at whole pitches from one
 snapped corner (cuts snapped one by one came 0.005 um too close in the source plate's TopVia1 and
 TopVia2 arrays: TV1.b, TV2.b).
