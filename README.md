@@ -69,7 +69,7 @@ its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (@@CIRUN@@
 | row | limit | figure (run) | status |
 |---|---|---|---|
 | function_tt, function: 50 fC high, RANGE to 1, 200 fC low | 127.5..172.5 mV | 133.1..165.7 mV (CI) | met |
-| enc_high: ENC at 20 pF, high range (.noise estimate) | <= 1500 e | 986..1150 e (CI); 1489 e at tt on a resistance extraction (make extract-rc) | met (C-only); see pending |
+| enc_high: ENC at 20 pF, high range (.noise estimate) | <= 1500 e | 986..1150 e (CI); 1140 e at tt on a resistance extraction (make extract-rc) | met |
 | peaking_high / _low | 56.25..93.75 ns | 60.0..89.9 / 59.7..88.6 ns (CI) | met |
 | gain_high / gain_low | 2.55..3.45 / 0.6375..0.8625 mV/fC | 2.686..3.328 / 0.676..0.831 (CI) | met |
 | inl_high / inl_low | <= 1 % | 0.14 / 0.25 % (CI) | met |
@@ -145,8 +145,8 @@ a fresh clone with an empty HOME: @@CITIME@@.
 
 ## Not met or not built
 
-On signoff/pending, which CI prints: the ENC on a resistance extraction of the core (1489 e at tt,
-against 1500; the sign-off extracts capacitance only), the misses at the crossings (undershoot at
+On signoff/pending, which CI prints: on a resistance extraction of the core (the sign-off extracts
+capacitance only), the low range's preamp phase margin at fast_hot, 50 pF (52.7 deg against 55), the misses at the crossings (undershoot at
 ff_cold and ss_fastpass at nominal, two saturation margins of about -6 mV at ss_fastpass and
 ff_slowpass), and the op-amp's tail headroom at the top of its block bench's common-mode range at
 the slow corners. Stretch rows missed: ENC 1000 e, undershoot 0.3 %. The model's output noise is 7 to 8 %

@@ -76,7 +76,9 @@ Not in the table because no run made them: the channel at the crossings of the s
 ranges (slow and hot, fast and cold, fast at low supply, passives against transistors) is in the
 design notes (section 10.2, `make crossings`, schematic leaves, nominal): there the high range's
 undershoot reads 1.13 % (ff, 1.26 V, -20 C) and 1.79 % (ss, 1.14 V, -20 C, fast passives), over
-1 %. A resistance extraction of the core raises the ENC (section 7).
+1 %. On a resistance extraction of the core (`make extract-rc`, tt) the ENC at 20 pF reads 1140 e
+(C-only 1055 e) and the preamp's low-range phase margin at 50 pF 59.5 deg, 52.7 deg at fast_hot
+(design notes, section 10.7; on the pending list).
 
 ## 5. Pulse shapes
 
@@ -150,7 +152,7 @@ the transistors' error for a half-scale hit 400 ns after a full-scale one.
 
 ![Layout](layout.png)
 
-The drawn core (layout/csa_core.py, `make gds`, `make layout-png`): 352 x 1246 um. From the top: the
+The drawn core (layout/csa_core.py, `make gds`, `make layout-png`): 353 x 1257 um. From the top: the
 3 x 3 common-centroid MIM block (F0 at the centre, F1..F3 and the two Cpz units round it, in a ring
 of dummies on VSS), the 3 x 5 grid of triode FET units (F0 at the centre; the means of F1..F3, of P0
 + P1 and of the replica's five units on it), the input device's fingers with the replica's input
