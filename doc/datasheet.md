@@ -157,7 +157,10 @@ The drawn core (layout/csa_core.py, `make gds`, `make layout-png`): 353 x 1257 u
 of dummies on VSS), the 3 x 5 grid of triode FET units (F0 at the centre; the means of F1..F3, of P0
 + P1 and of the replica's five units on it), the input device's fingers with the replica's input
 device beside them, and the preamplifier, booster, replica servo and range logic. VSS guard tracks
-run beside IN, PA and SVG. signoff/csa_core.toml: DRC 0, LVS match.
+run beside IN, PA and SVG. The input device's gate is strapped on Metal1 to Metal3 along its whole
+poly bar and its sources by a plate up to TopMetal2; the IN and VSS pins sit on those straps (0.9
+Ohm from the IN pin to the gates, 0.2 Ohm from the sources to the VSS pin on a resistance
+extraction): the chip's wiring joins IN and VSS there. signoff/csa_core.toml: DRC 0, LVS match.
 
 ## 10. The model, and how to use it
 
