@@ -7,7 +7,7 @@ first review of the architecture, R1 to R8, and of the plan's later cases, R14 t
 R24), *circuit review* (operating points and runs of the first transistor channel, R9 to R13 and
 R17 to R19), *changed-plan review* (fresh reviews of the plan after the corners were closed, C1 to
 C8, and of the change that halved Cpz, D1 to D6: each time a reviewer who read only the
-specification and the changed plan). Severity: high, a row fails
+specification and the changed plan), and cases found in runs after them (E1, E2). Severity: high, a row fails
 or the part does not work; medium, a margin is thin or a row may fail at a corner; low, a cost or a
 risk to watch. Rows named here are in signoff/groupstrip.limits.toml (locked) or
 signoff/groupstrip.toml (the project's); their figures are in README.md's results table, from the
@@ -214,10 +214,30 @@ run named there. "Open" means the case stands on signoff/pending.
    * - C6
      - The extraction is capacitance only: gate and source-line resistance of the input device, and
        IR drops on VSS, are not simulated.
+     - high (found when run)
+     - Run (make extract-rc, tools/rc_compare.py): the first layout's RC extraction put 158 Ohm
+       between the IN pin and the input device's gates and 4.9 Ohm in its sources, and the ENC at
+       20 pF at 1489 e (tt, limit 1500). Fix: the gate strapped along its poly bar, the sources by a
+       plate to TopMetal2, the IN and VSS pins on the straps, IN's wiring 1.5 um wide: 0.9 and
+       0.2 Ohm, ENC 1140 e (tt, RC; C-only 1055). Left: the low range's preamp phase margin on the RC
+       netlist, 52.7 deg at fast_hot, 50 pF (42 to 51 Ohm in series with Cf).
+     - open (signoff/pending: extraction_rc); the sign-off's rows are C-only
+   * - E1
+     - The op-amp block bench gave no open-loop figure at slow_cold (no operating point converged)
+       and exited 0 all the same.
      - medium
-     - Not done: resistance extraction (parasitics = "rc") was not run; every extracted figure says
-       "capacitance only".
-     - open (doc/design-notes.md, open items)
+     - The open-loop copies in a deck of their own (benches/blocks/opamp_ol.sp), guesses from the
+       converged point, error lines for an unsettled servo copy. The bench then showed the tail's
+       headroom at 0.60 V under the 40 mV budget at the slow corners (-0.24 to -11.4 mV); the
+       channel's inputs sit lower (0.52 to 0.53 V at slow_cold).
+     - both decks at 3 corners and 5 crossings (tools/run-deck); open: signoff/pending opamp_cm_top
+   * - E2
+     - The range ratio's pending row said tt and fast_hot were met at 50 pF; CI's run had them under
+       3.92 too (3.913, 3.919): the run's summary line names the worst value alone.
+     - medium
+     - Read every value of a row (spec/values.csv), not the summary line; the ratio is now met at
+       every corner and strip (D1).
+     - range_ratio (CI)
    * - C7
      - The weak-inversion sink is a noisy current source.
      - low
