@@ -20,13 +20,15 @@ all: netlist
 	signoff sim $(CONFIG) func --corner tt
 
 # What CI runs: the tests of the project's measuring code, then `signoff run` on each configuration,
-# the configurations side by side (each log printed whole when all have ended); fails when one fails.
+# the configurations side by side (each log printed whole when all have ended, each run with a TMPDIR
+# of its own: the kit's PCell library writes fixed names there); fails when one fails.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlist gds extract model
 	python3 -m pytest -q tests
 	@rm -rf build/runlogs; mkdir -p build/runlogs
 	@for c in $(CONFIGS); do n=$$(basename $$c .toml); \
-	  ( signoff run $$c > build/runlogs/$$n.log 2>&1; echo $$? > build/runlogs/$$n.rc ) & \
+	  ( export TMPDIR=$$(mktemp -d); signoff run $$c > build/runlogs/$$n.log 2>&1; echo $$? > build/runlogs/$$n.rc; \
+	    rm -rf $$TMPDIR ) & \
 	done; wait; status=0; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); echo "signoff run $$c"; cat build/runlogs/$$n.log; \
 	  rc=$$(cat build/runlogs/$$n.rc 2>/dev/null || echo 1); echo "signoff run $$c: exit $$rc"; \
@@ -102,7 +104,10 @@ build/csa_core_sch.spice: $(CORE_LEAVES) spice/csa_core.spice
 
 gds: build/csa_core_sch.spice
 	@mkdir -p build/gds; rm -f build/gds/csa_core.gds
-	$(KLAYOUT_ENV) klayout -zz -r layout/csa_core.py
+	@# the kit's PCell library preprocesses its modules into TMPDIR under fixed names and removes them:
+	@# two KLayout runs side by side (signoff's fault builds) took each other's files, so each run
+	@# gets a TMPDIR of its own
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT_ENV) klayout -zz -r layout/csa_core.py; st=$$?; rm -rf $$tmp; exit $$st
 	@test -s build/gds/csa_core.gds || { echo "gds: no build/gds/csa_core.gds"; exit 1; }
 
 # The drawn core's extraction that the channel's benches simulate: signoff's own (Magic, capacitance

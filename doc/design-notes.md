@@ -756,6 +756,13 @@ the single deck within 0.1 deg and 0.01 dB. F's tail headroom at 0.60 V is -0.24
 -4.6 mV at ss_hot and -11.4 mV at ss_fastpass (on signoff/pending, with the inputs' levels in the
 channel). The uses' feedback factor (ugf over O's GBW) is no longer printed by one deck.
 
+The second fault's build in CI: **the fault outbuf_ro_wl_swapped's build failed** (`make netlist gds
+extract model` in signoff's copy: the kit's PCell library raised FileNotFoundError on
+/tmp/bondpad_code_pre.py, so the layout script found no cmim PCell), while the other fault's build
+ran beside it. Cause: the kit's PCell library preprocesses its modules into the temporary folder
+under fixed names and removes them when loaded, so two KLayout runs side by side take each other's
+files. Fix: `make gds` gives each KLayout run a TMPDIR of its own, and `make test` each signoff run.
+
 ### 10.5 Figures of the blocks
 
 VG servo (replica op runs and the loop bench's vg loop, schematic):
