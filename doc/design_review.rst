@@ -64,7 +64,7 @@ run named there. "Open" means the case stands on signoff/pending.
        corner, a soft limit in model/groupstrip.va); the agreement train's charges stop at 0.7 of
        full scale, peaks are paired by hit time, and hits whose sum with a neighbour within 200 ns
        passes full scale are left out (model/compare.py, tested).
-     - model_agreement row (benches/model.py; CI: 0.62 % fast_hot, 0.76 % tt, 1.10 % slow_cold,
+     - model_agreement row (benches/model.py; CI: 0.63 % fast_hot, 0.85 % tt, 1.10 % slow_cold,
        20 pF); the clipping compared at tt beyond full scale (benches/overrange_hi.sp, _lo.sp against
        the model's charge sweep, `make model-long`: 614/615 mV against 616 mV at 2.5 and 3 times
        full scale)

@@ -62,31 +62,31 @@ notes, the design-review table, the layout picture).
 Figures on the extracted core (capacitance only) in the schematic channel, in ngspice, at tt (1.20
 V, 27 C), slow_cold (ss, 1.14 V, -20 C, rppd and cmim wcs) and fast_hot (ff, 1.26 V, 85 C, bcs), 20
 and 50 pF where the row says so; mismatch rows over 30 fixed-seed samples a corner. Each figure names
-its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (@@CIRUN@@); "sim" is
+its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (2026-12-22, the final design; SIGNOFF PASS on both configurations); "sim" is
 `signoff sim signoff/groupstrip.toml BENCH --corner C` on the same extraction. The datasheet
 (doc/datasheet.md) has min, typ and max of every row, the plots and the model's long runs.
 
 | row | limit | figure (run) | status |
 |---|---|---|---|
-| function_tt, function: 50 fC high, RANGE to 1, 200 fC low | 127.5..172.5 mV | 133.1..165.7 mV (CI) | met |
-| enc_high: ENC at 20 pF, high range (.noise estimate) | <= 1500 e | 986..1150 e (CI); 1140 e at tt on a resistance extraction (make extract-rc) | met |
+| function_tt, function: 50 fC high, RANGE to 1, 200 fC low | 127.5..172.5 mV | 133.0..165.5 mV (CI) | met |
+| enc_high: ENC at 20 pF, high range (.noise estimate) | <= 1500 e | 988..1152 e (CI); 1140 e at tt on a resistance extraction (make extract-rc) | met |
 | peaking_high / _low | 56.25..93.75 ns | 60.0..89.9 / 59.7..88.6 ns (CI) | met |
-| gain_high / gain_low | 2.55..3.45 / 0.6375..0.8625 mV/fC | 2.686..3.328 / 0.676..0.831 (CI) | met |
-| inl_high / inl_low | <= 1 % | 0.14 / 0.25 % (CI) | met |
-| range_ratio, mean -/+ 3 sigma | 3.92..4.08 | 3.959..4.026 (CI) | met |
-| undershoot_high / _low, mean + 3 sigma | <= 1 % | 0.89 / 0.69 % (CI) | met; 0.3 % stretch missed |
-| baseline_offset, sigma | <= 15 mV | 6.4..7.3 mV (CI) | met |
-| pileup, pileup_low (and at fast_hot, 1.14 V) | <= 3 % | 0.63 / 1.74 % (0.60 %) (CI) | met |
-| overload: 50 fC 2 us after 1 pC | <= 3 % | 1.21..1.63 % (CI) | met |
+| gain_high / gain_low | 2.55..3.45 / 0.6375..0.8625 mV/fC | 2.683..3.324 / 0.676..0.830 (CI) | met |
+| inl_high / inl_low | <= 1 % | 0.17 / 0.19 % (CI) | met |
+| range_ratio, mean -/+ 3 sigma | 3.92..4.08 | 3.956..4.020 (CI) | met |
+| undershoot_high / _low, mean + 3 sigma | <= 1 % | 0.85 / 0.68 % (CI) | met; 0.3 % stretch missed |
+| baseline_offset, sigma | <= 15 mV | 6.2..7.1 mV (CI) | met |
+| pileup, pileup_low (and at fast_hot, 1.14 V) | <= 3 % | 0.99 / 1.85 % (0.60 %) (CI) | met |
+| overload: 50 fC 2 us after 1 pC | <= 3 % | 1.23..1.72 % (CI) | met |
 | power at tt | <= 8 mW | 7.24 mW (CI) | met |
-| startup, startup_state (A - B after each ramp) | 2.55..3.45 mV/fC; +-1 mV | 2.698..3.328 mV/fC; -0.32..+0.19 mV (CI) | met |
-| pm_high, pm_low, pm_low_20p | >= 55 deg | 71.7, 64.5, 62.8 deg least (CI) | met |
+| startup, startup_state (A - B after each ramp) | 2.55..3.45 mV/fC; +-1 mV | 2.696..3.324 mV/fC; -0.32..+0.19 mV (CI) | met |
+| pm_high, pm_low, pm_low_20p | >= 55 deg | 71.7, 64.5, 62.9 deg least (CI) | met |
 | pm_loops (stage 1, biquad, VREF, VG, booster) | >= 45 deg | 68.0 deg least (CI) | met |
 | pa_gain_fs: preamp loop gain with PA at its full-scale bottom | >= 72 dB | 81.3 dB least (CI) | met |
 | loop_gain_vg / _vref / _shaper / _biquad | >= 40 / 40 / 50 / 50 dB | 52.5 / 55.5 / 54.0 / 53.7 dB least (CI) | met |
 | saturation: least Vds - Vdsat, rest and full-scale pulses | >= 0 mV | 3.8 mV at fast_hot (CI) | met |
-| rangestep: a RANGE edge with no hit | +-15 mV; <= 1.5 us | -5.9..+5.6 mV; 0.87 us (CI) | met |
-| model_agreement: the fitted model against the transistors, 600 kHz trains | <= 3 % | 0.76 % tt, 1.10 % slow_cold, 0.62 % fast_hot (CI) | met |
+| rangestep: a RANGE edge with no hit | +-15 mV; <= 1.5 us | -5.8..+5.4 mV; 0.87 us (CI) | met |
+| model_agreement: the fitted model against the transistors, 600 kHz trains | <= 3 % | 0.85 % tt, 1.10 % slow_cold, 0.63 % fast_hot (CI) | met |
 | core_pm (signoff/csa_core.toml), 50 pF | >= 55 deg | 64.5 deg least (CI) | met (DRC 0, LVS match, layout fault caught) |
 
 Both circuit faults are caught in CI's run: pile-up fails with the pole-zero cells' far end at VREF,
@@ -105,7 +105,9 @@ limits (signoff/groupstrip.limits.toml, signoff/csa_core.limits.toml) and the pr
 signoff/groupstrip.toml. For the drawn core (signoff/csa_core.toml) it also requires zero DRC
 errors and an LVS match. Its last line is the verdict, and only a last line **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list
-(signoff/pending). The verdict of the last CI run is above.
+(signoff/pending). CI's last run: SIGNOFF PASS on both configurations; signoff/pending holds the
+project's own open items (the crossings, the resistance extraction, the op-amp's common-mode top),
+which no locked row covers.
 
 The channel's configuration simulates signoff's own extraction of the core (Magic, capacitance
 only) with each transistor's fingers joined into one device (tools/merge_fingers.py, `make
@@ -141,7 +143,7 @@ spice/channel.spice; the subcircuit is `channel VDD VSS IN RANGE OUT` (doc/datas
 
 Measured times (this machine, 8 cores): a func run on the extracted core 5.5 s; the model bench
 (fit, two 36 us trains on the transistors, the model's runs) 2.5 to 3.2 min a corner; `.ci/run` in
-a fresh clone with an empty HOME: @@CITIME@@.
+a fresh clone with an empty HOME: 27 min 22 s (make test 1640 s; the two signoff runs side by side).
 
 ## Not met or not built
 

@@ -38,7 +38,7 @@ model of section 10 with the parameters fitted at that corner. Corners: tt (1.20
 
 ## 4. Results
 
-From `signoff run signoff/groupstrip.toml` in CI (@@CIRUN@@), extracted, every row at every corner
+From `signoff run signoff/groupstrip.toml` in CI (fresh clone, empty HOME, 2026-12-22, 27 min 22 s; SIGNOFF PASS on both configurations), extracted, every row at every corner
 (tt, slow_cold, fast_hot) and, where the row names one, at 20 and 50 pF; mismatch rows over 30
 fixed-seed samples a corner (mean -/+ 3 sigma, or sigma). Minimum and maximum over the corners,
 strips and samples; "typ" is tt (both strips where the row has two). Only SIGNOFF PASS is signed off:
@@ -46,28 +46,28 @@ the run's verdict is in README.md.
 
 | quantity | condition | min | typ | max | limit | unit |
 |---|---|---|---|---|---|---|
-| gain, high range | best line to 100 fC | 2.686 | 2.952..2.988 | 3.328 | 2.55..3.45 | mV/fC |
-| gain, low range | best line to 400 fC | 0.676 | 0.743..0.746 | 0.831 | 0.6375..0.8625 | mV/fC |
-| INL, high / low | to full scale, share of full scale | 0.07 / 0.09 | 0.10..0.11 / 0.10..0.11 | 0.14 / 0.25 | 1 | % |
+| gain, high range | best line to 100 fC | 2.683 | 2.950..2.985 | 3.324 | 2.55..3.45 | mV/fC |
+| gain, low range | best line to 400 fC | 0.676 | 0.743..0.745 | 0.830 | 0.6375..0.8625 | mV/fC |
+| INL, high / low | to full scale, share of full scale | 0.07 / 0.09 | 0.10 / 0.10..0.12 | 0.17 / 0.19 | 1 | % |
 | peaking time, high / low | 5 to 100 %, half scale | 60.0 / 59.7 | 73.5..74.2 / 73.1..73.2 | 89.9 / 88.6 | 56.25..93.75 | ns |
-| range gain ratio | mean -/+ 3 sigma | 3.959 | 3.972..4.026 | 4.026 | 3.92..4.08 | |
-| undershoot after full scale, high / low | mean + 3 sigma | 0.12 / -0.01 | 0.16..0.78 / -0.01..0.53 | 0.89 / 0.69 | 1 (stretch 0.3) | % |
-| output baseline, sigma over mismatch | at rest | 6.4 | 6.9 | 7.3 | 15 | mV |
-| ENC, high range, 20 pF | .noise estimate | 986 | 1053 | 1150 | 1500 (stretch 1000) | e rms |
-| half scale 400 ns after full scale, high / low | amplitude error | 0.46 / 0.43 | 0.53..0.62 / 0.77..0.83 | 0.63 / 1.74 | 3 | % |
+| range gain ratio | mean -/+ 3 sigma | 3.956 | 3.966..4.020 | 4.020 | 3.92..4.08 | |
+| undershoot after full scale, high / low | mean + 3 sigma | 0.15 / -0.01 | 0.18..0.74 / -0.01..0.50 | 0.85 / 0.68 | 1 (stretch 0.3) | % |
+| output baseline, sigma over mismatch | at rest | 6.2 | 6.6 | 7.1 | 15 | mV |
+| ENC, high range, 20 pF | .noise estimate | 988 | 1055 | 1152 | 1500 (stretch 1000) | e rms |
+| half scale 400 ns after full scale, high / low | amplitude error | 0.48 / 0.40 | 0.54..0.63 / 0.81..0.83 | 0.99 / 1.85 | 3 | % |
 | the same, low range, fast_hot at 1.14 V | | | | 0.60 | 3 | % |
-| 50 fC 2 us after 1 pC, high range | amplitude error | 1.21 | 1.42..1.60 | 1.63 | 3 | % |
-| RANGE edge with no hit: jump, rise / fall | | -1.6 / -5.9 | -1.5 / -4.8..-4.2 | 5.6 / -3.4 | +-15 | mV |
+| 50 fC 2 us after 1 pC, high range | amplitude error | 1.23 | 1.40..1.61 | 1.72 | 3 | % |
+| RANGE edge with no hit: jump, rise / fall | | -1.7 / -5.8 | -1.5 / -4.7..-4.2 | 5.4 / -3.3 | +-15 | mV |
 | RANGE edge: settling within 3 mV | | 0 | 0..0.87 | 0.87 | 1.5 | us |
 | power | tt | | 7.24 | | 8 | mW |
-| start-up, 1 us and 100 us supply ramps: gain after | | 2.698 | 2.982..2.984 | 3.328 | 2.55..3.45 | mV/fC |
+| start-up, 1 us and 100 us supply ramps: gain after | | 2.696 | 2.981..2.982 | 3.324 | 2.55..3.45 | mV/fC |
 | replica servo error A - B after start-up | | -0.32 | -0.05..0.05 | 0.19 | +-1 | mV |
 | preamp phase margin, 50 pF, high / low | | 71.7 / 64.5 | 75.6 / 68.2 | 80.3 / 69.8 | 55 | deg |
-| preamp phase margin, 20 pF, low | | 62.8 | 64.5 | 64.5 | 55 | deg |
+| preamp phase margin, 20 pF, low | | 62.9 | 64.5 | 64.5 | 55 | deg |
 | other loops' phase margins (stage 1, biquad, VREF, VG, booster) | | 68.0 | 69.9..84.6 | 85.1 | 45 | deg |
 | preamp loop gain, PA at the bottom of full scale | 100 Hz | 81.3 | 81.9 | 81.9 | 72 | dB |
 | least Vds - Vdsat of the saturated devices | rest and full-scale pulses | 3.8 | 7.3 | | 0 | mV |
-| model against transistors (model_agreement) | 600 kHz trains, 20 pF | 0.62 | 0.76 | 1.10 | 3 | % |
+| model against transistors (model_agreement) | 600 kHz trains, 20 pF | 0.63 | 0.85 | 1.10 | 3 | % |
 
 The core alone (`signoff run signoff/csa_core.toml`, extracted): preamp phase margin at 50 pF 64.5 to
 80.3 deg; DRC 0, LVS match.
@@ -217,8 +217,8 @@ shaper's own at stage 1's input, which vs2 takes.
 
 How well it holds (model bench, each corner, extracted, 20 pF): the fitted pulse is within 0.05 to
 0.08 % rms of the transistors' (of its peak), PA's within 0.8 to 1.0 %; the compiled model's lone
-hit is within 0.25 % of the fit's equations; on the trains the peaks agree within 0.62 % (fast_hot),
-0.76 % (tt) and 1.10 % (slow_cold). Output noise, model against transistors, 1 kHz to 1 GHz: 7 to
+hit is within 0.25 % of the fit's equations; on the trains the peaks agree within 0.63 % (fast_hot),
+0.85 % (tt) and 1.10 % (slow_cold) in CI's run. Output noise, model against transistors, 1 kHz to 1 GHz: 7 to
 8 % low at 20 pF (466 against 503 uV at tt) and within 1 % at 50 pF: the transistors have more noise
 between 10 and 30 MHz at 20 pF than any of the model's sources gives there; the model's ENC at 20 pF
 is about 7 % under the transistors'. The model is linear to its limits: INL under 0.06 % to full
