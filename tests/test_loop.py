@@ -188,6 +188,27 @@ def test_gain_margin_of_three_poles():
     assert abs(gm - 26.02) < 0.1 and 0 < pm < 90
 
 
+def test_phase_that_turns_a_circle_below_the_crossover():
+    """A feedback path with a resonance (a band-pass of gain -3 at 10 kHz) turns T's phase a whole
+    circle while |T| > 1; the margins are read from the phase at the crossover, not 360 deg off."""
+    f = np.logspace(1, 10, 361)
+
+    def resonant(f):
+        x = f / 1e4
+        return 1 - 3 / (1 + 2j * (x - 1 / x))
+
+    def answer(f):
+        return 1000 / ((1 + 1j * f / 1e3) * (1 + 1j * f / 1e7) ** 2) * resonant(f)
+
+    phase = np.degrees(np.unwrap(np.angle(answer(f))))
+    want_ugf, want_pm = exact(answer)
+    assert abs(np.interp(np.log10(want_ugf), np.log10(f), phase) - (want_pm - 180)) > 300
+    pm, ugf, gm = loop.margins(f, answer(f))
+    assert abs(pm - want_pm) < 1 and 75 < pm < 85
+    assert abs(ugf / want_ugf - 1) < 0.03
+    assert abs(gm - 26.02) < 0.1
+
+
 # --- the script as signoff runs it ----------------------------------------------------------------
 
 @pytest.mark.parametrize("netlist, why", [
