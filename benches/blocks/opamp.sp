@@ -8,7 +8,7 @@ opamp: shaper op-amp block bench (open loop, both uses broken in place, noise, s
 * O's did not converge at ss_fastpass. A use's feedback factor is its ugf over O's GBW.
 * Each op-amp copy takes its IB from a 10 uA sink of a copy of the bias block (xschem/bias.sch) on the
 * same supply, so IB follows the bias block's corner spread (0.68x to 1.5x); spare lines end in diodes. Passives of the uses are the kit's
-* rppd and cmim (they follow the corner); the 8 pF, 0.5 pF and 2 pF loads are ideal.
+* rppd and cmim (they follow the corner); the 4 pF, 0.5 pF and 2 pF loads are ideal.
 * rppd w=0.5u: R = 140 + 513.8*l[um] Ohm; cmim: 1.5 fF/um2 + 40 aF/um of edge.
 .include $ROOT/build/opamp.spice
 .include $ROOT/build/bias.spice
@@ -44,50 +44,52 @@ vins inps q45 dc 0
 xrls outs q50 0 rppd w=0.5u l=58.1u b=0
 xrfs outs q45 0 rppd w=0.5u l=116.5u b=0
 
-* --- A: use (a), stage-1 charge amplifier; loop broken at OUT (Tian: via, iia)
-* INN: 8 pF to a quiet 0.45 V node; OUT to INN: 1 pF cmim || 60 kOhm rppd; OUT: 30 kOhm to 0.5 V, 0.5 pF
+* --- A: use (a), shaper stage 1 as built; loop broken at OUT (Tian: via, iia)
+* INN: Cpz's 4 pF to a quiet 0.45 V node; OUT to INN: C1 0.5 pF cmim || R1 99 kOhm rppd; OUT: RIN
+* 7.7 kOhm to 0.5 V (the biquad's input, whose far end CA holds), 0.5 pF
 xa vdd 0 q45 inna outa iba opamp
 via ra outa dc 0 ac 0
 iia 0 outa dc 0 ac 0
-cpa inna q45 8p
-xcfa ra inna cap_cmim w=25.8u l=25.8u
-xrfa ra inna 0 rppd w=0.5u l=116.5u b=0
-xrla ra q50 0 rppd w=0.5u l=58.1u b=0
+cpa inna q45 4p
+xcfa ra inna cap_cmim w=18.26u l=18.26u
+xrfa ra inna 0 rppd w=0.5u l=195.5u b=0
+xrla ra q50 0 rppd w=1u l=29.86u b=0
 cla ra 0 0.5p
 
-* --- B: use (b), inverting MFB biquad, gain -1.5, f0 about 7 MHz; loop broken at OUT
-* R1 10k in, C1 3 pF node to ground, R2 15k node to OUT, R3 10k node to INN, C2 1 pF INN to OUT;
-* OUT: 2 pF (the follower's gate). Input: a 200 mV step up at 1.2 us and down at 2.0 us.
+* --- B: use (b), the shaper's MFB biquad as built (gain -2.04, 4.4 MHz); loop broken at OUT
+* RIN 7.7k in, CA 4 pF node to ground, RF 15.8k node to OUT, RB 41k node to INN, CB 0.5 pF INN to
+* OUT; OUT: 2 pF (the follower's gate). Input: a 200 mV step up at 1.2 us and down at 2.0 us.
 xb vdd 0 q50 innb outb ibb opamp
 vib rb outb dc 0 ac 0
 iib 0 outb dc 0 ac 0
 vsb sb q50 dc 0 pulse(0 0.2 1.2u 1n 1n 0.8u 10u)
-xr1b sb mb 0 rppd w=0.5u l=19.2u b=0
-xr2b mb rb 0 rppd w=0.5u l=28.9u b=0
-xr3b mb innb 0 rppd w=0.5u l=19.2u b=0
-xc1b mb q50 cap_cmim w=44.7u l=44.7u
-xc2b innb rb cap_cmim w=25.8u l=25.8u
+xr1b sb mb 0 rppd w=1u l=29.86u b=0
+xr2b mb rb 0 rppd w=1u l=61.25u b=0
+xr3b mb innb 0 rppd w=1u l=159.56u b=0
+xc1b mb q50 cap_cmim w=51.6u l=51.6u
+xc2b innb rb cap_cmim w=18.3u l=18.3u
 clb rb 0 2p
 
-* --- C: use (b) with C2 = 3 pF, the highest feedback factor of that use; loop broken at OUT
+* --- C: use (b) with CB doubled (1 pF), so a feedback factor about 1.5 times the use's; loop broken at
+* OUT
 xc vdd 0 q50 innc outc ibc opamp
 vic rc outc dc 0 ac 0
 iic 0 outc dc 0 ac 0
-xr1c q50 mc 0 rppd w=0.5u l=19.2u b=0
-xr2c mc rc 0 rppd w=0.5u l=28.9u b=0
-xr3c mc innc 0 rppd w=0.5u l=19.2u b=0
-xc1c mc q50 cap_cmim w=44.7u l=44.7u
-xc2c innc rc cap_cmim w=44.7u l=44.7u
+xr1c q50 mc 0 rppd w=1u l=29.86u b=0
+xr2c mc rc 0 rppd w=1u l=61.25u b=0
+xr3c mc innc 0 rppd w=1u l=159.56u b=0
+xc1c mc q50 cap_cmim w=51.6u l=51.6u
+xc2c innc rc cap_cmim w=25.8u l=25.8u
 clc rc 0 2p
 
 * --- E: use (b) closed, 20 mV input step (the linear reference for B's 200 mV step)
 xe vdd 0 q50 inne oute ibe opamp
 vse se q50 dc 0 pulse(0 0.02 1.2u 1n 1n 0.8u 10u)
-xr1e se me 0 rppd w=0.5u l=19.2u b=0
-xr2e me oute 0 rppd w=0.5u l=28.9u b=0
-xr3e me inne 0 rppd w=0.5u l=19.2u b=0
-xc1e me q50 cap_cmim w=44.7u l=44.7u
-xc2e inne oute cap_cmim w=25.8u l=25.8u
+xr1e se me 0 rppd w=1u l=29.86u b=0
+xr2e me oute 0 rppd w=1u l=61.25u b=0
+xr3e me inne 0 rppd w=1u l=159.56u b=0
+xc1e me q50 cap_cmim w=51.6u l=51.6u
+xc2e inne oute cap_cmim w=18.3u l=18.3u
 cle oute 0 2p
 
 * --- O, F, L: the open-loop copies: benches/blocks/opamp_ol.sp
@@ -95,10 +97,10 @@ cle oute 0 2p
 * --- R: use (a) closed, supply and bias ramped from 0 in 1 us (start-up)
 vddr vddr 0 pwl(0 0 1u {vdd})
 xr vddr 0 q45 innr outr ibr opamp
-cpr innr q45 8p
-xcfr outr innr cap_cmim w=25.8u l=25.8u
-xrfr outr innr 0 rppd w=0.5u l=116.5u b=0
-xrlr outr q50 0 rppd w=0.5u l=58.1u b=0
+cpr innr q45 4p
+xcfr outr innr cap_cmim w=18.26u l=18.26u
+xrfr outr innr 0 rppd w=0.5u l=195.5u b=0
+xrlr outr q50 0 rppd w=1u l=29.86u b=0
 clr outr 0 0.5p
 
 * Operating-point guesses (initial values only; the solution is the solver's): the bias copies' running
@@ -162,7 +164,7 @@ let imt = imag(ta)
 let ret = real(ta)
 let tdb = db(ta)
 let k = 0
-while frequency[k] < m_fa
+while real(frequency[k]) < m_fa
   let k = k + 1
 end
 let found = 0
@@ -184,7 +186,7 @@ let imt = imag(tb)
 let ret = real(tb)
 let tdb = db(tb)
 let k = 0
-while frequency[k] < m_fb
+while real(frequency[k]) < m_fb
   let k = k + 1
 end
 let found = 0
@@ -206,7 +208,7 @@ let imt = imag(tc)
 let ret = real(tc)
 let tdb = db(tc)
 let k = 0
-while frequency[k] < m_fc
+while real(frequency[k]) < m_fc
   let k = k + 1
 end
 let found = 0
