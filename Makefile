@@ -82,11 +82,13 @@ sizing:
 
 .NOTPARALLEL:
 
-# The corners and the crossings (ss_hot, ff_low_hot, ff_cold, ss_fastpass, ff_slowpass), outside CI:
-# each block's shortest bench and the channel's short benches, one thread a run, four at a time;
-# the table is build/crossings/crossings.md, failed runs listed in it (and the target fails).
-crossings: netlist
-	python3 tools/crossings.py --jobs 4 --out build/crossings
+# The corners and the crossings (tools/run-deck lists them: every end of supply and temperature with
+# typical, slow and fast transistors, and passives against transistors), outside CI: each block's
+# shortest bench and the channel's short benches on the extracted core, one thread a run, four at a
+# time; the table is build/crossings/crossings.md, failed runs listed in it (and the target fails).
+CROSS_JOBS ?= 4
+crossings: netlist extract
+	python3 tools/crossings.py --jobs $(CROSS_JOBS) --out build/crossings
 
 # The drawn core (layout/csa_core.py, KLayout with the kit's PCells).
 #   make build/csa_core_sch.spice   the schematic that LVS compares: csa_core and its leaves in one file

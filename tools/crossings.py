@@ -4,10 +4,11 @@ outside signoff and CI, and gather their figures in one table (`make crossings`)
 
     tools/crossings.py [--jobs N] [--out build/crossings]
 
-Every run is tools/run-deck at one corner, one thread, in its own folder under OUT; the schematic
-leaves of build/ (run `make netlist` first). The table OUT/crossings.md lists, per bench and figure,
-the value at each corner, and names each run that failed with its reason: a failed run is recorded,
-never dropped, and makes the exit code 1. The mm deck runs at nominal (no mismatch sample): the
+Every run is tools/run-deck at one corner, one thread, in its own folder under OUT. The channel's
+benches run on the drawn core's joined extraction (run-deck --extracted), the block benches on the
+schematic leaves of build/ (run `make netlist extract` first). The table OUT/crossings.md lists,
+per bench and figure, the value at each corner, and names each run that failed with its reason: a
+failed run is recorded, never dropped, and makes the exit code 1. The mm deck runs at nominal (no mismatch sample): the
 spread over samples is signoff's, at the locked corners.
 """
 
@@ -19,7 +20,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "slow_cold", "fast_hot", "ss_hot", "ff_low_hot", "ff_cold", "ss_fastpass", "ff_slowpass"]
+CORNERS = ["tt", "slow_cold", "fast_hot", "ss_hot", "ff_low_hot", "ff_cold", "ss_fastpass", "ff_slowpass",
+           "tt_cold_low", "tt_cold_high", "tt_hot_low", "tt_hot_high", "ss_cold_high", "ss_hot_high", "ff_cold_low"]
 # (name, deck or command, parameters, figures to keep)
 RUNS = [
     ("bias block", "benches/blocks/bias.sp", [], None),
@@ -45,6 +47,8 @@ def run(job):
         argv = [str(ROOT / "tools/run-deck"), "--command", bench.split("=", 1)[1], corner, *params, "--out", str(folder)]
     else:
         argv = [str(ROOT / "tools/run-deck"), bench, corner, *params, "--out", str(folder)]
+    if not bench.startswith("benches/blocks/"):
+        argv.append("--extracted")
     done = subprocess.run(argv, cwd=ROOT, capture_output=True, text=True)
     log = done.stdout + done.stderr
     figures = {}
@@ -79,7 +83,8 @@ def main():
             failures.append(f"- {name} at {corner}: {failure}")
         for key, values in figures.items():
             table.setdefault((name, key), {})[corner] = values
-    lines = ["# Corners and crossings (tools/crossings.py, schematic leaves, tools/run-deck)", "",
+    lines = ["# Corners and crossings (tools/crossings.py, tools/run-deck: the channel's benches on the extracted "
+             "core, the block benches on schematic leaves)", "",
              "| bench | figure | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for (name, key), by_corner in table.items():
         lines.append(f"| {name} | {key} | " + " | ".join(shown(by_corner.get(c, [])) or "-" for c in CORNERS) + " |")
