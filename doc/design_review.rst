@@ -7,7 +7,7 @@ first review of the architecture, R1 to R8, and of the plan's later cases, R14 t
 R24), *circuit review* (operating points and runs of the first transistor channel, R9 to R13 and
 R17 to R19), *changed-plan review* (fresh reviews of the plan after the corners were closed, C1 to
 C8, and of the change that halved Cpz, D1 to D6: each time a reviewer who read only the
-specification and the changed plan), and cases found in runs after them (E1, E2). Severity: high, a row fails
+specification and the changed plan), and cases found in runs after them (E1 to E3). Severity: high, a row fails
 or the part does not work; medium, a margin is thin or a row may fail at a corner; low, a cost or a
 risk to watch. Rows named here are in signoff/groupstrip.limits.toml (locked) or
 signoff/groupstrip.toml (the project's); their figures are in README.md's results table, from the
@@ -238,6 +238,12 @@ run named there. "Open" means the case stands on signoff/pending.
      - Read every value of a row (spec/values.csv), not the summary line; the ratio is now met at
        every corner and strip (D1).
      - range_ratio (CI)
+   * - E3
+     - At -20 C with typical and fast transistors the undershoot reached 2.5 %: stage 1's loop,
+       feedback factor 0.075, was underdamped.
+     - high
+     - Op-amp Miller capacitor 1.10 pF, RZ 1.2 kOhm; shaper retimed.
+     - undershoot_high_cold, undershoot_low_cold; make crossings
    * - C7
      - The weak-inversion sink is a noisy current source.
      - low
@@ -287,6 +293,6 @@ run named there. "Open" means the case stands on signoff/pending.
    * - D6
      - C1 at 0.5 pF is more exposed to stray capacitance across it.
      - low
-     - Not changed: the shaper stays schematic, so its wiring is not extracted; the gain was re-centred
-       over the corners and crossings by the biquad (1.925).
+     - Not changed: the shaper stays schematic, so its wiring is not extracted; the gain is centred
+       over the corners and crossings by the biquad (2.00).
      - func, hi, lo rows

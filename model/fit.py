@@ -40,7 +40,7 @@ NOISE_BAND = (1e4, 1e9) # frequencies of the noise fit (Hz)
 LOAD_C = 2e-12          # the benches' load at OUT (the next stage's sampling capacitor), for rout's pole
 
 # what the fit does not change: the design's values and the output stage
-FIXED = {"gm": 0.065, "a0": 4000.0, "cin": 1.5e-12, "cpz": 4e-12, "r1": 90e3, "vsoft": 0.01, "rout": 500.0}
+FIXED = {"gm": 0.065, "a0": 4000.0, "cin": 1.5e-12, "cpz": 4e-12, "r1": 96.1e3, "vsoft": 0.01, "rout": 500.0}
 RANGES = ("hi", "lo")
 
 
@@ -243,7 +243,7 @@ def model_noise_rms(p, cdet, f):
 
 def fit(hits, noises, fit_cdet):
     """All the steps. hits: {rng: table}; noises: {cdet: table}. Returns (params, report)."""
-    p = dict(FIXED, c1=0.5e-12, tau2=10e-9, w0=2 * np.pi * 4.95e6, q=0.51, k_hi=1.925, k_lo=1.925, kz_hi=1.0, kz_lo=1.0,
+    p = dict(FIXED, c1=0.5e-12, tau2=10e-9, w0=2 * np.pi * 4.54e6, q=0.52, k_hi=2.0, k_lo=2.0, kz_hi=1.0, kz_lo=1.0,
              cf_hi=2e-12, cf_lo=8e-12, cpa_hi=20e-12, cpa_lo=20e-12, tauf_hi=1e-6, tauf_lo=1e-6)
     report = {}
     for rng in RANGES:

@@ -51,13 +51,13 @@ module groupstrip(VDD, VSS, IN, RANGE, OUT);
     parameter real kz_lo = 1.0 from (0:inf);
     parameter real cpz = 4e-12 from (0:inf);          // pole-zero capacitor (F)
     // shaper
-    parameter real r1 = 90e3 from (0:inf);            // stage 1 feedback resistor (Ohm)
+    parameter real r1 = 96.1e3 from (0:inf);          // stage 1 feedback resistor (Ohm)
     parameter real c1 = 0.5e-12 from (0:inf);         // stage 1 feedback capacitor (F): r1 c1 is the real pole
     parameter real tau2 = 10e-9 from (0:inf);         // the two lumped poles of the op-amps and follower (s)
-    parameter real w0 = 3.11e7 from (0:inf);          // biquad natural frequency (rad/s)
+    parameter real w0 = 2.85e7 from (0:inf);          // biquad natural frequency (rad/s)
     parameter real q = 0.51 from (0:inf);             // biquad quality factor
-    parameter real k_hi = 1.925 from (0:inf);         // biquad (and follower) gain, high range
-    parameter real k_lo = 1.925 from (0:inf);
+    parameter real k_hi = 2.0 from (0:inf);           // biquad (and follower) gain, high range
+    parameter real k_lo = 2.0 from (0:inf);
     // output
     parameter real vrest_hi = 1.05 from (0:inf);      // OUT at rest (V above VSS)
     parameter real vrest_lo = 1.05 from (0:inf);

@@ -17,7 +17,7 @@ import fit  # noqa: E402
 CASES = ROOT / "tests/cases/model"
 NAMES = ["v(out)", "v(xdut.pa)", "v(in)", "i(vdd)", "v(vdd)"]
 
-# a parameter set unlike the fit's start (c1 0.5 pF, tau2 10 ns, w0 31 Mrad/s, q 0.51, k 1.925)
+# a parameter set unlike the fit's start (c1 0.5 pF, tau2 10 ns, w0 29 Mrad/s, q 0.52, k 2.0)
 TRUE = dict(fit.FIXED, c1=0.42e-12, tau2=14e-9, w0=3.4e7, q=0.62, k_hi=1.70, k_lo=1.85, kz_hi=1.04, kz_lo=0.97,
             cf_hi=1.9e-12, cf_lo=7.5e-12, cpa_hi=6e-12, cpa_lo=11e-12, tauf_hi=0.9e-6, tauf_lo=1.1e-6,
             en2=1.5e-18, kf=0.0, in2=3e-25, vout2=1e-16, vs2=1e-14)

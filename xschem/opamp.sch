@@ -80,14 +80,14 @@ C {lab_pin.sym} 2720 1030 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 2680 1000 0 0 {name=l53 lab=X}
 C {lab_pin.sym} 2720 1000 0 1 {name=l54 lab=VSS}
 T {M6 60u/0.13u at 300 uA: short L raises VGS, so X rests at 0.40-0.43 V at ff 85 C (0.54 V at ss -20 C), above A4 + Vdsat(M4C); at 80u X sat at 0.38 V in the biquad and its M4C was 12 mV into triode} 2790 980 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 650 0 0 {name=RZ w=1e-6 l=2.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 650 0 0 {name=RZ w=1e-6 l=4.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 620 0 1 {name=l55 lab=X}
 C {lab_pin.sym} 2700 680 0 1 {name=l56 lab=Z}
-T {RZ 716 Ohm (above 1/gm6 = 170-205 Ohm): moves the Miller zero into the left half plane} 2790 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 1350 0 0 {name=CC model=cap_cmim w=33e-6 l=33e-6 m=1 spiceprefix=X}
+T {RZ 1.2 kOhm (1/gm6 is 170-205 Ohm): the Miller zero in the left half plane near 140 MHz, whose lead damps stage 1's loop; at 716 Ohm a 0.2 % lobe remained at ss, 1.14 V, -20 C with fast passives} 2790 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 1350 0 0 {name=CC model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 1320 0 1 {name=l57 lab=Z}
 C {lab_pin.sym} 2700 1380 0 1 {name=l58 lab=OUT}
-T {CC 1.64 pF: GBW 150-175 MHz over corners; bottom plate on OUT} 2790 1330 0 0 0.2 0.2 {}
+T {CC 1.10 pF: GBW 175 MHz at tt, sized for the uses' feedback factors (0.075 in stage 1, 0.25 in the biquad), not for unity gain. At 1.64 pF stage 1's loop was underdamped and left a lobe past the pulse's baseline; at 0.82 pF a full-scale edge pulled X under M4C's saturation at ff, 1.14 V, 85 C} 2790 1330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 650 0 0 {name=MLS l=1u w=30u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 620 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 3580 650 0 0 {name=l60 lab=D1}

@@ -44,8 +44,9 @@ doc/datasheet.md.
          |                                                     OUT -- switch -- 2 pF cmim
 ```
 
-G = Cpz/Cf is 2 in the high range and 0.5 in the low range; stage 1 (R1 90 kOhm, C1 0.5 pF, 45 ns)
-and the biquad (4.95 MHz, Q 0.5, gain 1.925) shape the pulse to about 75 ns.
+G = Cpz/Cf is 2 in the high range and 0.5 in the low range; stage 1 (R1 96 kOhm, C1 0.5 pF, 48 ns)
+and the biquad (4.54 MHz, Q 0.52, gain 2.00) shape the pulse to about 75 ns. Both stages use one
+two-stage Miller op-amp, compensated for their feedback factors (0.075 and 0.25), not for unity gain.
 
 Files: xschem/ (leaves: preamp, fbarray, replica, bias, opamp, outbuf), spice/ (levels: csa_core,
 shaper, channel), layout/ (the core's layout script and its checks; layout/README.md), benches/ (the
@@ -128,8 +129,9 @@ project uses):
 
 Also: `make model` (the Verilog-A model, build/groupstrip.osdi), `make gds`, `make extract`, `make
 layout-png`, `make antenna` (the kit's antenna deck, which signoff does not run), `make crossings`
-(each block's and the channel's short benches at the three corners and five crossings, table in
-build/crossings/crossings.md; 8 min on 8 cores), `make sizing`, `make datasheet-runs` and `make
+(each block's bench and the channel's short benches, on the extracted core, at the three corners
+and twelve crossings, table in build/crossings/crossings.md; `make crossings CROSS_JOBS=8` takes 17
+min on 8 cores), `make sizing`, `make datasheet-runs` and `make
 plots` (the datasheet's runs and PNGs, 5 min), `make model-long` (the model's 1 ms trains and charge
 sweeps at three corners, and its fitted parameter sets model/params/*.inc, 5 min), `make
 extract-rc` (a resistance extraction of the core against the C-only one; each channel run on it
@@ -148,9 +150,9 @@ a fresh clone with an empty HOME: 27 min 22 s (make test 1640 s; the two signoff
 ## Not met or not built
 
 On signoff/pending, which CI prints: on a resistance extraction of the core (the sign-off extracts
-capacitance only), the low range's preamp phase margin at fast_hot, 50 pF (52.7 deg against 55), the misses at the crossings (undershoot at
-ff_cold and ss_fastpass at nominal, two saturation margins of about -6 mV at ss_fastpass and
-ff_slowpass), and the op-amp's tail headroom at the top of its block bench's common-mode range at
-the slow corners. Stretch rows missed: ENC 1000 e, undershoot 0.3 %. The model's output noise is 7 to 8 %
-under the transistors' at 20 pF. There is no clocked logic (RANGE drives transistor-level gates
-inside fbarray), so there is no logic bench, flow or slack row.
+capacitance only), the low range's preamp phase margin at fast_hot, 50 pF (52.7 deg against 55);
+two saturation margins at the crossings (-6.3 mV at ss, 1.14 V, -20 C with fast passives and -4.7
+mV at ff, 1.26 V, 85 C with slow passives, extracted core, nominal); and the op-amp's tail headroom
+at the top of its block bench's common-mode range at the slow corners. Stretch row missed: ENC
+1000 e. The model's output noise is 4 % under the transistors' at 20 pF. There is no clocked logic
+(RANGE drives transistor-level gates inside fbarray), so there is no logic bench, flow or slack row.

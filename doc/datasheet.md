@@ -72,13 +72,17 @@ the run's verdict is in README.md.
 The core alone (`signoff run signoff/csa_core.toml`, extracted): preamp phase margin at 50 pF 64.5 to
 80.3 deg; DRC 0, LVS match.
 
-Not in the table because no run made them: the channel at the crossings of the specification's
-ranges (slow and hot, fast and cold, fast at low supply, passives against transistors) is in the
-design notes (section 10.2, `make crossings`, schematic leaves, nominal): there the high range's
-undershoot reads 1.13 % (ff, 1.26 V, -20 C) and 1.79 % (ss, 1.14 V, -20 C, fast passives), over
-1 %. On a resistance extraction of the core (`make extract-rc`, tt) the ENC at 20 pF reads 1140 e
-(C-only 1055 e) and the preamp's low-range phase margin at 50 pF 59.5 deg, 52.7 deg at fast_hot
-(design notes, section 10.7; on the pending list).
+The undershoot rows are also held at -20 C with typical and fast transistors at 1.14 and 1.26 V
+(undershoot_high_cold, undershoot_low_cold, 12 samples each). The channel at every end of the
+specification's supply and temperature ranges with typical, slow and fast transistors, and with the
+passives against the transistors, is in the design notes (section 10.2, `make crossings`, extracted
+core, nominal): there the undershoot reads 0.075 % at most, the peaks 130.6 to 168.5 mV and the
+peaking time 59.4 to 89.7 ns, and two saturation margins are missed (-6.3 mV at ss, 1.14 V, -20 C
+with fast passives, and -4.7 mV at ff, 1.26 V, 85 C with slow passives; on the pending list). On a
+resistance extraction of the core (`make extract-rc`, tt, before the shaper's change of the design
+notes' section 10.4 item 22) the ENC at 20 pF read 1140 e (C-only 1055 e) and the preamp's
+low-range phase margin at 50 pF 59.5 deg, 52.7 deg at fast_hot (design notes, section 10.7; on the
+pending list).
 
 ## 5. Pulse shapes
 
@@ -94,8 +98,8 @@ slow_cold and 60 ns at fast_hot; the pulse is back within 1 % of its peak about 
 ![Gain and INL](img/gain_inl.png)
 
 Eight-point charge sweeps to full scale in each range, 20 pF (hi and lo benches, extracted, `make
-datasheet-runs`): gain 2.714 / 2.988 / 3.328 mV/fC in the high range and 0.678 / 0.746 / 0.831 mV/fC
-in the low range (slow_cold / tt / fast_hot); INL 0.07 to 0.25 %.
+datasheet-runs`): gain 2.707 / 2.973 / 3.309 mV/fC in the high range and 0.676 / 0.741 / 0.824 mV/fC
+in the low range (slow_cold / tt / fast_hot); INL 0.08 to 0.19 %.
 
 ## 7. Noise against strip capacitance
 
@@ -108,12 +112,12 @@ datasheet-runs`, build/datasheet/enc.md).
 
 | corner | 20 pF (e) | 35 pF (e) | 50 pF (e) | ENC = a + b C: a (e) | b (e/pF) |
 |---|---|---|---|---|---|
-| slow_cold | 986 | 1134 | 1320 | 757 | 11.1 |
-| tt | 1053 | 1220 | 1426 | 798 | 12.4 |
-| fast_hot | 1150 | 1347 | 1597 | 843 | 14.9 |
+| slow_cold | 1029 | 1167 | 1343 | 814 | 10.5 |
+| tt | 1106 | 1260 | 1454 | 867 | 11.6 |
+| fast_hot | 1211 | 1396 | 1627 | 927 | 13.8 |
 
 The specification's 1500 e holds at 20 pF at every corner; at 50 pF it is passed at fast_hot only.
-The 1000 e stretch figure is not met. The ENC grows 11 to 15 e/pF; the intercept, 757 to 843 e,
+The 1000 e stretch figure is not met. The ENC grows 10.5 to 14 e/pF; the intercept, 814 to 927 e,
 holds the series noise on the core's own input capacitance and the sources that do not grow with
 the strip (the design review's budget, case D3: stage 1's R1 about 354 e and the feedback and
 compensation units about 318 e).
@@ -132,20 +136,21 @@ rest (negative: below rest, on the pulse's side).
 
 | corner | range | strip | piled up | spread | baseline shift | gain on the train |
 |---|---|---|---|---|---|---|
-| tt | high | 20 pF | 28.5 % | 0.27 % | -0.13 mV | 2.981 mV/fC |
-| tt | high | 50 pF | 28.5 % | 0.27 % | -0.14 mV | 2.957 mV/fC |
-| tt | low | 20 pF | 26.8 % | 0.28 % | -0.20 mV | 0.742 mV/fC |
-| tt | low | 50 pF | 26.8 % | 0.27 % | -0.20 mV | 0.741 mV/fC |
-| slow_cold | high | 20 / 50 pF | 28.5 % | 0.22 / 0.21 % | -0.11 / -0.13 mV | 2.696 / 2.680 mV/fC |
-| slow_cold | low | 20 / 50 pF | 26.8 % | 0.57 / 0.56 % | -0.50 / -0.50 mV | 0.675 / 0.674 mV/fC |
-| fast_hot | high | 20 / 50 pF | 28.5 % | 0.27 / 0.28 % | -0.14 / -0.16 mV | 3.320 / 3.285 mV/fC |
-| fast_hot | low | 20 / 50 pF | 26.8 % | 0.25 / 0.24 % | -0.18 / -0.18 mV | 0.828 / 0.826 mV/fC |
+| tt | high | 20 pF | 28.5 % | 0.32 % | -0.25 mV | 2.963 mV/fC |
+| tt | high | 50 pF | 28.5 % | 0.33 % | -0.27 mV | 2.941 mV/fC |
+| tt | low | 20 pF | 26.8 % | 0.32 % | -0.29 mV | 0.738 mV/fC |
+| tt | low | 50 pF | 26.8 % | 0.32 % | -0.29 mV | 0.737 mV/fC |
+| slow_cold | high | 20 / 50 pF | 28.5 % | 0.32 / 0.32 % | -0.47 / -0.51 mV | 2.685 / 2.669 mV/fC |
+| slow_cold | low | 20 / 50 pF | 26.8 % | 0.69 / 0.69 % | -0.75 / -0.76 mV | 0.673 / 0.672 mV/fC |
+| fast_hot | high | 20 / 50 pF | 28.5 % | 0.32 / 0.33 % | -0.18 / -0.20 mV | 3.298 / 3.264 mV/fC |
+| fast_hot | low | 20 / 50 pF | 26.8 % | 0.29 / 0.28 % | -0.22 / -0.23 mV | 0.822 / 0.821 mV/fC |
 
 At 600 kHz about 27 % of hits have a neighbour within the pulse; the hits clear of their neighbours
-spread by 0.2 to 0.6 % rms about their lone value. The largest spread and shift are the low range's at slow_cold, where
-the fit puts the pole-zero ratio furthest from 1 (0.92): its tail stays on the pulse's side. The
-transistors, on the same kind of train (24 and 36 us, charges to 0.7 of full scale), agree with the
-model's peaks within 0.6 to 1.1 % (model_agreement, section 4). The pileup rows (section 4) give
+spread by 0.3 to 0.7 % rms about their lone value. The largest spread and shift are the low range's
+at slow_cold, where the fit puts the pole-zero ratio furthest from 1 (0.92): its tail stays on the
+pulse's side. The transistors, on the same kind of train (24 and 36 us, charges to 0.7 of full
+scale), agree with the model's peaks within 0.65 to 1.20 % in the fits of `make model-long`
+(model_agreement, section 4). The pileup rows (section 4) give
 the transistors' error for a half-scale hit 400 ns after a full-scale one.
 
 ## 9. Layout
@@ -199,35 +204,35 @@ and cf is PA's step per charge (the wiring included).
 
 | parameter | slow_cold | tt | fast_hot |
 |---|---|---|---|
-| cf high / low range (pF) | 2.087 / 8.369 | 1.875 / 7.559 | 1.663 / 6.702 |
-| cpa high / low (pF, the loop's load at PA) | 8.24 / 11.53 | 6.24 / 11.61 | 4.94 / 9.63 |
-| tauf high / low (us) | 1.264 / 1.340 | 1.051 / 1.068 | 0.851 / 0.868 |
-| kz high / low | 0.983 / 0.921 | 0.975 / 0.961 | 0.972 / 0.959 |
-| r1 c1 (ns) | 41.6 | 33.4 | 27.0 |
-| tau2 (ns, two poles) | 18.8 | 15.1 | 12.0 |
-| biquad f0 (MHz), q | 4.49, 0.686 | 5.30, 0.682 | 6.39, 0.688 |
-| k high / low | 2.048 / 2.038 | 1.678 / 1.677 | 1.349 / 1.349 |
-| vrest, vmin, vmax (V) | 1.016, 0.465, 1.14 | 1.026, 0.410, 1.20 | 1.018, 0.347, 1.26 |
+| cf high / low range (pF) | 2.089 / 8.371 | 1.877 / 7.561 | 1.665 / 6.704 |
+| cpa high / low (pF, the loop's load at PA) | 8.83 / 11.99 | 6.72 / 12.04 | 5.33 / 9.99 |
+| tauf high / low (us) | 1.265 / 1.340 | 1.052 / 1.069 | 0.852 / 0.868 |
+| kz high / low | 0.983 / 0.920 | 0.974 / 0.959 | 0.970 / 0.957 |
+| r1 c1 (ns) | 55.9 | 45.3 | 36.7 |
+| tau2 (ns, two poles) | 12.6 | 10.0 | 8.0 |
+| biquad f0 (MHz), q | 4.38, 0.598 | 5.14, 0.601 | 6.20, 0.608 |
+| k high / low | 2.181 / 2.171 | 1.787 / 1.786 | 1.436 / 1.436 |
+| vrest, vmin, vmax (V) | 1.016, 0.465, 1.14 | 1.026, 0.409, 1.20 | 1.018, 0.347, 1.26 |
 | vin0 (V), idd (mA) | 0.516, 4.13 | 0.446, 6.05 | 0.370, 8.82 |
-| en (nV/rtHz), vs2 (nV/rtHz), vout2 (nV/rtHz) | 1.01, 78.7, 9.5 | 1.02, 101.2, 11.5 | 1.08, 133.3, 14.2 |
+| en (nV/rtHz), vs2 (nV/rtHz), vout2 (nV/rtHz) | 0.96, 78.0, 13.2 | 0.98, 100.9, 16.3 | 1.05, 133.6, 20.4 |
 
-kf and in2 fit to zero at every corner: below 10 kHz the transistors' noise (1 % of the total)
-has a shape no source of the model has, and the parallel noise reaches OUT in the same shape as the
-shaper's own at stage 1's input, which vs2 takes.
+in2 fits to zero at every corner: the parallel noise reaches OUT in the same shape as the shaper's
+own at stage 1's input, which vs2 takes. kf (7.6e-14 to 2.3e-13 V^2) carries the transistors' noise
+below 10 kHz, about 1 % of the total.
 
-How well it holds (model bench, each corner, extracted, 20 pF): the fitted pulse is within 0.05 to
-0.08 % rms of the transistors' (of its peak), PA's within 0.8 to 1.0 %; the compiled model's lone
-hit is within 0.25 % of the fit's equations; on the trains the peaks agree within 0.63 % (fast_hot),
-0.85 % (tt) and 1.10 % (slow_cold) in CI's run. Output noise, model against transistors, 1 kHz to 1 GHz: 7 to
-8 % low at 20 pF (466 against 503 uV at tt) and within 1 % at 50 pF: the transistors have more noise
-between 10 and 30 MHz at 20 pF than any of the model's sources gives there; the model's ENC at 20 pF
-is about 7 % under the transistors'. The model is linear to its limits: INL under 0.06 % to full
-scale, and OUT's amplitude falls 1 % under the line from 208 fC (high range) and 830 fC (low range),
-where OUT reaches vmin, the floor read from the transistors' 1 pC hit. The transistors clip at the
-same place: at tt, 20 pF, hits of 1, 1.5, 2, 2.5 and 3 times full scale read 300, 453, 591, 614 and
-615 mV in the high range and 297, 448, 590, 614 and 615 mV in the low range (`tools/run-deck
-benches/overrange_hi.sp tt cdet=20p`, and _lo; schematic leaves), where the model reads 302, 459,
-592, 616 and 616 mV (its charge sweep, interpolated).
+How well it holds (model bench, each corner, extracted, 20 pF, the fits of `make model-long`): the
+fitted pulse is within 0.05 to 0.08 % rms of the transistors' (of its peak), PA's within 0.7 to
+1.0 %; on the trains the peaks agree within 0.65 % (fast_hot), 0.79 % (tt) and 1.20 % (slow_cold).
+Output noise, model against transistors, 1 kHz to 1 GHz: 4 % low at 20 pF (503 against 525 uV at
+tt) and within 1 % at 50 pF: the transistors have more noise between 10 and 30 MHz at 20 pF than any
+of the model's sources gives there; the model's ENC at 20 pF is about 4 % under the transistors'.
+The model is linear to its limits: INL under 0.08 % to full scale, and OUT's amplitude falls 1 %
+under the line from 208 to 218 fC (high range) and 830 to 873 fC (low range), where OUT reaches
+vmin, the floor read from the transistors' 1 pC hit. The transistors clip at the same place: at
+tt, 20 pF, hits of 1, 1.5, 2, 2.5 and 3 times full scale read 299, 451, 595, 615 and 616 mV in the
+high range and 295, 446, 593, 615 and 615 mV in the low range (`tools/run-deck
+benches/overrange_hi.sp tt cdet=20p`, and _lo; schematic leaves), where the model reads 295, 444,
+590, 617 and 617 mV (its charge sweep to 2.5 times full scale, interpolated).
 
 What the model leaves out: the range change's transient (OUT steps by vrest's difference, about
 0 mV, and no 1 to 6 mV jump), the start-up, the overload's slow recovery, mismatch, and the tail's

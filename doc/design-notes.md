@@ -356,7 +356,7 @@ channel; full scale is 100 fC in the high range and 400 fC in the low range):
 | VG; VDD - VG | 0.936; 0.204 | 0.846; 0.354 | 0.772; 0.488 |
 | PA at rest; at full scale, high / low range | 0.504; 0.456 / 0.450 | 0.431; 0.380 / 0.376 | 0.351; 0.296 / 0.293 |
 | S1 at rest; at full scale, high / low | 0.504; 0.754 / 0.764 | 0.433; 0.705 / 0.715 | 0.359; 0.657 / 0.667 |
-| VREF2 | 0.514 | 0.482 | 0.444 |
+| VREF2 | 0.509 | 0.532 | 0.482 | 0.497 | 0.449 | 0.521 | 0.537 | 0.477 |
 | SH at rest; at full scale, high / low | 0.537; 0.249 / 0.245 | 0.587; 0.274 / 0.271 | 0.625; 0.283 / 0.280 |
 | OUT at rest; VDD - OUT | 0.989; 0.151 | 0.983; 0.217 | 0.954; 0.306 |
 
@@ -517,8 +517,11 @@ inside the schematic channel. The README's results table is CI's `signoff run`.
 
 ### 10.1 Level stack at the corners and crossings
 
-func bench at 20 pF, schematic leaves, final design (tools/run-deck benches/func.sp CORNER
-cdet=20p; the same runs as `make crossings`). Full scale is 100 fC (high range) and 400 fC (low).
+func bench at 20 pF, schematic leaves (tools/run-deck benches/func.sp CORNER cdet=20p). The rows
+from S1 down were run again after the shaper's change (10.4 item 22) on the extracted core: a scratch
+deck on the benches' harness with a 100 fC hit in the high range and a 400 fC hit in the low range
+(tools/run-deck DECK CORNER cdet=20p --extracted), and the func peaks from `make crossings`. Full
+scale is 100 fC (high range) and 400 fC (low).
 
 | level (V) | tt | slow_cold | fast_hot | ss_hot | ff_low_hot | ff_cold | ss_fastpass | ff_slowpass |
 |---|---|---|---|---|---|---|---|---|
@@ -528,16 +531,16 @@ cdet=20p; the same runs as `make crossings`). Full scale is 100 fC (high range) 
 | VG | 0.819 | 0.925 | 0.719 | 0.878 | 0.724 | 0.759 | 0.957 | 0.670 |
 | PA at rest | 0.445 | 0.515 | 0.369 | 0.477 | 0.374 | 0.412 | 0.529 | 0.350 |
 | PA at full scale, high / low | 0.389 / 0.386 | 0.464 / 0.459 | 0.307 / 0.305 | 0.424 / 0.421 | 0.313 / 0.310 | 0.352 / 0.348 | 0.469 / 0.463 | 0.297 / 0.296 |
-| S1 at rest | 0.447 | 0.515 | 0.376 | 0.477 | 0.381 | 0.415 | 0.528 | 0.359 |
-| S1 at full scale, high / low | 0.719 / 0.721 | 0.761 / 0.764 | 0.679 / 0.681 | 0.727 / 0.729 | 0.683 / 0.686 | 0.714 / 0.717 | 0.823 / 0.827 | 0.610 / 0.612 |
-| VREF2 | 0.511 | 0.533 | 0.484 | 0.498 | 0.450 | 0.523 | 0.537 | 0.479 |
+| S1 at rest | 0.447 | 0.515 | 0.377 | 0.477 | 0.381 | 0.415 | 0.528 | 0.359 |
+| S1 at full scale, high / low | 0.741 / 0.742 | 0.782 / 0.785 | 0.703 / 0.704 | 0.747 / 0.748 | 0.708 / 0.708 | 0.738 / 0.741 | 0.849 / 0.854 | 0.629 / 0.629 |
+| VREF2 | 0.509 | 0.532 | 0.482 | 0.497 | 0.449 | 0.521 | 0.537 | 0.477 |
 | VSH0 | 0.634 | 0.565 | 0.696 | 0.536 | 0.586 | 0.732 | 0.552 | 0.717 |
-| SH at rest | 0.631 | 0.564 | 0.690 | 0.534 | 0.581 | 0.728 | 0.551 | 0.710 |
-| SH at full scale, high / low | 0.324 / 0.323 | 0.285 / 0.283 | 0.347 / 0.347 | 0.261 / 0.260 | 0.238 / 0.237 | 0.378 / 0.377 | 0.200 / 0.197 | 0.438 / 0.438 |
+| SH at rest | 0.632 | 0.564 | 0.691 | 0.534 | 0.582 | 0.729 | 0.551 | 0.711 |
+| SH at full scale, high / low | 0.328 / 0.329 | 0.287 / 0.288 | 0.353 / 0.354 | 0.264 / 0.265 | 0.243 / 0.244 | 0.384 / 0.384 | 0.203 / 0.202 | 0.443 / 0.445 |
 | OUT at rest | 1.026 | 1.016 | 1.017 | 0.943 | 0.909 | 1.098 | 1.012 | 1.024 |
 | VDD - VG | 0.381 | 0.215 | 0.541 | 0.262 | 0.416 | 0.501 | 0.183 | 0.590 |
 | VDD - OUT | 0.174 | 0.124 | 0.243 | 0.197 | 0.231 | 0.162 | 0.128 | 0.236 |
-| func peaks, 50 fC high / 200 fC low (mV) | 149.4 / 149.9 | 135.2 / 135.8 | 166.8 / 167.2 | 133.0 / 133.4 | 166.8 / 167.3 | 169.7 / 170.4 | 169.8 / 170.9 | 132.7 / 133.0 |
+| func peaks, 50 fC high / 200 fC low (mV) | 147.9 / 147.2 | 134.1 / 133.7 | 164.6 / 164.2 | 131.7 / 131.2 | 164.7 / 164.3 | 168.0 / 167.3 | 168.3 / 168.5 | 131.3 / 130.6 |
 
 
 - PA's lowest point is 0.296 V (ff_slowpass, low range): S, which MBN holds at its own VGS, sits
@@ -546,73 +549,68 @@ cdet=20p; the same runs as `make crossings`). Full scale is 100 fC (high range) 
 - VG keeps 0.183 V under VDD at ss_fastpass, its tightest point (the follower's pull-up keeps
   63 mV of margin there, op run of the replica); 0.215 V at slow_cold.
 - SH rests within 7 mV of VSH0 everywhere (the biquad's reference is the divider of VSH0 and
-  VREF in its own ratio, finding R14); its lowest point, 0.192 V at ss_fastpass, is where the
+  VREF in its own ratio, finding R14); its lowest point, 0.202 V at ss_fastpass, is where the
   op-amp's output device keeps its margin (margin bench).
 - OUT rests 0.12 to 0.24 V under VDD (the follower replica's sink is cascoded; 0.15 to 0.31 V in
   the first cut); the rest of the spread is the bias current through RO.
 
 ### 10.2 Corners and crossings table
 
-`make crossings` (tools/crossings.py --jobs 8, schematic leaves, 2026-12-22, 8 min on 8 cores),
-from build/crossings/crossings.md, the rows that bear on the findings (the whole table has every
-printed figure of each bench). The func rows were rerun after the biquad's gain went to 1.925
-(10.1's table); the others are from the run with the gain at 1.97, which moves none of them but the
-amplitudes. The loop bench at ss_fastpass failed its VG loop in that run (the operating point's
-transient fallback stopped with the trapezoidal rule): rerun after the command benches moved to
-gear, it gives 53.5 dB and 78.4 deg (tools/run-deck --command "python3 benches/loop.py" ss_fastpass
-cdet=50p).
+`make crossings CROSS_JOBS=8` (tools/crossings.py, 2026-12-23, 17 min on 8 cores): the channel's
+benches on the extracted core (fingers joined), the op-amp and bias block benches on schematic
+leaves, nominal (no mismatch sample), 50 pF unless the column says otherwise. The corners are the
+three locked ones and every end of the supply and temperature ranges with typical, slow and fast
+transistors, with the passives at the transistors' own side or against them (the passives are
+typical with tt). build/crossings/crossings.md has every printed figure of each bench; the
+columns below are the rows that bear on the findings. "least margin" is the margin bench's least
+Vds - Vdsat at rest and through the full-scale pulses; the tail margin is the op-amp block bench's
+copy F, inputs at 0.60 V.
 
-| bench | figure | tt | slow_cold | fast_hot | ss_hot | ff_low_hot | ff_cold | ss_fastpass | ff_slowpass |
+| corner | undershoot, high / low (%) | ratio | 50 fC / 200 fC peaks, 20 pF (mV) | pileup / pileup_low, 50 pF (%) | least margin (mV) | preamp PM, high / low (deg) | stage 1 / biquad PM (deg) | op-amp GBW (MHz) | tail margin at 0.6 V (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| opamp block | tail_margin_mv | 90.13 | -5.238 | 184.2 | -4.583 | 66.6 | 192.4 | -20.17 | 202.9 |
-| opamp block | m3c_margin_mv | 184.1 | 275.5 | 87.22 | 177 | 86.39 | 182.9 | 283.1 | 75.5 |
-| opamp block | m4c_margin_mv | 102.9 | 331.6 | 58.8 | 96.56 | 56.62 | 106 | 347.5 | 60.3 |
-| margin | margin_min_mv | 7.3 | 5.88 | 2.28 | 4.95 | 1.96 | 6.65 | -6.37 | -6.19 |
-| margin | margin_rest_mv | 7.39 | 5.95 | 8.4 | 5.02 | 7.88 | 6.74 | -5.83 | -0.67 |
-| loop | pm_high_deg | 75.63 | 79.46 | 72.21 | 77.26 | 72.99 | 75.17 | 80.36 | 73.5 |
-| loop | pm_low_deg | 67.72 | 69.59 | 63.99 | 69.25 | 64.45 | 66.13 | 68.13 | 66.77 |
-| loop | lf_stage1_db | 58.26 | 61.88 | 53.93 | 58.34 | 54.12 | 57.94 | 61.3 | 53.91 |
-| loop | pm_stage1_deg | 70.58 | 69.34 | 71.46 | 72.32 | 71.01 | 68.95 | 66.38 | 74.26 |
-| loop | lf_biquad_db | 55.34 | 57.54 | 53.52 | 53.52 | 52.14 | 56.93 | 56.68 | 54.44 |
-| loop | pm_biquad_deg | 84.56 | 85.11 | 83.83 | 86.46 | 83.86 | 82.62 | 82.8 | 86.47 |
-| loop | pm_vref_deg | 64.11 | 67.26 | 58.29 | 63.83 | 58.14 | 64.24 | 66.27 | 61.26 |
-| loop | lf_vg_db | 53.41 | 52.68 | 52.3 | 50.14 | 51.47 | 56.06 | - | 52.51 |
-| loop | pm_vg_deg | 79.05 | 78.11 | 79 | 79.52 | 79.18 | 78.48 | - | 79.1 |
-| loop | pm_boost_deg | 80 | 78.94 | 81.64 | 80.16 | 81.9 | 79.68 | 79.19 | 81.43 |
-| loop | pa_gain_fs_db | 81.93 | 81.26 | 81.52 | 80.03 | 80.42 | 82.4 | 79.72 | 82.17 |
-| loop | pa_gain_deep_db | 82.99 | 82.8 | 81.78 | 82.02 | 81.2 | 82.95 | 81.85 | 82.12 |
-| mm 50p, nominal | baseline_mv | 1026 | 1016 | 1018 | 942.7 | 909.1 | 1099 | 1012 | 1024 |
-| mm 50p, nominal | undershoot_high_pct | 0.2446 | 0.2673 | 0.3106 | 0.006745 | 0.3829 | 1.129 | 1.791 | 0.007194 |
-| mm 50p, nominal | undershoot_low_pct | 0.1077 | 0.04745 | 0.2363 | 0.01919 | 0.2833 | 1.041 | 0.4671 | 0.01105 |
-| mm 50p, nominal | ratio | 3.96 | 3.952 | 3.962 | 3.967 | 3.959 | 3.948 | 3.927 | 3.974 |
-| pileup 50p | err_pct | 0.462 | 0.488 | 0.4204 | 0.4723 | 0.2572 | 0.3286 | 0.4269 | 0.4552 |
-| pileup_low 50p | err_pct | 0.5879 | 1.48 | 0.4335 | 0.7755 | 0.459 | 0.4237 | 1.513 | 0.4059 |
-| pileup_low 50p | pa_drop_mv | 62.42 | 58.86 | 67.28 | 60.1 | 67.38 | 64.12 | 66.47 | 59.69 |
+| tt (tt, 1.20 V, 27 C) | 0.015 / 0.025 | 3.991 | 147.9 / 147.2 | 1.06 / 1.00 | 7.29 | 77.7 / 69.2 | 78.1 / 83.7 | 175 | 90.1 |
+| slow_cold (ss, 1.14 V, -20 C, wcs) | 0.017 / 0.063 | 3.986 | 134.1 / 133.7 | 0.67 / 2.12 | 5.86 | 82.6 / 70.7 | 77.0 / 84.7 | 133 | -0.2 |
+| fast_hot (ff, 1.26 V, 85 C, bcs) | 0.014 / 0.019 | 3.990 | 164.6 / 164.2 | 0.67 / 0.71 | 3.87 | 73.7 / 65.4 | 78.9 / 82.3 | 235 | 184.2 |
+| ss_hot (ss, 1.14 V, 85 C, wcs) | 0.017 / 0.033 | 3.999 | 131.7 / 131.2 | 0.97 / 1.43 | 4.93 | 79.6 / 70.4 | 79.8 / 86.3 | 149 | -4.6 |
+| ff_low_hot (ff, 1.14 V, 85 C, bcs) | 0.014 / 0.020 | 3.988 | 164.7 / 164.3 | 0.68 / 0.85 | 3.48 | 74.3 / 65.7 | 78.5 / 82.3 | 231 | 66.6 |
+| ff_cold (ff, 1.26 V, -20 C, bcs) | 0.012 / 0.018 | 3.975 | 168.0 / 167.3 | 0.58 / 0.80 | 6.63 | 77.5 / 67.8 | 76.4 / 81.2 | 214 | 192.4 |
+| ss_fastpass (ss, 1.14 V, -20 C, bcs) | 0.012 / 0.075 | 3.955 | 168.3 / 168.5 | 0.72 / 2.25 | -6.33 | 82.9 / 69.1 | 73.8 / 81.1 | 192 | -11.3 |
+| ff_slowpass (ff, 1.26 V, 85 C, wcs) | 0.019 / 0.026 | 3.998 | 131.3 / 130.6 | 1.09 / 1.20 | -4.73 | 75.1 / 68.1 | 81.7 / 86.5 | 163 | 202.9 |
+| tt_cold_low (tt, 1.14 V, -20 C) | 0.014 / 0.031 | 3.979 | 149.1 / 148.7 | 0.76 / 1.09 | 6.38 | 80.0 / 70.0 | 76.5 / 82.8 | 164 | 36.2 |
+| tt_cold_high (tt, 1.26 V, -20 C) | 0.014 / 0.024 | 3.985 | 148.9 / 148.5 | 0.74 / 0.94 | 6.57 | 78.7 / 69.5 | 77.2 / 82.8 | 169 | 153.8 |
+| tt_hot_low (tt, 1.14 V, 85 C) | 0.015 / 0.026 | 3.991 | 146.4 / 145.8 | 1.11 / 1.02 | 7.33 | 76.6 / 68.4 | 79.2 / 84.2 | 183 | 30.3 |
+| tt_hot_high (tt, 1.26 V, 85 C) | 0.015 / 0.023 | 3.997 | 146.5 / 145.7 | 0.79 / 0.97 | 8.67 | 75.5 / 67.9 | 79.6 / 84.2 | 187 | 147.5 |
+| ss_cold_high (ss, 1.26 V, -20 C, wcs) | 0.017 / 0.032 | 3.993 | 133.9 / 133.4 | 0.85 / 1.34 | 6.06 | 80.3 / 70.9 | 77.7 / 84.7 | 137 | 116.7 |
+| ss_hot_high (ss, 1.26 V, 85 C, wcs) | 0.017 / 0.026 | 4.003 | 131.8 / 131.1 | 1.25 / 1.19 | 8.07 | 77.5 / 69.9 | 80.2 / 86.3 | 152 | 111.9 |
+| ff_cold_low (ff, 1.14 V, -20 C, bcs) | 0.012 / 0.020 | 3.971 | 167.9 / 167.6 | 0.81 / 0.79 | 6.45 | 78.1 / 68.2 | 75.8 / 81.2 | 208 | 74.5 |
 
-What the crossings show:
-- undershoot at nominal, 50 pF, high range: 1.13 % at ff_cold and 1.79 % at ss_fastpass, over the
-  rows' 1 % (the rows hold only the locked corners, at mean + 3 sigma; there they are met): cold,
-  fast passives and units at their least overdrive (VG 0.18 V under VDD at ss_fastpass). Not
-  mended; on signoff/pending (crossing_undershoot).
-- saturation margin: -6.4 mV at ss_fastpass (the replica's MASR) and -6.2 mV at ff_slowpass (the
-  sink MS, through the pulse); at least +2 mV at the locked corners and the other crossings. On
-  signoff/pending (crossing_saturation).
-- the func peaks reached 173.4 mV at ss_fastpass, 20 pF, with the biquad's gain at 1.97: the gain
-  went to 1.925, and the 20 pF peaks now lie within 132.7 to 170.9 mV at every corner and crossing
-  (10.1).
-- the op-amp block bench reads a tail margin of -5 mV at slow_cold and ss_hot and -20 mV at
-  ss_fastpass with its inputs at 0.6 V; in the channel the op-amps' inputs sit at VREF and VREF2,
-  at most 0.54 V, where the margin bench reads every op-amp device saturated.
+The 5-100 % peaking time at 20 pF on the same extraction lies within 59.4 to 89.7 ns over the first
+eight columns, both ranges (hi and lo benches, tools/run-deck ... --extracted), and the gains within
+2.635 to 3.405 mV/fC (high range) and 0.656 to 0.853 mV/fC (low range).
+
+What the table shows:
+- undershoot: at most 0.075 % at nominal in every column, both ranges (the rows ask 1 % at mean
+  + 3 sigma; 10.4 item 22 has the mismatch runs).
+- saturation margin: -6.3 mV at ss_fastpass (the replica's device on VBCR, at rest and through the
+  pulse) and -4.7 mV at ff_slowpass (the preamp's sink MS through the low range's pulse); at least
+  +3.5 mV elsewhere. On signoff/pending (crossing_saturation).
+- the op-amp block bench's tail margin with the inputs at 0.60 V is negative at the slow corners at
+  1.14 V (-0.2 to -11.3 mV); in the channel the op-amps' inputs sit at VREF and VREF2, at most
+  0.54 V, where the margin bench reads every op-amp device saturated (signoff/pending,
+  opamp_cm_top).
+- the 50 fC and 200 fC peaks lie within 130.6 to 168.5 mV, against 127.5 to 172.5.
 
 ### 10.3 Saturation margins
 
 benches/margin.py (a command bench: it finds the core's devices by their nets): the least margin
 over every device meant to be saturated, at rest and through a full-scale pulse in each range, 50 pF.
-Schematic leaves, `make crossings`: 7.3 mV (tt), 5.9 (slow_cold), 2.3 (fast_hot), 5.0 (ss_hot),
-2.0 (ff_low_hot), 6.7 (ff_cold), -6.4 (ss_fastpass), -6.2 (ff_slowpass). The row (saturation, every
-locked corner) is in CI on the extracted core. The aim of 50 mV in strong inversion is not reached
-by the bias block's mirrors (5 to 9 mV: its cascode master and mirror share VGS(MNBM), whose room is
-12 to 21 mV at ff and 85 C) nor by the op-amps' cascodes at the hot corners (13 to 18 mV).
+Extracted core, `make crossings` (10.2): 7.3 mV (tt), 5.9 (slow_cold), 3.9 (fast_hot), 4.9 (ss_hot),
+3.5 (ff_low_hot), 6.6 (ff_cold), -6.3 (ss_fastpass), -4.7 (ff_slowpass), and 6.1 to 8.7 at the
+other seven crossings. The row (saturation, every locked corner) is in CI on the extracted core.
+The aim of 50 mV in strong inversion is not reached by the bias block's mirrors (5 to 9 mV: its
+cascode master and mirror share VGS(MNBM), whose room is 12 to 21 mV at ff and 85 C) nor by stage
+1's op-amp cascode M4C at the fast hot corners, where a full-scale edge pulls X down for a few ns
+(6.0 mV at ff_low_hot and 11.1 mV at fast_hot, low range).
 
 ### 10.4 Design failures met, with cause and fix
 
@@ -733,6 +731,34 @@ Drawn core, resistance extraction (10.7):
     are now 1.5 um (42 to 51 Ohm): 59.5 deg at tt, but 52.66 deg at fast_hot (limit 55; 64.47
     C-only): not mended (10.7).
 
+Shaper at the cold end (rows undershoot_high_cold and undershoot_low_cold):
+22. **Undershoot over 1 % at -20 C with typical and fast transistors.** On the extracted core, mean
+    + 3 sigma of 12 fixed-seed samples (`signoff sim signoff/groupstrip.toml mm --corner
+    tt,fast_hot --at temp=-20 --at vdd=1.14,1.26 --at cdet=20p,50p --samples 12`): high range 1.08
+    to 1.35 % (tt) and 2.05 to 2.48 % (ff), low range 0.90 to 1.03 % (tt) and 1.97 to 2.26 % (ff);
+    at nominal 2.37 % at ss_fastpass, 50 pF. The locked rows hold tt only at 27 C, and the crossings
+    ran the schematic core at nominal with no typical corner at the ends of supply or temperature,
+    so neither showed it. The swing was a lobe above the baseline 220 to 300 ns after the hit, from
+    stage 1's loop: its feedback factor is C1 over all of SVG's capacitance, 0.075, so it settles as
+    a pole pair of Q about sqrt(C_SVG/(C1 x 2 pi GBW x R1 C1)), which rises where the op-amp is slow
+    (cold; GBW 119 MHz at tt and 90 MHz at slow_cold) and R1 C1 short (fast passives). With either
+    op-amp ideal the lobe went (0.94 % to -0.01 %, tt, 1.14 V, -20 C, 20 pF). Runs at nominal,
+    50 pF, worst of eleven corners and crossings (scratch runs of the mm deck, run-deck --extracted):
+    - Miller capacitor 0.82 pF (from 1.64): lobe 0.08 % at most, but the peaking time 5 ns shorter
+      and the peaks 3.5 % lower, and on a full-scale edge stage 1's X fell under M4C's saturation
+      (-1.3 mV at ff_low_hot, margin bench).
+    - 0.54 pF: the same lobe, peaks 5 % lower. 1.09 pF with RZ at 716 Ohm: 0.20 % at ss_fastpass.
+    - RZ 1.2 kOhm (the Miller zero near 140 MHz, whose lead damps stage 1's loop): with 1.09 pF,
+      0.075 % at most, and M4C keeps 6.0 mV at ff_low_hot (0.95 pF: 2.4 mV).
+    Fix (kept): CC 1.10 pF and RZ 1.2 kOhm (GBW 175 MHz at tt; the biquad's use keeps 76 to 82 deg
+    in the block bench), and the shaper retimed: R1 96 kOhm (48 ns), RF 15.3 kOhm, RB 39.7
+    kOhm, RIN 7.66 kOhm (gain 2.00, f0 4.54 MHz, Q 0.52), which centres the peaking time (59.4 to 89.7
+    ns) and the peaks (130.6 to 168.5 mV) over the corners and crossings. After it: the same mismatch
+    runs read at most 0.030 % (high) and 0.040 % (low), and 0.075 % at nominal over fifteen corners
+    and crossings (10.2); the stretch rows' 0.3 % is met. Costs: ENC at 20 pF 5 % higher (1029 to
+    1211 e), pileup_low up to 2.25 % at slow_cold (1.85 % before), the overload residue up to
+    2.2 % (1.7 %).
+
 Layout (layout/README.md has each with its figures): M1.b notches where tap-ring strips met;
 TM1.b and open top plates (the cmim PCell insets its top plate); V1.c1 pads on 1 um fingers; MIM.g
 (caps over 5625 um2 split into parallel units); Ant.e (dummy fingers' gates on VSS's metal: tied to
@@ -789,11 +815,14 @@ the rows in CI hold it at every corner and both strips (README). On the schemati
 halved: settling within 3 mV after 0 to 1.1 us at the corners and crossings, jumps at most 9.2 mV.
 First cut: up to +305 mV (OUT pinned) and 1.9 us.
 
-Op-amps (schematic): least saturation margin through full-scale pulses 13 mV (ff_low_hot) to 69 mV
-(slow_cold); loop gain at 10 Hz in the channel 52 to 61 dB (stage 1) and 52 to 58 dB (biquad) over
-the corners and crossings (10.2); block bench: GBW 119 / 160 / 157 MHz at tt / fast_hot / ff_low_hot,
-white noise 6.75 nV/rtHz (tt). The block bench's open-loop figures are not read at slow_cold (its
-operating point fails there; signoff/pending, opamp_bench_slow_cold).
+Op-amps (`make crossings`, 10.2): least saturation margin through full-scale pulses 6.0 mV (stage
+1's M4C, ff_low_hot, extracted core); loop gain at 10 Hz in the channel 54 to 62 dB (stage 1) and 52
+to 59 dB (biquad), phase margins 73.8 to 81.7 deg (stage 1, crossover 13 MHz at tt) and 81.1 to
+86.5 deg (biquad, 43 MHz) over the corners and crossings; block bench (schematic): GBW 175 MHz at
+tt, 133 to 235 MHz over the corners and crossings, white noise 6.7 nV/rtHz (tt). In the block
+bench's uses, as built: stage 1 66 to 75 deg with 29 to 33 dB of gain margin, the biquad 76 to 82
+deg and 13 to 24 dB, and the biquad with CB doubled (a feedback factor about 1.5 times the use's)
+59 to 69 deg and 8 to 20 dB.
 
 Bias block (benches/blocks/bias.sp): outputs 10.06 / 6.85 / 15.03 uA at tt / slow_cold / fast_hot
 (8.72 to 14.91 uA at the crossings); start-up on the 1 us and 100 us ramps at every corner and
@@ -801,12 +830,18 @@ crossing.
 
 ### 10.6 Noise
 
-ENC at 20 pF, high range (noise bench, extracted core, `signoff sim ... noise --corner fast_hot`):
-1138 e at fast_hot. Halving Cpz raised R1's and the compensation units' share (both go as 1/G in
+ENC at 20 pF, high range (noise bench, extracted core, `signoff sim signoff/groupstrip.toml noise`):
+1106 e at tt, 1029 e at slow_cold and 1211 e at fast_hot, 5 % over the figures before the shaper's
+change of 10.4 item 22 (1053, 986, 1138 e); the share of each source in that rise was not separated
+(no per-source noise run was made). Halving Cpz raised R1's and the compensation units' share (both go as 1/G in
 charge); the changed-plan review (case D3) puts the budget lines at R1 354 e and the units 318 e.
 The 1500 e row is met at every corner in CI (README); the 1000 e stretch row is missed.
 
 ### 10.7 Resistance extraction
+
+The runs of this section were made before the shaper's op-amp and time constants changed (10.4
+item 22) and were not run again since; the core did not change, so the differences between the RC
+and C-only cores stand, and the absolute ENC and margins are those of the shaper at that time.
 
 `make extract-rc` (tools/rc_compare.py) extracts the drawn core with wire resistance: a scratch copy
 of signoff/csa_core.toml with parasitics = "rc", `signoff extract` into build/rc/extracted/ (75 s;
@@ -935,12 +970,12 @@ gives back a known parameter set within 1 to 5 %, and the compiled model matches
 within 0.3 %).
 
 Fit at each corner (model bench, `signoff sim signoff/groupstrip.toml model --corner C --at
-cdet=20p`, extracted core): the fitted pulse differs from the transistors' by 0.05 to 0.08 % rms of
-its peak; PA by 0.8 to 1.0 %. The agreement row (both trains, 16 and 20 hits): 0.75 % tt, 1.13 %
-slow_cold, 0.63 % fast_hot. The model's own lone hit against the fit's equations: -0.25 to +0.02 %.
-Output noise, model against transistors (1 kHz to 1 GHz): 466 / 503 uV at 20 pF and 675 / 674 uV at
-50 pF (tt); 7 % low at 20 pF at every corner (the transistors' noise between 10 and 30 MHz, which
-none of the model's sources has in that shape), within 1 % at 50 pF.
+cdet=20p`, extracted core, the fits of `make model-long` after the shaper's change of 10.4 item 22):
+the fitted pulse differs from the transistors' by 0.05 to 0.08 % rms of its peak; PA by 0.7 to
+1.0 %. The agreement row (both trains, 16 and 20 hits): 0.79 % tt, 1.20 % slow_cold, 0.65 %
+fast_hot. Output noise, model against transistors (1 kHz to 1 GHz): 503 / 525 uV at 20 pF and 682
+/ 685 uV at 50 pF (tt); 4 % low at 20 pF at every corner (the transistors' noise between 10 and 30
+MHz, which none of the model's sources has in that shape), within 1 % at 50 pF.
 
 Failures met, with cause and fix:
 1. **The time step stalled in the model's first transient** (`Timestep too small` 40 ps after
@@ -973,10 +1008,11 @@ refitted, the row reads 14.7 % at tt (`signoff sim ... model --corner tt`).
 ## 12. Open, with the figure
 
 All on signoff/pending, which CI prints:
-- the crossings' misses: undershoot at ff_cold and ss_fastpass (1.13 % and 1.79 % at nominal),
-  saturation at ss_fastpass and ff_slowpass (-6.4 and -6.2 mV);
+- the crossings' saturation misses: -6.3 mV at ss_fastpass (the replica's device on VBCR) and
+  -4.7 mV at ff_slowpass (the preamp's sink MS through the low range's pulse), extracted core (10.2);
 - the op-amp's tail headroom at the top of the block bench's common-mode range (0.60 V) at the
-  slow corners and crossings, -0.24 to -11.4 mV against the budget line's 40 mV;
-- a resistance extraction of the core (parasitics "rc"): not run.
-Stretch rows (printed, gating nothing): ENC 1000 e and undershoot 0.3 % are missed.
-Not a row: the model's output noise is 7 to 8 % under the transistors' at 20 pF (section 11).
+  slow corners and crossings, -0.2 to -11.3 mV against the budget line's 40 mV;
+- on a resistance extraction of the core (parasitics "rc", 10.7, run before the shaper's change),
+  the low range's preamp phase margin at fast_hot, 50 pF: 52.7 deg against 55.
+Stretch rows (printed, gating nothing): ENC 1000 e is missed; undershoot 0.3 % is met.
+Not a row: the model's output noise is 4 % under the transistors' at 20 pF (section 11).
