@@ -13,6 +13,10 @@ those drawn). Devices with an m other than 1, or pieces of one set with other pa
 differ, stop it (exit 1): a merge it cannot do exactly is never guessed. Capacitors, resistors and
 every other line are written unchanged. The result is the netlist that the channel's configuration
 names as the core's extraction (cell key `extracted`); signoff checks that it matches the schematic.
+
+Joined fingers carry less gate charge in the kit's model (a device written with ng > 1 and
+pre_layout=0: a 40/0.13 um NMOS of 4 fingers releases 37.8 fC as one device and 52.5 fC as four
+for a 1.2 V gate step at tt), so figures of switched charge on the joined netlist read low.
 """
 
 import re

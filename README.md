@@ -8,8 +8,9 @@ triode whose gate comes from a replica servo; compensation FETs of the same unit
 gate, drive the pole-zero capacitor into the shaper's virtual ground, so the charge gain is Cpz/Cf
 and the cancellation holds through large swings. RANGE steps Cf 1:4.06 (three more units, each 2 %
 larger than the first, so that the gain ratio centres on 4.00 against the high range's slower
-preamp loop) and switches three more feedback units in; a range change puts no charge into IN (the
-idle units' channel charge goes to PA while their gate line moves).
+preamp loop) and switches three more feedback units in. The idle units' channel charge goes to PA
+while their gate line moves, but a change from the low to the high range can still put a few fC
+into IN, so no hit is taken within 1.5 us of a change.
 
 The core (preamplifier, feedback array, replica) is drawn (layout/csa_core.py, KLayout with the
 kit's PCells) and every channel row runs on its extraction; the shaper, output buffer and bias are
@@ -80,13 +81,13 @@ its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (2026-12-2
 | pileup, pileup_low (and at fast_hot, 1.14 V) | <= 3 % | 0.99 / 1.85 % (0.60 %) (CI) | met |
 | overload: 50 fC 2 us after 1 pC | <= 3 % | 1.23..1.72 % (CI) | met |
 | power at tt | <= 8 mW | 7.24 mW (CI) | met |
-| startup, startup_state (A - B after each ramp) | 2.55..3.45 mV/fC; +-1 mV | 2.696..3.324 mV/fC; -0.32..+0.19 mV (CI) | met |
+| startup, startup_state: a 50 fC hit 200 us after each supply ramp's end (not settled 60 us after it), A - B before it | 2.55..3.45 mV/fC; +-1 mV | 2.696..3.324 mV/fC; -0.32..+0.19 mV (CI) | met |
 | pm_high, pm_low, pm_low_20p | >= 55 deg | 71.7, 64.5, 62.9 deg least (CI) | met |
 | pm_loops (stage 1, biquad, VREF, VG, booster) | >= 45 deg | 68.0 deg least (CI) | met |
 | pa_gain_fs: preamp loop gain with PA at its full-scale bottom | >= 72 dB | 81.3 dB least (CI) | met |
 | loop_gain_vg / _vref / _shaper / _biquad | >= 40 / 40 / 50 / 50 dB | 52.5 / 55.5 / 54.0 / 53.7 dB least (CI) | met |
 | saturation: least Vds - Vdsat, rest and full-scale pulses | >= 0 mV | 3.8 mV at fast_hot (CI) | met |
-| rangestep: a RANGE edge with no hit | +-15 mV; <= 1.5 us | -5.8..+5.4 mV; 0.87 us (CI) | met |
+| rangestep: a RANGE edge with no hit, finger-joined netlist (a few fC more into IN with the fingers as drawn) | +-15 mV; <= 1.5 us | -5.8..+5.4 mV; 0.87 us (CI) | met |
 | model_agreement: the fitted model against the transistors, 600 kHz trains | <= 3 % | 0.85 % tt, 1.10 % slow_cold, 0.63 % fast_hot (CI) | met |
 | core_pm (signoff/csa_core.toml), 50 pF | >= 55 deg | 64.5 deg least (CI) | met (DRC 0, LVS match, layout fault caught) |
 
@@ -113,7 +114,9 @@ which no locked row covers.
 The channel's configuration simulates signoff's own extraction of the core (Magic, capacitance
 only) with each transistor's fingers joined into one device (tools/merge_fingers.py, `make
 extract`): every wire capacitor is kept and signoff checks the joined netlist against the
-schematic; a channel run then takes 5.5 s instead of 38 s (func bench, tt).
+schematic; a channel run then takes 5.5 s instead of 38 s (func bench, tt). Joined fingers carry
+less gate charge in the kit's model (a device written with ng > 1 and pre_layout=0), so figures of
+switched charge on the joined netlist, such as the range change's step at OUT, read low.
 
 ## Use
 

@@ -22,14 +22,14 @@ model of section 10 with the parameters fitted at that corner. Corners: tt (1.20
 | VDD | supply | 1.14 to 1.26 V; about 6 mA at rest (7.2 mW at tt) |
 | VSS | supply | ground, the substrate |
 | IN | input | the strip (20 to 50 pF to VSS, DC-coupled); a virtual ground resting at about 0.45 V (0.37 V fast_hot, 0.52 V slow_cold); positive charge in (current into the pin) |
-| RANGE | input, CMOS | 0 (VSS): high range, 3.0 mV/fC to 100 fC; 1 (VDD): low range, 0.75 mV/fC to 400 fC. Load a few fF (a minimum inverter); benches drive it through 1 kOhm with 1 ns edges. A change takes up to 0.9 us to settle within 3 mV and moves OUT by at most 6 mV; no hit during it |
+| RANGE | input, CMOS | 0 (VSS): high range, 3.0 mV/fC to 100 fC; 1 (VDD): low range, 0.75 mV/fC to 400 fC. Load a few fF (a minimum inverter); benches drive it through 1 kOhm with 1 ns edges. A change from the low to the high range can put a few fC into IN: with the extraction's fingers as drawn it moves OUT up by 16 to 26 mV (a pulse of the sign opposite to a hit, about 7 fC at IN), back within 3 mV in 0.2 to 0.3 us; no hit is taken within 1.5 us of a change (section 4 gives the step on the finger-joined netlist) |
 | OUT | output | rests at 1.02 to 1.03 V (0.12 V under VDD at slow_cold, 0.24 V at fast_hot), falls with a hit; drives a 2 pF sampling capacitor through a switch; the lowest level is about 0.35 to 0.47 V (an overload) |
 
 ## 3. Operating conditions
 
 | quantity | range |
 |---|---|
-| supply VDD | 1.14 to 1.26 V |
+| supply VDD | 1.14 to 1.26 V, free of ripple in the shaper's band (about 1 to 10 MHz): ripple there reaches OUT amplified, as a charge at IN would (VDD to OUT +8 dB at 1 MHz and +12 to +14 dB at 5 MHz, high range, 20 pF), so 1 mV of ripple reads like a hit of 1 to 2 fC |
 | temperature | -20 to 85 C |
 | strip capacitance | 20 to 50 pF |
 | load at OUT | 2 pF through a transmission gate (the benches' load) |
@@ -57,11 +57,11 @@ the run's verdict is in README.md.
 | half scale 400 ns after full scale, high / low | amplitude error | 0.48 / 0.40 | 0.54..0.63 / 0.81..0.83 | 0.99 / 1.85 | 3 | % |
 | the same, low range, fast_hot at 1.14 V | | | | 0.60 | 3 | % |
 | 50 fC 2 us after 1 pC, high range | amplitude error | 1.23 | 1.40..1.61 | 1.72 | 3 | % |
-| RANGE edge with no hit: jump, rise / fall | | -1.7 / -5.8 | -1.5 / -4.7..-4.2 | 5.4 / -3.3 | +-15 | mV |
+| RANGE edge with no hit: jump, rise / fall | finger-joined netlist | -1.7 / -5.8 | -1.5 / -4.7..-4.2 | 5.4 / -3.3 | +-15 | mV |
 | RANGE edge: settling within 3 mV | | 0 | 0..0.87 | 0.87 | 1.5 | us |
 | power | tt | | 7.24 | | 8 | mW |
-| start-up, 1 us and 100 us supply ramps: gain after | | 2.696 | 2.981..2.982 | 3.324 | 2.55..3.45 | mV/fC |
-| replica servo error A - B after start-up | | -0.32 | -0.05..0.05 | 0.19 | +-1 | mV |
+| start-up, 1 us and 100 us supply ramps: gain of a 50 fC hit | hit 200 us after the ramp's end (60 us after it the channel has not settled) | 2.696 | 2.981..2.982 | 3.324 | 2.55..3.45 | mV/fC |
+| replica servo error A - B after start-up | mean of the 20 us before that hit | -0.32 | -0.05..0.05 | 0.19 | +-1 | mV |
 | preamp phase margin, 50 pF, high / low | | 71.7 / 64.5 | 75.6 / 68.2 | 80.3 / 69.8 | 55 | deg |
 | preamp phase margin, 20 pF, low | | 62.9 | 64.5 | 64.5 | 55 | deg |
 | other loops' phase margins (stage 1, biquad, VREF, VG, booster) | | 68.0 | 69.9..84.6 | 85.1 | 45 | deg |

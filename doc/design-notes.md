@@ -759,6 +759,16 @@ Shaper at the cold end (rows undershoot_high_cold and undershoot_low_cold):
     1211 e), pileup_low up to 2.25 % at slow_cold (1.85 % before), the overload residue up to
     2.2 % (1.7 %).
 
+Documents:
+23. **The README and the datasheet said a range change puts no charge into IN** and moves OUT by at
+    most 6 mV: figures of the finger-joined netlist, whose joined devices carry about a quarter less
+    gate charge than the fingers (a 40/0.13 um NMOS of 4 fingers, a 1.2 V gate step at tt: 37.8 fC
+    joined, 52.5 fC as four fingers). With the fingers as drawn the step is 16 to 26 mV (10.5). Fix:
+    the documents give the joined netlist's figure as such, and ask for no hit within 1.5 us of a
+    change. The datasheet also said nothing of supply ripple (VDD to OUT +8 dB at 1 MHz, +12 to +14
+    dB at 5 MHz, scratch AC run on the extracted core, 20 pF) nor of when the start-up rows' hit
+    comes (200 us after the ramp's end; at 60 us slow_cold had not settled): both are now in it.
+
 Layout (layout/README.md has each with its figures): M1.b notches where tap-ring strips met;
 TM1.b and open top plates (the cmim PCell insets its top plate); V1.c1 pads on 1 um fingers; MIM.g
 (caps over 5625 um2 split into parallel units); Ant.e (dummy fingers' gates on VSS's metal: tied to
@@ -810,8 +820,14 @@ follower's gate tied to VDD in a copy) reads A - B = +30.4 mV at tt (+21.8 slow_
 fast_hot) while the startup gain row still passes: the startup_state row (within 1 mV) catches it.
 
 Range change (rangestep bench, jump at OUT rising / falling in mV): on the extracted core with the
-guarded layout (signoff sim, 50 pF) tt -1.5 / -4.3, fast_hot +5.6 / -5.0, slow_cold -1.1 / -5.9;
-the rows in CI hold it at every corner and both strips (README). On the schematic, before Cpz was
+guarded layout, fingers joined (signoff sim, 50 pF) tt -1.5 / -4.3, fast_hot +5.6 / -5.0, slow_cold
+-1.1 / -5.9; the rows in CI hold it at every corner and both strips (README). With the extraction's
+fingers as drawn (build/extracted/csa_core.spice in the joined file's place, 20 pF) RANGE 1 to 0
+moves OUT up by 15.9 mV (slow_cold), 20.5 mV (tt) and 25.5 mV (fast_hot), a pulse of the sign
+opposite to a hit and about 7 fC at IN, back within 3 mV in 0.19 to 0.26 us; RANGE 0 to 1 moves it
+by -2.1 to +3.5 mV. The step is a small difference between the SA switches' channel charge and their
+dummies', and the kit's model gives a device written with ng > 1 (pre_layout=0) about a quarter less
+gate charge than its fingers one by one, which the joined netlist's figures do not see. On the schematic, before Cpz was
 halved: settling within 3 mV after 0 to 1.1 us at the corners and crossings, jumps at most 9.2 mV.
 First cut: up to +305 mV (OUT pinned) and 1.9 us.
 
