@@ -64,39 +64,41 @@ notes, the design-review table, the layout picture).
 Figures on the extracted core (capacitance only) in the schematic channel, in ngspice, at tt (1.20
 V, 27 C), slow_cold (ss, 1.14 V, -20 C, rppd and cmim wcs) and fast_hot (ff, 1.26 V, 85 C, bcs), 20
 and 50 pF where the row says so; mismatch rows over 30 fixed-seed samples a corner. Each figure names
-its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (2026-12-22, the final design; SIGNOFF PASS on both configurations); "sim" is
+its run: CI is `signoff run signoff/groupstrip.toml` in a fresh clone (2026-12-23, the final design; SIGNOFF PASS on both configurations); "sim" is
 `signoff sim signoff/groupstrip.toml BENCH --corner C` on the same extraction. The datasheet
 (doc/datasheet.md) has min, typ and max of every row, the plots and the model's long runs.
 
 | row | limit | figure (run) | status |
 |---|---|---|---|
-| function_tt, function: 50 fC high, RANGE to 1, 200 fC low | 127.5..172.5 mV | 133.0..165.5 mV (CI) | met |
-| enc_high: ENC at 20 pF, high range (.noise estimate) | <= 1500 e | 988..1152 e (CI); 1140 e at tt on a resistance extraction (make extract-rc) | met |
-| peaking_high / _low | 56.25..93.75 ns | 60.0..89.9 / 59.7..88.6 ns (CI) | met |
-| gain_high / gain_low | 2.55..3.45 / 0.6375..0.8625 mV/fC | 2.683..3.324 / 0.676..0.830 (CI) | met |
-| inl_high / inl_low | <= 1 % | 0.17 / 0.19 % (CI) | met |
-| range_ratio, mean -/+ 3 sigma | 3.92..4.08 | 3.956..4.020 (CI) | met |
-| undershoot_high / _low, mean + 3 sigma | <= 1 % | 0.85 / 0.68 % (CI) | met; 0.3 % stretch missed |
-| baseline_offset, sigma | <= 15 mV | 6.2..7.1 mV (CI) | met |
-| pileup, pileup_low (and at fast_hot, 1.14 V) | <= 3 % | 0.99 / 1.85 % (0.60 %) (CI) | met |
-| overload: 50 fC 2 us after 1 pC | <= 3 % | 1.23..1.72 % (CI) | met |
+| function_tt, function: 50 fC high, RANGE to 1, 200 fC low | 127.5..172.5 mV | 133.0..164.6 mV (CI) | met |
+| enc_high: ENC at 20 pF, high range (.noise estimate) | <= 1500 e | 1029..1211 e (CI) | met |
+| peaking_high / _low | 56.25..93.75 ns | 60.0..89.7 / 59.8..88.2 ns (CI) | met |
+| gain_high / gain_low | 2.55..3.45 / 0.6375..0.8625 mV/fC | 2.685..3.309 / 0.674..0.824 (CI) | met |
+| inl_high / inl_low | <= 1 % | 0.22 / 0.19 % (CI) | met |
+| range_ratio, mean -/+ 3 sigma | 3.92..4.08 | 3.969..4.027 (CI) | met |
+| undershoot_high / _low, mean + 3 sigma | <= 1 % | 0.031 / 0.101 % (CI) | met; 0.3 % stretch met |
+| undershoot_high_cold / _low_cold: -20 C, tt and ff, 1.14 and 1.26 V, 12 samples | <= 1 % | 0.030 / 0.040 % (CI) | met |
+| baseline_offset, sigma | <= 15 mV | 6.3..7.2 mV (CI) | met |
+| pileup, pileup_low (and at fast_hot, 1.14 V) | <= 3 % | 1.07 / 2.25 % (0.85 %) (CI) | met |
+| overload: 50 fC 2 us after 1 pC | <= 3 % | 1.39..2.19 % (CI) | met |
 | power at tt | <= 8 mW | 7.24 mW (CI) | met |
-| startup, startup_state: a 50 fC hit 200 us after each supply ramp's end (not settled 60 us after it), A - B before it | 2.55..3.45 mV/fC; +-1 mV | 2.696..3.324 mV/fC; -0.32..+0.19 mV (CI) | met |
-| pm_high, pm_low, pm_low_20p | >= 55 deg | 71.7, 64.5, 62.9 deg least (CI) | met |
+| startup, startup_state: a 50 fC hit 200 us after each supply ramp's end (not settled 60 us after it), A - B before it | 2.55..3.45 mV/fC; +-1 mV | 2.698..3.312 mV/fC; -0.32..+0.19 mV (CI) | met |
+| pm_high, pm_low, pm_low_20p | >= 55 deg | 73.7, 65.4, 63.6 deg least (CI) | met |
 | pm_loops (stage 1, biquad, VREF, VG, booster) | >= 45 deg | 68.0 deg least (CI) | met |
 | pa_gain_fs: preamp loop gain with PA at its full-scale bottom | >= 72 dB | 81.3 dB least (CI) | met |
-| loop_gain_vg / _vref / _shaper / _biquad | >= 40 / 40 / 50 / 50 dB | 52.5 / 55.5 / 54.0 / 53.7 dB least (CI) | met |
-| saturation: least Vds - Vdsat, rest and full-scale pulses | >= 0 mV | 3.8 mV at fast_hot (CI) | met |
-| rangestep: a RANGE edge with no hit, finger-joined netlist (a few fC more into IN with the fingers as drawn) | +-15 mV; <= 1.5 us | -5.8..+5.4 mV; 0.87 us (CI) | met |
-| model_agreement: the fitted model against the transistors, 600 kHz trains | <= 3 % | 0.85 % tt, 1.10 % slow_cold, 0.63 % fast_hot (CI) | met |
-| core_pm (signoff/csa_core.toml), 50 pF | >= 55 deg | 64.5 deg least (CI) | met (DRC 0, LVS match, layout fault caught) |
+| loop_gain_vg / _vref / _shaper / _biquad | >= 40 / 40 / 50 / 50 dB | 52.5 / 55.7 / 53.9 / 53.5 dB least (CI) | met |
+| saturation: least Vds - Vdsat, rest and full-scale pulses | >= 0 mV | 3.9 mV at fast_hot (CI) | met |
+| rangestep: a RANGE edge with no hit, finger-joined netlist (a few fC more into IN with the fingers as drawn) | +-15 mV; <= 1.5 us | -5.9..+5.4 mV; 0.87 us (CI) | met |
+| model_agreement: the fitted model against the transistors, 600 kHz trains | <= 3 % | 0.79 % tt, 1.20 % slow_cold, 0.65 % fast_hot (CI) | met |
+| core_pm (signoff/csa_core.toml), 50 pF | >= 55 deg | 65.4 deg least (CI) | met (DRC 0, LVS match, layout fault caught) |
 
 Both circuit faults are caught in CI's run: pile-up fails with the pole-zero cells' far end at VREF,
 and model_agreement fails with the output replica's resistor drawn with its width and length swapped
-(14.7 % at tt on a patched copy, refitted); the layout fault (a Cpz plate left open) fails LVS.
+(14.7 to 16.2 % on the patched copy, refitted; pile-up reads 18.3 to 21.8 % with the first); the
+layout fault (a Cpz plate left open) fails LVS.
 
 The model (model/groupstrip.va) at 600 kHz, 1 ms trains (`make model-long`): 27 to 29 % of hits
-piled up, amplitude spread 0.2 to 0.6 % rms over the others, baseline shift -0.1 to -0.5 mV.
+piled up, amplitude spread 0.3 to 0.7 % rms over the others, baseline shift -0.2 to -0.8 mV.
 
 ## Sign-off
 
@@ -148,7 +150,8 @@ spice/channel.spice; the subcircuit is `channel VDD VSS IN RANGE OUT` (doc/datas
 
 Measured times (this machine, 8 cores): a func run on the extracted core 5.5 s; the model bench
 (fit, two 36 us trains on the transistors, the model's runs) 2.5 to 3.2 min a corner; `.ci/run` in
-a fresh clone with an empty HOME: 27 min 22 s (make test 1640 s; the two signoff runs side by side).
+a fresh clone with an empty HOME: 29 min 6 s and 211 CPU-minutes (make test 1744 s; the two signoff
+runs side by side). On 2 cores that is about 106 minutes, under CI's 120-minute stop.
 
 ## Not met or not built
 

@@ -38,7 +38,7 @@ model of section 10 with the parameters fitted at that corner. Corners: tt (1.20
 
 ## 4. Results
 
-From `signoff run signoff/groupstrip.toml` in CI (fresh clone, empty HOME, 2026-12-22, 27 min 22 s; SIGNOFF PASS on both configurations), extracted, every row at every corner
+From `signoff run signoff/groupstrip.toml` in CI (fresh clone, empty HOME, 2026-12-23, 29 min 6 s; SIGNOFF PASS on both configurations), extracted, every row at every corner
 (tt, slow_cold, fast_hot) and, where the row names one, at 20 and 50 pF; mismatch rows over 30
 fixed-seed samples a corner (mean -/+ 3 sigma, or sigma). Minimum and maximum over the corners,
 strips and samples; "typ" is tt (both strips where the row has two). Only SIGNOFF PASS is signed off:
@@ -46,34 +46,34 @@ the run's verdict is in README.md.
 
 | quantity | condition | min | typ | max | limit | unit |
 |---|---|---|---|---|---|---|
-| gain, high range | best line to 100 fC | 2.683 | 2.950..2.985 | 3.324 | 2.55..3.45 | mV/fC |
-| gain, low range | best line to 400 fC | 0.676 | 0.743..0.745 | 0.830 | 0.6375..0.8625 | mV/fC |
-| INL, high / low | to full scale, share of full scale | 0.07 / 0.09 | 0.10 / 0.10..0.12 | 0.17 / 0.19 | 1 | % |
-| peaking time, high / low | 5 to 100 %, half scale | 60.0 / 59.7 | 73.5..74.2 / 73.1..73.2 | 89.9 / 88.6 | 56.25..93.75 | ns |
-| range gain ratio | mean -/+ 3 sigma | 3.956 | 3.966..4.020 | 4.020 | 3.92..4.08 | |
-| undershoot after full scale, high / low | mean + 3 sigma | 0.15 / -0.01 | 0.18..0.74 / -0.01..0.50 | 0.85 / 0.68 | 1 (stretch 0.3) | % |
-| output baseline, sigma over mismatch | at rest | 6.2 | 6.6 | 7.1 | 15 | mV |
-| ENC, high range, 20 pF | .noise estimate | 988 | 1055 | 1152 | 1500 (stretch 1000) | e rms |
-| half scale 400 ns after full scale, high / low | amplitude error | 0.48 / 0.40 | 0.54..0.63 / 0.81..0.83 | 0.99 / 1.85 | 3 | % |
-| the same, low range, fast_hot at 1.14 V | | | | 0.60 | 3 | % |
-| 50 fC 2 us after 1 pC, high range | amplitude error | 1.23 | 1.40..1.61 | 1.72 | 3 | % |
-| RANGE edge with no hit: jump, rise / fall | finger-joined netlist | -1.7 / -5.8 | -1.5 / -4.7..-4.2 | 5.4 / -3.3 | +-15 | mV |
-| RANGE edge: settling within 3 mV | | 0 | 0..0.87 | 0.87 | 1.5 | us |
+| gain, high range | best line to 100 fC | 2.685 | 2.952..2.973 | 3.309 | 2.55..3.45 | mV/fC |
+| gain, low range | best line to 400 fC | 0.674 | 0.740..0.741 | 0.824 | 0.6375..0.8625 | mV/fC |
+| INL, high / low | to full scale, share of full scale | 0.08 / 0.08 | 0.11..0.12 / 0.12 | 0.22 / 0.19 | 1 | % |
+| peaking time, high / low | 5 to 100 %, half scale | 60.0 / 59.8 | 73.4..74.3 / 73.1 | 89.7 / 88.2 | 56.25..93.75 | ns |
+| range gain ratio | mean -/+ 3 sigma | 3.969 | 3.981..4.027 | 4.027 | 3.92..4.08 | |
+| undershoot after full scale, high / low | mean -/+ 3 sigma | 0.003 / 0.013 | 0.003..0.027 / 0.016..0.034 | 0.031 / 0.101 | 1 (stretch 0.3) | % |
+| the same at -20 C, tt and ff, 1.14 and 1.26 V | mean -/+ 3 sigma, 12 samples | -0.005 / 0.009 | | 0.030 / 0.040 | 1 | % |
+| output baseline, sigma over mismatch | at rest | 6.3 | 6.8 | 7.2 | 15 | mV |
+| ENC, high range, 20 pF | .noise estimate | 1029 | 1106 | 1211 | 1500 (stretch 1000) | e rms |
+| half scale 400 ns after full scale, high / low | amplitude error | 0.67 / 0.71 | 0.89..1.07 / 1.00..1.02 | 1.07 / 2.25 | 3 | % |
+| the same, low range, fast_hot at 1.14 V | | | | 0.85 | 3 | % |
+| 50 fC 2 us after 1 pC, high range | amplitude error | 1.39 | 1.70..2.19 | 2.19 | 3 | % |
+| RANGE edge with no hit: jump, rise / fall | finger-joined netlist | -1.7 / -5.9 | -1.5 / -4.7..-4.2 | 5.4 / -3.3 | +-15 | mV |
+| RANGE edge: settling within 3 mV | finger-joined netlist | 0 | 0..0.87 | 0.87 | 1.5 | us |
 | power | tt | | 7.24 | | 8 | mW |
-| start-up, 1 us and 100 us supply ramps: gain of a 50 fC hit | hit 200 us after the ramp's end (60 us after it the channel has not settled) | 2.696 | 2.981..2.982 | 3.324 | 2.55..3.45 | mV/fC |
+| start-up, 1 us and 100 us supply ramps: gain of a 50 fC hit | hit 200 us after the ramp's end (60 us after it the channel has not settled) | 2.698 | 2.968..2.969 | 3.312 | 2.55..3.45 | mV/fC |
 | replica servo error A - B after start-up | mean of the 20 us before that hit | -0.32 | -0.05..0.05 | 0.19 | +-1 | mV |
-| preamp phase margin, 50 pF, high / low | | 71.7 / 64.5 | 75.6 / 68.2 | 80.3 / 69.8 | 55 | deg |
-| preamp phase margin, 20 pF, low | | 62.9 | 64.5 | 64.5 | 55 | deg |
-| other loops' phase margins (stage 1, biquad, VREF, VG, booster) | | 68.0 | 69.9..84.6 | 85.1 | 45 | deg |
+| preamp phase margin, 50 pF, high / low | | 73.7 / 65.4 | 77.7 / 69.1 | 82.6 / 70.7 | 55 | deg |
+| preamp phase margin, 20 pF, low | | 63.6 | 65.3 | 65.3 | 55 | deg |
+| other loops' phase margins (stage 1, biquad, VREF, VG, booster) | | 68.0 | 71.5..83.7 | 84.7 | 45 | deg |
 | preamp loop gain, PA at the bottom of full scale | 100 Hz | 81.3 | 81.9 | 81.9 | 72 | dB |
-| least Vds - Vdsat of the saturated devices | rest and full-scale pulses | 3.8 | 7.3 | | 0 | mV |
-| model against transistors (model_agreement) | 600 kHz trains, 20 pF | 0.63 | 0.85 | 1.10 | 3 | % |
+| least Vds - Vdsat of the saturated devices | rest and full-scale pulses | 3.9 | 7.3 | | 0 | mV |
+| model against transistors (model_agreement) | 600 kHz trains, 20 pF | 0.65 | 0.79 | 1.20 | 3 | % |
 
-The core alone (`signoff run signoff/csa_core.toml`, extracted): preamp phase margin at 50 pF 64.5 to
-80.3 deg; DRC 0, LVS match.
+The core alone (`signoff run signoff/csa_core.toml`, extracted): preamp phase margin at 50 pF 65.4 to
+82.6 deg; DRC 0, LVS match.
 
-The undershoot rows are also held at -20 C with typical and fast transistors at 1.14 and 1.26 V
-(undershoot_high_cold, undershoot_low_cold, 12 samples each). The channel at every end of the
+The channel at every end of the
 specification's supply and temperature ranges with typical, slow and fast transistors, and with the
 passives against the transistors, is in the design notes (section 10.2, `make crossings`, extracted
 core, nominal): there the undershoot reads 0.075 % at most, the peaks 130.6 to 168.5 mV and the
