@@ -1,5 +1,5 @@
 # groupstrip-frontend: build the netlists, run the channel at typical, and test.
-#   make            netlists, then the func bench at tt (both strip capacitances)
+#   make            netlists, the core's layout and extraction, then the func bench at tt (both strips)
 #   make test       what CI runs: the tests of the project's measuring code, then signoff run
 #   make netlist    xschem leaves -> build/NAME.spice
 #   make sizing     gm/ID sweep of the LV MOS at tt, slow_cold and fast_hot
@@ -16,7 +16,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/groupstrip.toml
 
 .PHONY: all netlist test sizing crossings clean model
-all: netlist
+all: netlist gds extract
 	signoff sim $(CONFIG) func --corner tt
 
 # What CI runs: the tests of the project's measuring code, then `signoff run` on each configuration,

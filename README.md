@@ -126,7 +126,8 @@ On a fresh machine of this kind (ngspice, xschem, KLayout, Magic, netgen, signof
 SG13G2 kit under PDK_ROOT are part of it; `.ci/run` installs the Debian and Python packages the
 project uses):
 
-    make          # netlist the xschem leaves into build/, then run the channel at typical
+    make          # netlist the xschem leaves into build/, draw and extract the core, then run
+                  # the channel at typical
                   # (func bench: a 50 fC hit in the high range, RANGE to 1, 200 fC in the low
                   # range) and print its figures and level stack
     make test     # what CI runs: the tests of the project's measuring code and scripts (pytest),
