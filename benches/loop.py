@@ -138,10 +138,11 @@ def margins(f, t):
         raise LoopError(f"|T| crosses 1 {len(cross)} times ({where or f'|T| > 1 up to {f[-1]:.3g} Hz'})")
     i = cross[0]
     # A loop whose phase turns a whole circle below the crossover (a resonance in its feedback path)
-    # leaves the unwrapped phase 360 deg off there, so the phase is shifted to lie within -180..180
-    # deg at the crossing before the margins are read.
+    # leaves the unwrapped phase 360 deg off there, so the phase is shifted to lie within -360..0 deg
+    # at the crossing before the margins are read; a phase just past -180 deg stays there and reads
+    # as a negative margin.
     phase = np.degrees(np.unwrap(np.angle(t)))
-    phase -= 360 * np.round(phase[i] / 360)
+    phase -= 360 * np.ceil(phase[i] / 360)
     logm, logf = np.log10(mag), np.log10(f)
     w = logm[i] / (logm[i] - logm[i + 1])
     ugf = 10 ** (logf[i] + w * (logf[i + 1] - logf[i]))

@@ -209,6 +209,16 @@ def test_phase_that_turns_a_circle_below_the_crossover():
     assert abs(gm - 26.02) < 0.1
 
 
+def test_a_loop_past_minus_180_at_its_crossover_reads_a_negative_margin():
+    """Three poles at 1 MHz and a gain of 11.05 cross |T| = 1 near 2 MHz with the phase at -190 deg:
+    the margin is -10 deg, not the 350 deg that the same point reads 360 deg round."""
+    f = np.logspace(1, 10, 361)
+    pm, ugf, gm = loop.margins(f, 11.05 / (1 + 1j * f / 1e6) ** 3)
+    assert abs(pm + 10) < 1
+    assert abs(ugf / 1.99e6 - 1) < 0.03
+    assert gm is None
+
+
 # --- the script as signoff runs it ----------------------------------------------------------------
 
 @pytest.mark.parametrize("netlist, why", [
