@@ -769,6 +769,19 @@ Documents:
     dB at 5 MHz, scratch AC run on the extracted core, 20 pF) nor of when the start-up rows' hit
     comes (200 us after the ramp's end; at 60 us slow_cold had not settled): both are now in it.
 
+Measurements:
+24. **The loop bench read the biquad's phase margin 360 deg off** (428 deg, tt, 50 pF, with the
+    op-amp's Miller capacitor at 0.82 pF): a resonance in the biquad's feedback path turns its loop
+    phase a whole circle below the crossover, and the margin was read from the phase unwrapped from
+    10 Hz. Fix (benches/loop.py): the phase is shifted into -360..0 deg at the crossover; a first
+    cut that shifted it to the nearest multiple of 360 deg would have read an unstable loop at -190
+    deg as +350 deg. Tests for both cases in tests/test_loop.py.
+25. **The op-amp block bench's gain margins were read below the crossover**: its search for the
+    -180 deg crossing compared ngspice's complex frequency vector with the crossover and never
+    advanced, so it took the first crossing from 100 Hz (a resonance at 1.4 MHz, -32.7 dB, tt).
+    Fix: the real part is compared. Its uses were also an earlier shaper's; they are now stage 1 and
+    the biquad as built.
+
 Layout (layout/README.md has each with its figures): M1.b notches where tap-ring strips met;
 TM1.b and open top plates (the cmim PCell insets its top plate); V1.c1 pads on 1 um fingers; MIM.g
 (caps over 5625 um2 split into parallel units); Ant.e (dummy fingers' gates on VSS's metal: tied to
