@@ -8,8 +8,8 @@ Every run is tools/run-deck at one corner, one thread, in its own folder under O
 benches run on the drawn core's joined extraction (run-deck --extracted), the block benches on the
 schematic leaves of build/ (run `make netlist extract` first). The table OUT/crossings.md lists,
 per bench and figure, the value at each corner, and names each run that failed with its reason: a
-failed run is recorded, never dropped, and makes the exit code 1. The mm deck runs at nominal (no mismatch sample): the
-spread over samples is signoff's, at the locked corners.
+failed run is recorded, never dropped, and makes the exit code 1. The mm deck runs at nominal (no
+mismatch sample): the spread over samples is signoff's, at the locked corners.
 """
 
 import argparse
