@@ -152,7 +152,9 @@ spice/channel.spice; the subcircuit is `channel VDD VSS IN RANGE OUT` (doc/datas
 Measured times (this machine, 8 cores): a func run on the extracted core 5.5 s; the model bench
 (fit, two 36 us trains on the transistors, the model's runs) 2.5 to 3.2 min a corner; `.ci/run` in
 a fresh clone with an empty HOME: 29 min 6 s and 211 CPU-minutes (make test 1744 s; the two signoff
-runs side by side). On 2 cores that is about 106 minutes, under CI's 120-minute stop.
+runs side by side), and 36 min 20 s and 264 CPU-minutes in a second run with the same figures. On 2
+cores that is 106 to 132 minutes, about CI's 120-minute stop; the cold-end undershoot rows take about
+45 CPU-minutes of it.
 
 ## Not met or not built
 
